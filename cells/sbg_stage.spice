@@ -1,20 +1,52 @@
-* sbg_stage: one self-biased-gate Dickson stage (clamp M2, pump M1)
-.subckt sbg_stage RF DCIN DCOUT DNW VSS
-* coupling: n1 pumps, g is the pump's self-biased gate; CF2/CF1 ~ C(g)/C(n1) so both swing alike
-XCF1 RF n1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCF2 RF g sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-* hold DCOUT against DCIN (ripple at 100 kOhm ~ 45 uA / (915 MHz * 1 pF))
-XCD DCOUT DCIN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* clamp: well at DCIN (its source while blocking); gate at DCOUT compensates Vth by one stage step
-XM2 DCIN DCOUT n1 DCIN sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* pump: well at n1 (its source while blocking, R8); gate AC-coupled, DC from the bias divider
-XM1 n1 g DCOUT n1 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* bias divider upper leg: M4 diode-connected from DCOUT, M3 with Vgs = 0 into g (back to back, leakage only)
+* sbg_stage: self-biased-gate Dickson stage, with coupling-capacitor variants for high DC levels
+
+* devices of one stage; n1 is the pumped node, g the pump's self-biased gate
+.subckt sbg_core n1 g DCIN DCOUT DNW
+* clamp: p-well at DCIN, its source while blocking; gate at DCOUT lifts the clamp by one stage step
+XM2 DCIN DCOUT n1 DCIN sky130_fd_pr__nfet_01v8_lvt w=15 l=0.35 nf=2 ad=2.18 as=4.35 pd=15.58 ps=31.16
+* pump: p-well at n1, its source while blocking
+XM1 n1 g DCOUT n1 sky130_fd_pr__nfet_01v8_lvt w=15 l=0.35 nf=2 ad=2.18 as=4.35 pd=15.58 ps=31.16
+* upper leg of the bias divider, back to back: M4 diode from DCOUT, M3 at Vgs = 0 into g
 XM4 DCOUT DCOUT mid n1 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM3 mid g g n1 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* lower leg and start-up: diode-connected from n1, lifts g to n1 - Vth within cycles, leaks back once settled
+* start-up and lower leg: lifts g to n1 - Vth within cycles, leaks back once g is above n1
 XM5 n1 n1 g n1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* isolated p-wells in the deep n-well (at DNW): one at n1 (M1, M3, M4, M5), one at DCIN (M2)
-XDW1 n1 DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=60e-12 perim=32e-6
-XDW2 DCIN DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=30e-12 perim=22e-6
+* isolated p-wells in the deep n-well at DNW: one at n1 (M1, M3, M4, M5), one at DCIN (M2)
+XDW1 n1 DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=80e-12 perim=40e-6
+XDW2 DCIN DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=40e-12 perim=28e-6
+.ends sbg_core
+
+* stages 1 to 4: n1 stays below 5 V, so single MIMs
+.subckt sbg_stage RF DCIN DCOUT DNW VSS
+* CF1 about 6x the pump's gate load; CF2 sets the gate swing near 0.8 of RF
+XCF1 RF n1 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCF2 RF g sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* output hold to VSS; a hold against DCIN couples each stage's ripple into the next
+XCD DCOUT VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+Xcore n1 g DCIN DCOUT DNW sbg_core
 .ends sbg_stage
+
+* stages 5 to 8: up to 10 V DC at 1 MOhm, two MIMs in series (m3_1 under m3_2), each twice the area
+.subckt sbg_stage_s2 RF DCIN DCOUT DNW VSS
+XCF1A RF c1 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+XCF1B c1 n1 sky130_fd_pr__cap_mim_m3_2 w=21.2 l=21.2
+XCF2A RF c2 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+XCF2B c2 g sky130_fd_pr__cap_mim_m3_2 w=15.6 l=15.6
+XCDA DCOUT d1 sky130_fd_pr__cap_mim_m3_2 w=31 l=31
+XCDB d1 VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+Xcore n1 g DCIN DCOUT DNW sbg_core
+.ends sbg_stage_s2
+
+* stages 9 and 10: up to 13 V DC, three MIMs in series, each three times the area
+.subckt sbg_stage_s3 RF DCIN DCOUT DNW VSS
+XCF1A RF c1 sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCF1B c1 c3 sky130_fd_pr__cap_mim_m3_2 w=26 l=26
+XCF1C c3 n1 sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCF2A RF c2 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+XCF2B c2 c4 sky130_fd_pr__cap_mim_m3_2 w=19 l=19
+XCF2C c4 g sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+XCDA DCOUT d1 sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCDB d1 d2 sky130_fd_pr__cap_mim_m3_2 w=38 l=38
+XCDC d2 VSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+Xcore n1 g DCIN DCOUT DNW sbg_core
+.ends sbg_stage_s3

@@ -21,8 +21,12 @@ module jiarect_search #(
 );
 
   localparam int WAIT_BITS = (WAIT_CYCLES > 2) ? $clog2(WAIT_CYCLES) : 1;
-  localparam logic [WAIT_BITS:0] WAIT_PRESET = (1 << WAIT_BITS) - WAIT_CYCLES;
+  localparam int WAIT_PRESET = (1 << WAIT_BITS) - WAIT_CYCLES;
   localparam logic [3:0] START = START_CODE[3:0];
+
+  if (START_CODE < 0 || START_CODE > 15 || WAIT_CYCLES < 1) begin : bad_parameters
+    $error("jiarect_search: START_CODE must be 0 to 15 and WAIT_CYCLES at least 1");
+  end
 
   typedef enum logic [1:0] {
     IDLE,

@@ -1,27 +1,88 @@
 `timescale 1ns/1ps
 
-// One search_harness per start code around a behavioural VOUT(code): a parabola with its
-// peak at a chosen code, a first-order step response, a sampler that holds VOUT when rst_s
-// falls, and a comparator with an offset that strobes on stb.
-module search_harness #(
-  parameter int    START_CODE  = 8,
-  parameter int    WAIT_CYCLES = 8,
-  parameter string NAME        = "start8"
-) (
-  input  logic clk,
-  input  logic rst_n,
-  input  logic enable,
-  input  int   peak,
-  input  int   offset_uv,
-  input  int   curve_uv,
-  output logic finished
+package search_bench_pkg;
+  typedef enum int {CURVE, FLAT, STUCK_LOW, STUCK_HIGH} mode_t;
+endpackage
+
+// Behavioural VOUT(code), sampler and comparator around one search
+module search_plant
+  import search_bench_pkg::*;
+(
+  input  logic [3:0] code,
+  input  logic       rst_s,
+  input  logic       stb,
+  output logic       cmp
 );
 
-  localparam real TOP_MV    = 3500.0;
-  localparam real TAU_NS    = 1000.0;
-  localparam int  MAX_STEPS = 16;
-  localparam int  QUIET     = 20;
+  localparam real DECIDE_NS = 20.0;
 
+  // case settings
+  mode_t mode         = CURVE;
+  int    peak         = 8;
+  real   top_mv       = 3500.0;
+  real   curvature_mv = 3.0;
+  real   offset_mv    = 0.0;
+  real   tau_ns       = 1000.0;
+
+  real     v_from;
+  real     v_to;
+  realtime t_from;
+  real     v_held;
+
+  function automatic real curve(input int c);
+    if (mode == FLAT) curve = top_mv;
+    else              curve = top_mv - curvature_mv * (c - peak) * (c - peak);
+  endfunction
+
+  function automatic real vout_now();
+    vout_now = v_to + (v_from - v_to) * $exp(-($realtime - t_from) / tau_ns);
+  endfunction
+
+  // VOUT settled at the start code, cmp low, before each release
+  task automatic settle(input int start_code);
+    v_to   = curve(start_code);
+    v_from = v_to;
+    t_from = $realtime;
+    v_held = v_to;
+    cmp    = (mode == STUCK_HIGH);
+  endtask
+
+  always @(code)
+    if (!$isunknown(code)) begin
+      v_from = vout_now();
+      t_from = $realtime;
+      v_to   = curve(code);
+    end
+
+  always @(negedge rst_s) v_held = vout_now();
+
+  // The offset is referred to the change of VOUT, as the specification states it.
+  always @(posedge stb) begin
+    #(DECIDE_NS);
+    case (mode)
+      STUCK_LOW:  cmp = 1'b0;
+      STUCK_HIGH: cmp = 1'b1;
+      default:    cmp = vout_now() - v_held + offset_mv > 0.0;
+    endcase
+  end
+
+endmodule
+
+// One search with its plant, run case by case
+module search_harness
+  import search_bench_pkg::*;
+#(
+  parameter int START_CODE  = 8,
+  parameter int WAIT_CYCLES = 16384
+) (
+  input logic clk
+);
+
+  localparam int MAX_STEPS = 16;
+  localparam int QUIET     = 20;
+  localparam int FAR_RAIL  = (START_CODE == 15) ? 0 : 15;
+
+  logic       rst_n = 1'b1;
   logic       cmp;
   logic [3:0] code;
   logic       done;
@@ -43,283 +104,284 @@ module search_harness #(
     .stb  (stb)
   );
 
-  int n_checks = 0;
-  int n_failed = 0;
-  int x_seen   = 0;
-  int exact    = 0;
-  int result   = -1;
-  int steps    = 0;
+  search_plant plant (
+    .code (code),
+    .rst_s(rst_s),
+    .stb  (stb),
+    .cmp  (cmp)
+  );
 
-  // VOUT and sampler
-  real     v_from;
-  real     v_to;
-  realtime t_from;
-  real     v_held;
+  int failures = 0;
+  int cases    = 0;
+  int misses   = 0;
 
-  function automatic real curve(input int c);
-    curve = TOP_MV - 1.0e-3 * curve_uv * (c - peak) * (c - peak);
-  endfunction
-
-  function automatic real vout_now();
-    vout_now = v_to + (v_from - v_to) * $exp(-($realtime - t_from) / TAU_NS);
-  endfunction
-
-  always @(code)
-    if (!$isunknown(code)) begin
-      v_from = vout_now();
-      t_from = $realtime;
-      v_to   = curve(code);
-    end
-
-  always @(negedge rst_s) v_held = vout_now();
-
-  always @(posedge stb) begin
-    #5;
-    cmp = (vout_now() - v_held + 1.0e-3 * offset_uv) > 0.0;
-  end
-
-  // edge counters
-  int out_edges   = 0;
-  int clock_edges = 0;
-  int stb_edges   = 0;
-  int rst_edges   = 0;
-  bit armed       = 0;
-
-  always @(code or done or rst_s or az or stb) out_edges++;
-  always @(dut.wait_clk or dut.search_clk or dut.step_clk) clock_edges++;
-  always @(stb) stb_edges++;
-  always @(rst_s) rst_edges++;
-
-  always @(clk or code or done or rst_s or az or stb)
-    if (armed && $isunknown({code, done, rst_s, az, stb})) x_seen++;
+  int case_failures;
+  string case_notes;
 
   task automatic check(input bit ok, input string what);
-    n_checks++;
     if (!ok) begin
-      n_failed++;
-      if (n_failed <= 30)
-        $display("FAIL %s peak %0d offset %0d uV curve %0d uV: %s (t = %0t)",
-                 NAME, peak, offset_uv, curve_uv, what, $realtime);
+      failures++;
+      case_failures++;
+      if (case_notes.len() < 200) case_notes = {case_notes, "; ", what};
     end
   endtask
 
-  function automatic bit at_rest(input logic [3:0] expect_code);
-    at_rest = code === expect_code && done === 1'b0 && rst_s === 1'b1 && az === 1'b1
+  // activity counters
+  int out_edges   = 0;
+  int clock_edges = 0;
+
+  always @(code or done or rst_s or az or stb) out_edges++;
+  always @(posedge dut.wait_clk or posedge dut.search_clk or posedge dut.step_clk) clock_edges++;
+
+  function automatic bit at_rest();
+    at_rest = code === START_CODE[3:0] && done === 1'b0 && rst_s === 1'b1 && az === 1'b1
               && stb === 1'b0;
   endfunction
 
-  // reset values, asynchronously
-  initial finished = 1'b1;
+  // expected search, from the rules of the specification
+  int  expect_code;
+  int  expect_best;
+  int  direction;
+  bit  trial;
+  bit  rereference;
+  bit  expect_done;
 
-  always @(negedge rst_n) begin
-    if (enable) finished = 1'b0;
-    armed = 1'b1;
-    #1;
-    if (enable) check(at_rest(START_CODE[3:0]), "outputs at reset values within 1 ns of rst_n low");
-  end
-
-  always @(posedge rst_n)
-    if (enable) begin
-      v_from = curve(START_CODE);
-      v_to   = v_from;
-      t_from = $realtime;
-      v_held = v_from;
-      cmp    = 1'b0;
-      run_trial();
-      finished = 1'b1;
+  task automatic expect_start();
+    expect_best = START_CODE;
+    expect_done = 1'b0;
+    rereference = 1'b0;
+    if (START_CODE == 15) begin
+      direction   = -1;
+      trial       = 1'b0;
+      expect_code = 14;
+    end else begin
+      direction   = 1;
+      trial       = 1'b1;
+      expect_code = START_CODE + 1;
     end
+  endtask
 
-  task automatic run_trial();
-    bit         wait_ok   = 1'b1;
-    bit         phases_ok = 1'b1;
-    bit         moves_ok  = 1'b1;
-    bit         ended     = 1'b0;
-    int         turns     = 0;
-    int         last_move = 0;
-    int         move;
-    int         clocks_before;
-    int         outs_before;
-    int         stb_before;
-    int         rst_before;
+  task automatic expect_next(input logic verdict);
+    if (rereference) begin
+      rereference = 1'b0;
+      expect_code = expect_best + direction;
+    end else if (verdict === 1'b1) begin
+      expect_best = expect_code;
+      if (expect_code + direction < 0 || expect_code + direction > 15) expect_done = 1'b1;
+      else expect_code = expect_code + direction;
+    end else if (trial && expect_best > 0) begin
+      direction   = -1;
+      rereference = 1'b1;
+      expect_code = expect_best;
+    end else begin
+      expect_done = 1'b1;
+    end
+    trial = 1'b0;
+  endtask
+
+  // one case: reset, wait, search, done
+  task automatic run_case(input string name, input mode_t mode, input int peak,
+                          input real curvature_mv, input real offset_mv, input real tau_ns);
+    int  steps     = 0;
+    int  reversals = 0;
+    int  last_move = 0;
+    int  move;
+    int  result;
+    int  outs_before;
+    int  clocks_before;
+    bit  ended     = 1'b0;
+    bit  wait_ok   = 1'b1;
+    bit  phases_ok = 1'b1;
+    bit  path_ok   = 1'b1;
     logic [3:0] previous;
+    logic       verdict;
+    string      status;
 
-    steps = 0;
-    result = -1;
+    cases++;
+    case_failures = 0;
+    case_notes    = "";
+    plant.mode         = mode;
+    plant.peak         = peak;
+    plant.curvature_mv = curvature_mv;
+    plant.offset_mv    = offset_mv;
+    plant.tau_ns       = tau_ns;
 
-    // wait: no output moves and no gated clock runs but the counter's
-    clocks_before = dut.search_clk_edges;
+    // reset, asserted and released between edges
+    @(posedge clk);
+    #300 rst_n = 1'b0;
+    #1 check(at_rest(), "reset values within 1 ns of rst_n low");
+    plant.settle(START_CODE);
+    repeat (3) begin
+      @(posedge clk);
+      #250 check(at_rest(), "reset values held");
+    end
+    #450 rst_n = 1'b1;
+
+    // wait: code at start, rst_s and az high, stb low, no search clock
+    clocks_before = clock_edges;
     for (int n = 1; n <= WAIT_CYCLES; n++) begin
       @(posedge clk);
-      #250 wait_ok &= at_rest(START_CODE[3:0]);
-      #500 wait_ok &= at_rest(START_CODE[3:0]);
+      #250 wait_ok &= at_rest();
+      #500 wait_ok &= at_rest();
     end
-    check(wait_ok, "rst_s and az high, stb low, code at start during the wait");
-    check(dut.search_clk_edges == clocks_before, "search clocks gated during the wait");
+    check(wait_ok, "at rest during the wait");
+    check(clock_edges - clocks_before == WAIT_CYCLES, "only the wait counter clocked");
 
-    // steps
+    // steps, each checked against the expected search
+    expect_start();
     previous = START_CODE[3:0];
     for (int n = 0; n <= MAX_STEPS + 2 && !ended; n++) begin
       @(posedge clk);
-      stb_before = stb_edges;
-      rst_before = rst_edges;
-      #250;
+      #1;
       if (done === 1'b1) begin
         ended = 1'b1;
+        check(expect_done, $sformatf("done after %0d steps, expected a step to %0d", steps,
+                                     expect_code));
       end else begin
+        path_ok &= !expect_done && code === expect_code[3:0];
         move = int'(code) - int'(previous);
-        moves_ok &= move == 1 || move == -1;
-        if (last_move != 0 && move != last_move) turns++;
-        last_move = move;
+        if (last_move != 0 && move != 0 && move != last_move) reversals++;
+        if (move != 0) last_move = move;
         steps++;
         previous = code;
+
         phases_ok &= rst_s === 1'b0 && az === 1'b0 && stb === 1'b0;
+        #249 phases_ok &= rst_s === 1'b0 && az === 1'b0 && stb === 1'b0 && code === previous;
         #500 phases_ok &= rst_s === 1'b0 && az === 1'b0 && stb === 1'b0 && code === previous;
         @(posedge clk);
         #250 phases_ok &= stb === 1'b1 && rst_s === 1'b0 && az === 1'b0 && code === previous;
         #500 phases_ok &= stb === 1'b0 && rst_s === 1'b1 && az === 1'b1 && code === previous;
+        #200 verdict = cmp;
         phases_ok &= done === 1'b0;
-        phases_ok &= stb_edges - stb_before == 2 && rst_edges - rst_before == 1;
+        expect_next(verdict);
       end
     end
 
     check(ended, "done within 16 steps");
     check(steps <= MAX_STEPS, $sformatf("%0d steps", steps));
-    check(phases_ok, "step phases: code held 2 clocks, stb at 1.0-1.5, rst_s and az at 1.5-2.0");
-    check(moves_ok, "each step moves the code by one");
+    check(phases_ok, "step phases");
+    check(path_ok, "codes follow the rules");
 
-    // reversal
-    if (START_CODE == 15 || peak >= START_CODE + 2)
-      check(turns == 0, $sformatf("no reversal expected, %0d seen", turns));
-    else if (peak < START_CODE && START_CODE > 0)
-      check(turns == 1, $sformatf("one reversal expected, %0d seen", turns));
-    else
-      check(turns <= 1, $sformatf("at most one reversal, %0d seen", turns));
-
-    if (!ended) return;
-
-    // done
-    result = code;
+    result = ended ? int'(code) : -1;
+    check(ended && result == expect_best, $sformatf("ended at %0d, best seen %0d", result,
+                                                    expect_best));
     check(rst_s === 1'b1 && az === 1'b1 && stb === 1'b0, "rst_s and az high, stb low at done");
-    check(int'(code) - int'(previous) inside {-1, 0, 1}, "final move back to the best code");
-    check(result >= peak - 1 && result <= peak + 1,
-          $sformatf("ended at %0d, peak at %0d", result, peak));
-    if (result == peak) exact++;
 
+    // where the case must end; an always-better verdict runs to the far rail
+    case (mode)
+      CURVE: begin
+        check(result >= peak - 1 && result <= peak + 1, "more than one code from the peak");
+        if (peak < START_CODE && START_CODE < 15)
+          check(reversals == 1, "no reversal toward a peak below the start");
+        if (peak >= START_CODE + 2)
+          check(reversals == 0, "reversal away from a peak above the start");
+      end
+      STUCK_LOW:  check(result == START_CODE, "cmp low must end at the start code");
+      STUCK_HIGH: check(result == FAR_RAIL, "cmp high must end at the far rail");
+      default:
+        if (offset_mv > 0.0) check(result == FAR_RAIL, "flat, positive offset: not at the far rail");
+        else check(result == START_CODE, "flat must end at the start code");
+    endcase
+
+    // after done: outputs and every gated clock quiet
     outs_before   = out_edges;
     clocks_before = clock_edges;
     repeat (QUIET) @(posedge clk);
+    #250;
     check(out_edges == outs_before, "outputs quiet after done");
-    check(clock_edges == clocks_before, "every gated clock stopped after done");
-    check(rst_s === 1'b1 && az === 1'b1 && stb === 1'b0 && done === 1'b1 && code == result,
-          "rst_s and az held high after done");
+    check(clock_edges == clocks_before, "gated clocks stopped after done");
+    check(done === 1'b1 && rst_s === 1'b1 && az === 1'b1 && stb === 1'b0 && code === result,
+          "held after done");
+
+    if (case_failures != 0) misses++;
+    if (case_failures == 0) status = "ok";
+    else status = $sformatf("MISS (%0d failed%s)", case_failures, case_notes);
+    $display("case %-14s start %2d wait %5d peak %2d curve %4.1f mV offset %4.1f mV tau %4.0f ns: end %2d, %2d steps, %0d reversal(s), %s",
+             name, START_CODE, WAIT_CYCLES, peak, curvature_mv, offset_mv, tau_ns, result, steps,
+             reversals, status);
+  endtask
+
+  // the case list for this start code
+  int  peaks[$];
+  real offsets[3] = '{0.0, 2.0, -2.0};
+  real taus[2]    = '{1000.0, 500.0};
+
+  task automatic add_peak(input int p);
+    bit listed = 1'b0;
+    foreach (peaks[i]) listed |= peaks[i] == p;
+    if (p >= 0 && p <= 15 && !listed) peaks.push_back(p);
+  endtask
+
+  task automatic run_all();
+    peaks = {};
+    add_peak(0);
+    add_peak(15);
+    add_peak(START_CODE);
+    add_peak(START_CODE + 1);
+    add_peak(START_CODE - 1);
+    add_peak(START_CODE - 3);
+    add_peak(START_CODE + 3);
+
+    foreach (taus[t])
+      foreach (offsets[o])
+        foreach (peaks[p])
+          run_case($sformatf("peak%0d", peaks[p]), CURVE, peaks[p], 3.0, offsets[o], taus[t]);
+
+    foreach (offsets[o])
+      run_case("flat", FLAT, START_CODE, 3.0, offsets[o], 1000.0);
+    run_case("cmp-stuck-low", STUCK_LOW, START_CODE, 3.0, 0.0, 1000.0);
+    run_case("cmp-stuck-high", STUCK_HIGH, START_CODE, 3.0, 0.0, 1000.0);
   endtask
 
 endmodule
 
 module tb_search;
 
-  localparam int BENCH_WAIT = 8;
+  localparam int SHORT_WAIT = 16;
 
-  logic clk   = 1'b0;
-  logic rst_n = 1'b1;
-  int   peak;
-  int   offset_uv;
-  int   curve_uv;
-  logic product_enable = 1'b1;
-
-  logic finished_start8;
-  logic finished_start0;
-  logic finished_start3;
-  logic finished_start12;
-  logic finished_start15;
-  logic finished_product;
+  logic clk = 1'b0;
 
   always #500 clk = ~clk;
 
-  search_harness #(.START_CODE(8),  .WAIT_CYCLES(BENCH_WAIT), .NAME("start8")) start8 (
-    .clk, .rst_n, .enable(1'b1), .peak, .offset_uv, .curve_uv, .finished(finished_start8));
-  search_harness #(.START_CODE(0),  .WAIT_CYCLES(BENCH_WAIT), .NAME("start0")) start0 (
-    .clk, .rst_n, .enable(1'b1), .peak, .offset_uv, .curve_uv, .finished(finished_start0));
-  search_harness #(.START_CODE(3),  .WAIT_CYCLES(BENCH_WAIT), .NAME("start3")) start3 (
-    .clk, .rst_n, .enable(1'b1), .peak, .offset_uv, .curve_uv, .finished(finished_start3));
-  search_harness #(.START_CODE(12), .WAIT_CYCLES(BENCH_WAIT), .NAME("start12")) start12 (
-    .clk, .rst_n, .enable(1'b1), .peak, .offset_uv, .curve_uv, .finished(finished_start12));
-  search_harness #(.START_CODE(15), .WAIT_CYCLES(BENCH_WAIT), .NAME("start15")) start15 (
-    .clk, .rst_n, .enable(1'b1), .peak, .offset_uv, .curve_uv, .finished(finished_start15));
+  search_harness #(.START_CODE(8),  .WAIT_CYCLES(16384))      product (.clk);
+  search_harness #(.START_CODE(0),  .WAIT_CYCLES(SHORT_WAIT)) start0  (.clk);
+  search_harness #(.START_CODE(3),  .WAIT_CYCLES(SHORT_WAIT)) start3  (.clk);
+  search_harness #(.START_CODE(12), .WAIT_CYCLES(SHORT_WAIT)) start12 (.clk);
+  search_harness #(.START_CODE(14), .WAIT_CYCLES(SHORT_WAIT)) start14 (.clk);
+  search_harness #(.START_CODE(15), .WAIT_CYCLES(SHORT_WAIT)) start15 (.clk);
+  search_harness #(.START_CODE(8),  .WAIT_CYCLES(1))          wait1   (.clk);
 
-  // product parameters, first trial only
-  search_harness #(.NAME("product")) product (
-    .clk, .rst_n, .enable(product_enable), .peak, .offset_uv, .curve_uv,
-    .finished(finished_product));
-
-  int offsets[3] = '{0, 2000, -2000};
-  int curves[2]  = '{3000, 12000};
-  int passed;
-  int failed;
-  int unknowns;
-  int trials = 0;
-  int all_done;
+  int failures;
+  int cases;
+  int misses;
 
   initial begin
-    #100;
-    foreach (curves[c])
-      foreach (offsets[o])
-        for (int p = 0; p <= 15; p++) begin
-          peak      = p;
-          offset_uv = offsets[o];
-          curve_uv  = curves[c];
+    fork
+      product.run_all();
+      start0.run_all();
+      start3.run_all();
+      start12.run_all();
+      start14.run_all();
+      start15.run_all();
+      wait1.run_all();
+    join
 
-          @(posedge clk);
-          #300 rst_n = 1'b0;
-          repeat (3) @(posedge clk);
-          #700 rst_n = 1'b1;
-
-          all_done = 0;
-          for (int n = 0; n < 20000 && !all_done; n++) begin
-            @(posedge clk);
-            #1 all_done = finished_start8 && finished_start0 && finished_start3
-                          && finished_start12 && finished_start15 && finished_product;
-          end
-          if (!all_done) $display("FAIL trial peak %0d did not finish", p);
-          trials++;
-
-          $display("peak %2d offset %5d uV curve %5d uV: start8 %2d (%0d steps) start0 %2d start3 %2d start12 %2d start15 %2d%s",
-                   p, offset_uv, curve_uv, start8.result, start8.steps, start0.result,
-                   start3.result, start12.result, start15.result,
-                   product_enable ? $sformatf(" product %0d", product.result) : "");
-          product_enable = 1'b0;
-        end
-
-    passed   = 0;
-    failed   = 0;
-    unknowns = 0;
-    passed   += start8.n_checks - start8.n_failed;
-    failed   += start8.n_failed;
-    unknowns += start8.x_seen;
-    passed   += start0.n_checks - start0.n_failed;
-    failed   += start0.n_failed;
-    unknowns += start0.x_seen;
-    passed   += start3.n_checks - start3.n_failed;
-    failed   += start3.n_failed;
-    unknowns += start3.x_seen;
-    passed   += start12.n_checks - start12.n_failed;
-    failed   += start12.n_failed;
-    unknowns += start12.x_seen;
-    passed   += start15.n_checks - start15.n_failed;
-    failed   += start15.n_failed;
-    unknowns += start15.x_seen;
-    passed   += product.n_checks - product.n_failed;
-    failed   += product.n_failed;
-    unknowns += product.x_seen;
-
-    if (unknowns != 0) failed++;
-    else passed++;
-
-    $display("trials %0d, exact ends (start 8) %0d", trials, start8.exact);
-    $display("unknown outputs seen after reset: %0d", unknowns);
-    $display("failures = %0d", failed);
-    $display("%0d passed, %0d failed", passed, failed);
+    failures = product.failures + start0.failures + start3.failures + start12.failures
+               + start14.failures + start15.failures + wait1.failures;
+    cases    = product.cases + start0.cases + start3.cases + start12.cases
+               + start14.cases + start15.cases + wait1.cases;
+    misses   = product.misses + start0.misses + start3.misses + start12.misses
+               + start14.misses + start15.misses + wait1.misses;
+    $display("cases = %0d", cases);
+    $display("misses = %0d", misses);
+    $display("failures = %0d", failures);
     $finish;
+  end
+
+  // A hung search must end the run with an error rather than a count.
+  initial begin
+    #2s;
+    $fatal(1, "tb_search: time limit reached");
   end
 
 endmodule

@@ -1,0 +1,1 @@
+"""Measurement and bench drivers of the jiarect RF harvester front end."""
