@@ -1,7 +1,7 @@
 vddi bench: rail over VDD 1.62 / 1.80 / 1.98 V with a toggling logic load, and start-up from a VDD ramp
 * Each supply comes through 100 Ohm with 5 pF of pad and rail capacitance.
 * Load: 20 kit inverters (inv_2) with 10 fF wire load each, toggled at 1 MHz for 20 us (about 1 uW),
-* plus 0.2 uA static (comparator and sampler stand-in) while active; idle before and after.
+* plus 0.2 uA static (comparator and sampler stand-in) while active; idle before (the operating point) and after.
 
 .subckt logic_load IN VDDI VSS
 X1 IN VSS VSS VDDI VDDI n1 sky130_fd_sc_hd__inv_2
@@ -91,14 +91,14 @@ Xl4 in4 vddi4 0 logic_load
 
 .control
 set num_threads=1
-tran 2n 34u
+tran 2n 25u
 * rail range: active window (4 to 24 us) for the minimum, whole run for the maximum
 meas tran mn1 min v(vddi1) from=4u to=24u
 meas tran mn2 min v(vddi2) from=4u to=24u
 meas tran mn3 min v(vddi3) from=4u to=24u
-meas tran mx1 max v(vddi1) from=0 to=34u
-meas tran mx2 max v(vddi2) from=0 to=34u
-meas tran mx3 max v(vddi3) from=0 to=34u
+meas tran mx1 max v(vddi1) from=0 to=25u
+meas tran mx2 max v(vddi2) from=0 to=25u
+meas tran mx3 max v(vddi3) from=0 to=25u
 * droop at the last rising (23 us) and falling (23.5 us) clock edges
 meas tran pr1 find v(vddi1) at=22.99u
 meas tran pr2 find v(vddi2) at=22.99u
@@ -112,7 +112,7 @@ meas tran pf3 find v(vddi3) at=23.49u
 meas tran lf1 min v(vddi1) from=23.5u to=23.8u
 meas tran lf2 min v(vddi2) from=23.5u to=23.8u
 meas tran lf3 min v(vddi3) from=23.5u to=23.8u
-* block current into its own VSS pin with the logic idle (30 to 34 us), and the load's average while active
+* block current into its own VSS pin with the logic idle (1 to 4 us, after the operating point), and the load's average while active
 meas tran iq1 avg i(Vq1) from=1u to=4u
 meas tran iq2 avg i(Vq2) from=1u to=4u
 meas tran iq3 avg i(Vq3) from=1u to=4u
@@ -128,7 +128,7 @@ let d2 = max(pr2 - lr2, pf2 - lf2)
 let d3 = max(pr3 - lr3, pf3 - lf3)
 let droop = 1e3 * max(max(d1, d2), d3)
 let iq = 1e9 * max(max(iq1, iq2), iq3)
-let itot = -1e9 * max(it1, it3)
+let itot = -1e9 * min(it1, it3)
 let iact = -1e6 * ia2
 let tstart = 1e6 * tst
 echo "vddi_min_v = $&vmin"

@@ -1,5 +1,38 @@
-dvout_sampler
+* dvout_sampler: samples the change of VOUT on node Y, and makes VREF
 .subckt dvout_sampler VOUT Y VREF RST_S VDDI VSS
-R1 Y VSS 1e9
-R2 VREF VSS 1e9
+
+* series stack VOUT to Y: 1.2 pF each, 0.40 pF in all; each MIM holds a third of VOUT
+XCS1 VOUT n1 sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
+XCS2 n1 n2 sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
+XCS3 n2 Y sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
+* C_Y: gain 0.8 with the parasitics at Y
+XCY Y VSS sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+
+* DC definition of n1 and n2: twelve diode-connected thick-oxide pfets from VOUT to VSS,
+* each in its own n-well at its source, so the chain splits VOUT in equal thirds like the stack.
+* About 1 V and a few nA per device at VOUT = 12 V; far below that it only leaks.
+XD1 d1 d1 VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XD2 d2 d2 d1 d1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XD3 d3 d3 d2 d2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XD4 n1 n1 d3 d3 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XD5 d5 d5 n1 n1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XD6 d6 d6 d5 d5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XD7 d7 d7 d6 d6 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XD8 n2 n2 d7 d7 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XD9 d9 d9 n2 n2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XD10 d10 d10 d9 d9 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XD11 d11 d11 d10 d10 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XD12 VSS VSS d11 d11 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* reset switch: Y to VREF while RST_S is high
+XSW Y RST_S VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Y clamp: gate on VDDI, so it conducts only when VDDI is absent and holds Y near 1.2 V;
+* off by 0.9 V of gate drive in normal operation
+XCL VSS VDDI Y Y sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* VREF = VDDI/2: two diode-connected pfets, wells at their sources, a few nA
+XR1 VREF VREF VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XR2 VSS VSS VREF VREF sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* VREF decap, 2 pF of gate
+XCR VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends dvout_sampler

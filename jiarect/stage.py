@@ -26,6 +26,7 @@ class Settled:
     mid: float           # mean of the divider's middle node minus DCIN
     current: float       # mean DC output current, A
     drift: float         # residual drift at the last preset, V/s
+    junction: float = 0.0  # mean current from DNW into the wells, A
 
     @property
     def gap(self):
@@ -49,7 +50,7 @@ Vdnw dnw 0 {dnw}
 X1 rf din dout dnw 0 sbg_stage
 .ic v(x1.g)={gate} v(x1.n1)={n1} v(x1.xcore.mid)={mid}
 .options reltol=1e-5 gmin={gmin}
-.save v(x1.g) v(x1.n1) v(x1.xcore.mid) i(Vout) i(Vin)
+.save v(x1.g) v(x1.n1) v(x1.xcore.mid) i(Vout) i(Vin) i(Vdnw)
 .control
 set num_threads=1
 tran 5p {tstop} 0 5p uic
@@ -59,6 +60,7 @@ tran 5p {tstop} 0 5p uic
         ("n1m", f"avg v(x1.n1) from={b0} to={b1}"),
         ("midm", f"avg v(x1.xcore.mid) from={b0} to={b1}"),
         ("iout", f"avg i(Vout) from={b0} to={b1}"),
+        ("idnw", f"avg i(Vdnw) from={b0} to={b1}"),
     ])}
 .endc
 .end
@@ -68,7 +70,7 @@ tran 5p {tstop} 0 5p uic
 def probe(gate, vpk, step, name, **kw):
     tstop = kw.get("tstop", 400e-9)
     log = spice.run(deck(gate, vpk, step, **kw), name)
-    got = spice.printed(log, ["ga", "gb", "n1m", "midm", "iout"])
+    got = spice.printed(log, ["ga", "gb", "n1m", "midm", "iout", "idnw"])
     span = (tstop - CYCLES * spice.PERIOD) - (START + CYCLES * spice.PERIOD)
     got["drift"] = (got["gb"] - got["ga"]) / span
     return got
@@ -76,31 +78,59 @@ def probe(gate, vpk, step, name, **kw):
 
 def settle(vpk, step, vin=0.0, dnw=None, gmin=1e-12, guess=None, name="stage", iterations=3,
            tstop=400e-9):
-    """Settled gate bias of one stage; relative to DCIN."""
-    guess = vin + (step + 0.25 if guess is None else guess)
-    lo, hi = guess - 0.05, guess + 0.05
+    """Settled gate bias of one stage, relative to DCIN.
+
+    The drift of g falls as g rises through the settled point, so we first bracket the point
+    between a preset that drifts up and one that drifts down, then close in by secant steps,
+    two presets a time.
+    """
+    centre = vin + (step + 0.25 if guess is None else guess)
+    seen = []
     pool = ThreadPoolExecutor(2)
-    best = None
-    for iteration in range(iterations):
-        jobs = [pool.submit(probe, g, vpk, step, f"{name}_{iteration}{tag}", vin=vin, dnw=dnw,
+    count = [0]
+
+    def pair(low, high):
+        jobs = [pool.submit(probe, g, vpk, step, f"{name}_{count[0]}{tag}", vin=vin, dnw=dnw,
                             gmin=gmin, tstop=tstop)
-                for g, tag in ((lo, "a"), (hi, "b"))]
-        a, b = (job.result() for job in jobs)
-        if a["drift"] == b["drift"]:
-            raise spice.SimulationError(f"{name}: drift does not depend on the gate preset")
-        tau = (b["gb"] - a["gb"]) / (a["drift"] - b["drift"])
-        if tau <= 0:
-            # outside the linear region: move toward the side whose drift points at the other
-            shift = 0.1 if a["drift"] > 0 and b["drift"] > 0 else -0.1
-            lo, hi = lo + shift, hi + shift
-            continue
-        target = a["gb"] + a["drift"] * tau
-        closer = a if abs(a["drift"]) < abs(b["drift"]) else b
-        best = Settled(vpk, step, target - vin, tau, closer["n1m"] - vin, closer["midm"] - vin,
-                       closer["iout"], closer["drift"])
-        width = max(0.004, min(0.03, abs(hi - lo) / 4))
-        lo, hi = target - width, target + width
+                for g, tag in ((low, "a"), (high, "b"))]
+        count[0] += 1
+        seen.extend(job.result() for job in jobs)
+
+    def bracket():
+        ups = [p for p in seen if p["drift"] > 0]
+        downs = [p for p in seen if p["drift"] <= 0]
+        if not ups or not downs:
+            return None
+        return max(ups, key=lambda p: p["gb"]), min(downs, key=lambda p: p["gb"])
+
+    pair(centre - 0.05, centre + 0.05)
+    for _ in range(6):
+        if bracket():
+            break
+        if all(p["drift"] > 0 for p in seen):
+            top = max(p["gb"] for p in seen)
+            pair(top + 0.1, top + 0.2)
+        else:
+            bottom = min(p["gb"] for p in seen)
+            pair(bottom - 0.2, bottom - 0.1)
+    else:
+        pool.shutdown()
+        raise spice.SimulationError(f"{name}: no preset of g drifts both ways near {centre:.3f} V")
+    width = 0.02
+    for _ in range(iterations):
+        up, down = bracket()
+        target = up["gb"] + up["drift"] * (down["gb"] - up["gb"]) / (up["drift"] - down["drift"])
+        if abs(down["gb"] - up["gb"]) < 0.004:
+            break
+        width = min(width, abs(down["gb"] - up["gb"]) / 4)
+        pair(target - width, target + width)
+        width /= 3
     pool.shutdown()
-    if best is None:
-        raise spice.SimulationError(f"{name}: no settled gate bias found near {guess:.3f} V")
-    return best
+    up, down = bracket()
+    if up["gb"] >= down["gb"]:
+        raise spice.SimulationError(f"{name}: the drift of g does not fall as g rises")
+    tau = (down["gb"] - up["gb"]) / (up["drift"] - down["drift"])
+    target = up["gb"] + up["drift"] * tau
+    closer = min(seen, key=lambda p: abs(p["gb"] - target))
+    return Settled(vpk, step, target - vin, tau, closer["n1m"] - vin, closer["midm"] - vin,
+                   closer["iout"], closer["drift"], -closer["idnw"])

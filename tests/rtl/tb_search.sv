@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 package search_bench_pkg;
-  typedef enum int {CURVE, FLAT, STUCK_LOW, STUCK_HIGH} mode_t;
+  typedef enum int {CURVE, FLAT, STUCK_LOW, STUCK_HIGH, PATTERN} mode_t;
 endpackage
 
 // Behavioural VOUT(code), sampler and comparator around one search
@@ -23,6 +23,7 @@ module search_plant
   real   curvature_mv = 3.0;
   real   offset_mv    = 0.0;
   real   tau_ns       = 1000.0;
+  bit    verdicts[$];
 
   real     v_from;
   real     v_to;
@@ -62,6 +63,7 @@ module search_plant
     case (mode)
       STUCK_LOW:  cmp = 1'b0;
       STUCK_HIGH: cmp = 1'b1;
+      PATTERN:    cmp = verdicts.size() != 0 ? verdicts.pop_front() : 1'b0;
       default:    cmp = vout_now() - v_held + offset_mv > 0.0;
     endcase
   end
@@ -81,6 +83,10 @@ module search_harness
   localparam int MAX_STEPS = 16;
   localparam int QUIET     = 20;
   localparam int FAR_RAIL  = (START_CODE == 15) ? 0 : 15;
+
+  // end of the verdict pattern of benches/search_cosim_check.sp from start code 8
+  localparam int PATTERN_END   = 6;
+  localparam int PATTERN_STEPS = 5;
 
   logic       rst_n = 1'b1;
   logic       cmp;
@@ -278,6 +284,9 @@ module search_harness
       end
       STUCK_LOW:  check(result == START_CODE, "cmp low must end at the start code");
       STUCK_HIGH: check(result == FAR_RAIL, "cmp high must end at the far rail");
+      PATTERN:    check(result == PATTERN_END && steps == PATTERN_STEPS,
+                        $sformatf("pattern must end at %0d after %0d steps", PATTERN_END,
+                                  PATTERN_STEPS));
       default:
         if (offset_mv > 0.0) check(result == FAR_RAIL, "flat, positive offset: not at the far rail");
         else check(result == START_CODE, "flat must end at the start code");
@@ -331,6 +340,12 @@ module search_harness
       run_case("flat", FLAT, START_CODE, 3.0, offsets[o], 1000.0);
     run_case("cmp-stuck-low", STUCK_LOW, START_CODE, 3.0, 0.0, 1000.0);
     run_case("cmp-stuck-high", STUCK_HIGH, START_CODE, 3.0, 0.0, 1000.0);
+
+    // trial worse, back at the start (ignored), two better, one worse
+    if (START_CODE == 8) begin
+      plant.verdicts = '{1'b0, 1'b1, 1'b1, 1'b1, 1'b0};
+      run_case("cosim-pattern", PATTERN, START_CODE, 3.0, 0.0, 1000.0);
+    end
   endtask
 
 endmodule

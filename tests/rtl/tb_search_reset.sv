@@ -41,8 +41,12 @@ module reset_harness #(
 
   // sampled every 50 ns and at every output event, once reset has been asserted
   task automatic sample();
+    logic [7:0] outputs;
+
+    // Icarus 13 reports any concatenation as unknown, so the outputs are packed first.
+    outputs = {code, done, rst_s, az, stb};
     samples++;
-    if ($isunknown({code, done, rst_s, az, stb})) begin
+    if ($isunknown(outputs)) begin
       unknowns++;
       if (unknowns <= 10)
         $display("unknown output: start %0d wait %0d at %0t ns: code %b done %b rst_s %b az %b stb %b",
@@ -90,8 +94,8 @@ module reset_harness #(
     repeat (2) @(posedge clk);
     #700 rst_n = 1'b1;
     cmp = 1'bx;
-    repeat (WAIT_CYCLES + 4) @(posedge clk);
-    wait (stb === 1'b1);
+    repeat (WAIT_CYCLES + 2) @(posedge clk);
+    wait (stb === 1'b1 || done === 1'b1);
     #100 rst_n = 1'b0;
     repeat (2) @(posedge clk);
     #700 rst_n = 1'b1;

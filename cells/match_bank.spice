@@ -1,0 +1,34 @@
+* match_bank: shunt arm of the L-match, fixed MIM plus four binary-weighted switched MIMs
+.subckt match_bank RFIN D0 D1 D2 D3 VDDI VSS
+* fixed part; with the off branches and the rectifier it sets the code-0 end of the span
+XCFIX RFIN VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+
+* bit branches: 66 fF unit (about 60 fF net step after the off residue), switch 8 um a unit for Q near 45
+XC0 RFIN p0 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+XS0 p0 D0 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XC1 RFIN p1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XS1 p1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XC2 RFIN p2 sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
+XS2 p2 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XC3 RFIN p3 sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
+XS3 p3 D3 VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+
+* off plates held near VDDI/2 so the switch junctions stay reverse-biased through the RF swing
+XI0 D0 VSS VSS VDDI VDDI h0 sky130_fd_sc_hd__inv_1
+XI1 D1 VSS VSS VDDI VDDI h1 sky130_fd_sc_hd__inv_1
+XI2 D2 VSS VSS VDDI VDDI h2 sky130_fd_sc_hd__inv_1
+XI3 D3 VSS VSS VDDI VDDI h3 sky130_fd_sc_hd__inv_1
+* weak pass devices, some MOhm, far above the plate's RF impedance
+XH0 vh h0 p0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH1 vh h1 p1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH2 vh h2 p2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XH3 vh h3 p3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* VDDI/2 from four stacked diodes in weak inversion, a few nA
+XV1 VDDI VDDI v1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XV2 v1 v1 vh VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XV3 vh vh v3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XV4 v3 v3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* holds vh against the charge that the pass devices return each cycle
+XCVH vh VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+.ends match_bank

@@ -1,0 +1,93 @@
+"""Sources, loads and presets around jiarect_analog for the RF benches."""
+import math
+from dataclasses import dataclass, field
+
+from . import preset, spice
+
+SOURCE_R = 50.0
+SOURCE_PEAK = math.sqrt(8 * SOURCE_R * 1e-3)   # 0 dBm available
+L_EXT = 18.5e-9
+L_Q = 8.0
+L_BOND = 1.0e-9
+R_BOND = 0.15
+C_PAD = 150e-15
+R_RAIL = 100.0
+R_CLOCK = 1e3
+CLOCK_PERIOD = 1e-6 / (1 + 100e-6)
+
+
+@dataclass
+class Setup:
+    rload: float = 100e3
+    code: int = 8
+    l_scale: float = 1.0
+    vdd: float = 1.8
+    rf_scale: float = 1.0           # source amplitude relative to 0 dBm
+    rf_delay: float = 0.0
+    logic: str = "sources"          # 'sources': D, RST_S, AZ, STB from the bench; 'cosim': lines given
+    logic_lines: str = ""
+    extra: str = ""
+    presets: dict = field(default_factory=dict)
+
+
+def rf_source(setup):
+    l_ext = L_EXT * setup.l_scale
+    r_loss = 2 * math.pi * spice.FREQ * l_ext / L_Q
+    amp = SOURCE_PEAK * setup.rf_scale
+    return f"""* 0 dBm from 50 Ohm, L_ext of Q 8, bond wire and pad
+Vrf rfs 0 dc 0 sin(0 {amp:.6f} {spice.FREQ} {setup.rf_delay})
+Rsrc rfs port {SOURCE_R}
+Lext port lx {l_ext:.6e}
+Rext lx lb {r_loss:.4f}
+Lbond lb lp {L_BOND}
+Rbond lp RFIN {R_BOND}
+Cpad RFIN 0 {C_PAD}
+"""
+
+
+def rails(setup):
+    return f"""* control rail and clock through their source impedances
+Vdd vdds 0 {setup.vdd}
+Rrail vdds VDD {R_RAIL}
+Vck cks 0 pulse(0 {setup.vdd} 100n 5n 5n {CLOCK_PERIOD / 2 - 5e-9:.6e} {CLOCK_PERIOD:.6e})
+Rck cks CKI {R_CLOCK}
+Cck CKI 0 2p
+"""
+
+
+def code_sources(code, vdd):
+    lines = ["* logic side of the drivers, held by the bench"]
+    for bit in range(4):
+        level = vdd if (code >> bit) & 1 else 0.0
+        lines.append(f"Vd{bit} ld{bit} 0 {level}\nRd{bit} ld{bit} D{bit} 1k")
+    lines.append(f"Vrs lrs 0 {vdd}\nRrs lrs RST_S 1k\nVaz laz 0 {vdd}\nRaz laz AZ 1k")
+    lines.append("Vst lst 0 0\nRst lst STB 1k")
+    return "\n".join(lines) + "\n"
+
+
+def top(setup):
+    logic = code_sources(setup.code, setup.vdd) if setup.logic == "sources" else setup.logic_lines
+    return f"""{rf_source(setup)}
+{rails(setup)}
+{logic}
+Xtop RFIN VOUT VDD 0 CKI CK RSTN CMP D0 D1 D2 D3 RST_S AZ STB jiarect_analog
+Rload VOUT 0 {setup.rload}
+"""
+
+
+def includes():
+    return (spice.header()
+            + f".include {spice.ROOT}/cells/sbg_rectifier.spice\n"
+            + f".include {spice.ROOT}/cells/jiarect_analog.spice\n")
+
+
+def rf_presets(vout, settled, code, vddi=1.75):
+    """Presets of the RF path: rectifier from the settled stage, bank plates, output stack."""
+    entries = preset.rectifier("xtop.xrect", vout, settled)
+    entries["VOUT"] = vout
+    entries["xtop.co1"] = 2 * vout / 3
+    entries["xtop.co2"] = vout / 3
+    for bit in range(4):
+        entries[f"xtop.xbank.p{bit}"] = 0.0 if (code >> bit) & 1 else vddi / 2
+    entries["xtop.xbank.vh"] = vddi / 2
+    return entries
