@@ -1,5 +1,7 @@
 """Sources, loads and presets around jiarect_analog for the RF benches."""
 import math
+import os
+from pathlib import Path
 from dataclasses import dataclass, field
 
 from . import preset, spice
@@ -76,7 +78,12 @@ Rload VOUT 0 {setup.rload}
 
 
 def includes():
+    # kit standard cells that the top uses and no listed cell does
+    cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not cells.is_file():
+        raise spice.SimulationError(f"missing kit standard cells {cells}")
     return (spice.header()
+            + f".include {cells}\n"
             + f".include {spice.ROOT}/cells/sbg_rectifier.spice\n"
             + f".include {spice.ROOT}/cells/jiarect_analog.spice\n")
 

@@ -30,12 +30,16 @@ def _check(time, *signals):
 
 def available_power(source_peak, source_resistance):
     """Power that a sine source of this open-circuit peak gives a matched load."""
+    if not (math.isfinite(source_peak) and math.isfinite(source_resistance)):
+        raise MeasurementError("source peak and resistance must be finite")
     if source_resistance <= 0:
         raise MeasurementError("source resistance must be positive")
     return source_peak ** 2 / (8.0 * source_resistance)
 
 
 def efficiency_pct(load_power, available):
+    if not (math.isfinite(load_power) and math.isfinite(available)):
+        raise MeasurementError("powers must be finite")
     if available <= 0:
         raise MeasurementError("available power must be positive")
     return 100.0 * load_power / available
@@ -45,12 +49,20 @@ def window(time, freq, cycles, end=None):
     """Start and end of the last whole number of cycles ending at `end`."""
     end = time[-1] if end is None else end
     start = end - cycles / freq
-    if start < time[0] - 1e-15:
-        raise MeasurementError(f"the waveform is shorter than {cycles} cycles")
+    _inside(time, start, end)
     return start, end
 
 
+def _inside(time, start, end):
+    slack = 1e-6 * (time[-1] - time[0])
+    if not start < end:
+        raise MeasurementError("a window must start before it ends")
+    if start < time[0] - slack or end > time[-1] + slack:
+        raise MeasurementError("the window reaches past the waveform")
+
+
 def _integral(time, signal, start, end):
+    _inside(time, start, end)
     grid = np.concatenate(([start], time[(time > start) & (time < end)], [end]))
     values = np.interp(grid, time, signal)
     return _trapezoid(values, grid)
@@ -116,6 +128,8 @@ def largest_pair(waves, devices):
 def drift_pct(time, signal, freq, cycles):
     """Change of the whole-cycle mean from the start to the end of the record, in percent."""
     time, (signal,) = _check(time, signal)
+    if time[-1] - time[0] < 2 * cycles / freq:
+        raise MeasurementError(f"the record is shorter than twice {cycles} cycles")
     first = mean(time, signal, time[0], time[0] + cycles / freq)
     last = mean(time, signal, time[-1] - cycles / freq, time[-1])
     if first == 0:
@@ -127,6 +141,8 @@ def drift_rate(time, signal, freq, cycles):
     """Slope between whole-cycle means at the start and at the end of the record."""
     time, (signal,) = _check(time, signal)
     span = cycles / freq
+    if time[-1] - time[0] < 2 * span:
+        raise MeasurementError(f"the record is shorter than twice {cycles} cycles")
     first = mean(time, signal, time[0], time[0] + span)
     last = mean(time, signal, time[-1] - span, time[-1])
     return (last - first) / (time[-1] - time[0] - span)

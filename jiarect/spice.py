@@ -50,8 +50,9 @@ def run(deck, name, timeout=3600):
     log = proc.stdout + proc.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines()
-           if re.search(r"\berror\b|singular|timestep too small|aborted", line, re.I)
-           and "no error" not in line.lower()]
+           if (re.search(r"\berror\b|singular|timestep too small|aborted", line, re.I)
+               and "no error" not in line.lower())
+           or (re.search(r"ignored", line, re.I) and "redefinition" not in line.lower())]
     if proc.returncode != 0 or bad:
         raise SimulationError(f"{name}: ngspice failed: {'; '.join(bad[:3]) or proc.returncode}")
     return log
@@ -81,9 +82,13 @@ def read_wrdata(path, names):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as exc:
         raise SimulationError(f"garbled waveform file {path}: {exc}") from exc
-    if data.shape[1] != 2 * len(names) or data.shape[0] < 2:
+    if data.shape[0] < 2:
+        raise SimulationError(f"waveform file {path} has fewer than two rows")
+    if data.shape[1] != 2 * len(names):
         raise SimulationError(f"waveform file {path} has {data.shape[1]} columns, "
                               f"expected {2 * len(names)}")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"waveform file {path} holds a value that is not finite")
     out = {"time": data[:, 0]}
     for index, name in enumerate(names):
         out[name] = data[:, 2 * index + 1]
@@ -96,7 +101,10 @@ def printed(log, names):
     for line in log.splitlines():
         match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
         if match and match.group(1) in names:
-            out[match.group(1)] = float(match.group(2))
+            try:
+                out[match.group(1)] = float(match.group(2))
+            except ValueError as exc:
+                raise SimulationError(f"unreadable value in {line.strip()!r}") from exc
     missing = [name for name in names if name not in out]
     if missing:
         raise SimulationError(f"simulation printed no value for {', '.join(missing)}")

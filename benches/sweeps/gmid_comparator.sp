@@ -23,6 +23,11 @@ Vt2 t2 0 0
 Vt3 t3 0 0
 Vt4 t4 0 0
 Vt5 t5 0 0
+* latch input and preamplifier candidates: low-Vt pfet at L = 0.35, high-Vt pfet at L = 1
+XP6 dp gp t6 t6 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP7 dp gp t7 t7 sky130_fd_pr__pfet_01v8_hvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Vt6 t6 0 0
+Vt7 t7 0 0
 .control
 set num_threads=1
 dc Vgn 0 1.2 0.005
@@ -31,16 +36,18 @@ let in050 = i(Vs2)
 let in100 = i(Vs3)
 let in200 = i(Vs4)
 let in400 = i(Vs5)
-let ip015 = i(Vdp) - i(Vt2) - i(Vt3) - i(Vt4) - i(Vt5)
+let ip015 = i(Vdp) - i(Vt2) - i(Vt3) - i(Vt4) - i(Vt5) - i(Vt6) - i(Vt7)
 let ip050 = -i(Vt2)
 let ip100 = -i(Vt3)
 let ip200 = -i(Vt4)
 let ip400 = -i(Vt5)
+let iplvt = -i(Vt6)
+let iphvt = -i(Vt7)
 let gmid_n050 = deriv(in050)/in050
 let gmid_n200 = deriv(in200)/in200
 let gmid_p050 = deriv(ip050)/ip050
 let gmid_p200 = deriv(ip200)/ip200
-wrdata gmid_comparator_id.txt in015 in050 in100 in200 in400 ip015 ip050 ip100 ip200 ip400
+wrdata gmid_comparator_id.txt in015 in050 in100 in200 in400 ip015 ip050 ip100 ip200 ip400 iplvt iphvt
 * Vgs at 50 nA/um: the preamplifier's trip point
 meas dc vgs_n2_50n find v(gn) when in200=50n
 meas dc vgs_p2_50n find v(gn) when ip200=50n

@@ -1,5 +1,6 @@
 gm/ID sweep: thick-oxide and native devices, body at source, Vds = 1 V
-* ID/W at a swept Vgs for the rail, reset and clock-input candidates; Vth taken at 10 nA x W/L
+* ID at a swept Vgs for the rail, reset and clock-input candidates; Vth taken at 10 nA x W/L;
+* the native 5 V device's current at Vgs = 0 is the reset detector's reference current (per W/L = 1)
 Vd d 0 1
 Vg g 0 0
 XNT d g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -16,14 +17,19 @@ let int = -i(Vd) - i(Vs3) - i(Vs5)
 let in3 = i(Vs3)
 let in5 = i(Vs5)
 let ip = i(Vdp)
-wrdata devices_id.txt int in3 in5 ip
+let gmid_nt = deriv(ln(abs(int) + 1e-18)) / deriv(v(g))
+let gmid_p = deriv(ln(abs(ip) + 1e-18)) / deriv(v(g))
+wrdata devices_id.txt int in3 in5 ip gmid_nt gmid_p
 meas dc vt_nt find v(g) when int=10n
 meas dc vt_n3 find v(g) when in3=11.1n
 meas dc vt_n5 find v(g) when in5=10n
 meas dc vt_p find v(g) when ip=10n
+meas dc in5_0 find in5 at=0
+let in5_0na = 1e9 * in5_0
 echo "vth_nfet_g5_v = $&vt_nt"
 echo "vth_nvt33_v = $&vt_n3"
 echo "vth_nvt50_v = $&vt_n5"
 echo "vth_pfet_g5_v = $&vt_p"
+echo "nvt50_id_vgs0_na = $&in5_0na"
 .endc
 .end

@@ -1,32 +1,30 @@
-gm/ID sweep: rail follower candidates, source at 1.7 V with the body at VSS
-* Id(Vgs) for W = 10 (L = 0.9 native 3.3 V, else 1) at Vds = 0.2 V, Vsb = 1.7 V: native 3.3 V, native 5 V, thick-oxide
-.param vs=1.7
-Vd d 0 {vs+0.2}
-Vg g 0 {vs}
-Vs s 0 {vs}
-XN3 d g s 0 sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=21 ps=21
-XN5 d g s2 0 sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=21 ps=21
-XTK d g s3 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=21 ps=21
-Vs2 s2 0 {vs}
-Vs3 s3 0 {vs}
+gm/ID sweep: rail follower (native 3.3 V, W = 40, L = 0.9) and gate clamp (two thick NMOS diodes, W = 0.42, L = 20)
+* Follower: source held at 1.6 V with the body at VSS (its place in vddi), Vds = 0.3 V, Vgs swept.
+* Clamp: a forced current into the two-diode stack (upper diode body at its source), voltage read back.
+Vd d 0 1.9
+Vg g 0 1.6
+Vs s 0 1.6
+XF d g s 0 sky130_fd_pr__nfet_03v3_nvt w=40 l=0.9 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Ic 0 c 10n
+XC1 c c c1 c1 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC2 c1 c1 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .control
-dc Vg 0.8 2.7 0.005
-let id3 = i(Vs)
-let id5 = i(Vs2)
-let idt = i(Vs3)
-let vgs = v(g) - 1.7
-wrdata follower_id.txt vgs id3 id5 idt
-meas dc vgs3_100n find vgs when id3=100n
-meas dc vgs5_100n find vgs when id5=100n
-meas dc vgst_100n find vgs when idt=100n
-meas dc vgs3_1u find vgs when id3=1u
-meas dc vgs5_1u find vgs when id5=1u
-meas dc vgst_1u find vgs when idt=1u
-echo "vgs_nvt33_100n_v = $&vgs3_100n"
-echo "vgs_nvt50_100n_v = $&vgs5_100n"
-echo "vgs_g5_100n_v = $&vgst_100n"
-echo "vgs_nvt33_1u_v = $&vgs3_1u"
-echo "vgs_nvt50_1u_v = $&vgs5_1u"
-echo "vgs_g5_1u_v = $&vgst_1u"
+set num_threads=1
+dc Vg 1.2 2.2 0.002
+let id = i(Vs)
+let vgs = v(g) - 1.6
+let gmid = deriv(ln(abs(id) + 1e-15)) / deriv(v(g))
+wrdata follower_gmid.txt vgs id gmid
+meas dc vgs_30n find vgs when id=30n
+meas dc vgs_750n find vgs when id=750n
+meas dc gmid_750n find gmid when id=750n
+dc Ic 1n 1u 1n
+meas dc vc_10n find v(c) at=10n
+meas dc vc_40n find v(c) at=40n
+echo "follower_vgs_30na_v = $&vgs_30n"
+echo "follower_vgs_750na_v = $&vgs_750n"
+echo "follower_gmid_750na = $&gmid_750n"
+echo "clamp_v_10na_v = $&vc_10n"
+echo "clamp_v_40na_v = $&vc_40n"
 .endc
 .end

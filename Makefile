@@ -1,0 +1,36 @@
+# jiarect: build, test and sign off
+PYTHON ?= python3
+CONFIG := signoff/jiarect.toml
+VVP := build/rtl/search_w2_s8.vvp build/rtl/search_w2_s5.vvp build/rtl/search_w2_s4.vvp \
+       build/rtl/search_w2_s3.vvp build/rtl/search_w2_s6.vvp build/rtl/search_w2_s7.vvp \
+       build/rtl/search_w2_s2.vvp build/rtl/search_w2_s1.vvp build/rtl/search_w2_s0.vvp \
+       build/rtl/search_w2_s9.vvp build/rtl/search_w2_s10.vvp build/rtl/search_w2_s11.vvp \
+       build/rtl/search_w2_s12.vvp build/rtl/search_w16_s8.vvp
+
+.PHONY: all rtl test signoff startup plots clean
+
+all: rtl
+
+rtl: $(VVP)
+
+# one compiled logic per wait and start code, for d_cosim
+build/rtl/search_w%.vvp: rtl/jiarect_search.sv tests/rtl/search_cosim_top.sv
+	mkdir -p $(@D)
+	w='$*'; iverilog -g2012 -s search_cosim_top -P search_cosim_top.WAIT_CYCLES=$${w%_s*} \
+	  -P search_cosim_top.START_CODE=$${w#*_s} -o $@ $^
+
+test: rtl
+	bash tests/rtl/run.sh
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+startup: rtl
+	signoff sim $(CONFIG) startup --corner tt
+
+plots: rtl
+	$(PYTHON) docs/plots.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""startup: whole circuit at 0 dBm into 100 kOhm, own search from reset, then settled figures."""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from jiarect import bench, measure, operate, search, spice  # noqa: E402
+
+RLOAD = 100e3
+START = 8
+WAIT = 2
+
+
+def figures(setup, point, name):
+    waves, drift, shift, ok = operate.settled_window(setup, point, name=name)
+    time = waves["time"]
+    end = time[-1]
+    start = end - operate.WINDOW_CYCLES * spice.PERIOD
+    vout = measure.mean(time, waves["VOUT"], start, end)
+    load = measure.mean(time, waves["VOUT"] ** 2, start, end) / setup.rload
+    available = measure.available_power(bench.SOURCE_PEAK, bench.SOURCE_R)
+    s11, _ = measure.reflection_db(time, waves["port"], waves["i_port"], spice.FREQ,
+                                   operate.WINDOW_CYCLES)
+    return {"vout": vout, "eff": measure.efficiency_pct(load, available), "s11": s11,
+            "drift": drift, "shift": shift, "ok": ok}
+
+
+def main():
+    codes = [int(c) for c in os.environ.get("JIARECT_EXTRA_CODES", "").split(",") if c]
+    first = operate.find(bench.Setup(rload=RLOAD, code=START), name="op_start")
+    result = search.run(first, START, rload=RLOAD, wait=WAIT)
+    print(f"search: codes {result['history']}, done {int(result['done'])}, "
+          f"{result['strobes']} decisions, {result['time'] * 1e6:.1f} us", file=sys.stderr)
+    if not result["done"]:
+        print("startup: the search did not finish", file=sys.stderr)
+        return 1
+    final = result["final"]
+    setup = bench.Setup(rload=RLOAD, code=final)
+    point = operate.find(setup, vout=first.vout, vpk=first.vpk, name="op_final")
+    got = figures(setup, point, "window")
+    print(f"code = {final}")
+    print(f"done = {int(result['done'])}")
+    print(f"search_us = {result['time'] * 1e6:.3f}")
+    print(f"vout_drift_pct = {got['drift']:.4f}")
+    print(f"bias_shift_mv = {got['shift'] * 1e3:.3f}")
+    if not got["ok"]:
+        print("startup: not settled over the window; no figure printed", file=sys.stderr)
+        return 1
+    print(f"vout_v = {got['vout']:.4f}")
+    print(f"eff_pct = {got['eff']:.3f}")
+    print(f"s11_db = {got['s11']:.3f}")
+    for code in codes:
+        other = bench.Setup(rload=RLOAD, code=code)
+        extra = figures(other, operate.find(other, vout=point.vout, vpk=point.vpk,
+                                            name=f"op_code{code}"), f"window{code}")
+        if extra["ok"]:
+            print(f"eff_code{code}_pct = {extra['eff']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        print(f"startup: {error}", file=sys.stderr)
+        sys.exit(2)
