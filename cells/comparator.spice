@@ -33,42 +33,40 @@ XL18 VBN VSS cb17 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=
 XBN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * preamplifier, side A: common source, zeroed by tying OA to XA while AZ is high
-XPA OA XA VDDI VDDI sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPA OA XA VDDI VDDI sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLA OA VGN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XZA XA AZ OA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* pulled low once the latch has decided, so every zeroing starts alike
-XDA OA DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XZA XA AZE OA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * preamplifier, side B: common source, zeroed by tying OB to XB while AZ is high
-XPB OB XB VDDI VDDI sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPB OB XB VDDI VDDI sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLB OB VGN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XZB XB AZ OB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* pulled low once the latch has decided, so every zeroing starts alike
-XDB OB DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XZB XB AZE OB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * common-mode feedback: the load gates sit at VBN while AZ is high, then follow the mean of OA and OB
-XZG VGN AZ VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XZG VGN AZE VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCGA OA VGN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCGB OB VGN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
-* StrongARM latch, pmos input, strobed while STB is high
+* StrongARM latch, pmos input, strobed while STB is high; outputs reset low
 XIS STB VSS VSS VDDI VDDI STBB sky130_fd_sc_hd__inv_1
 XST TAIL STBB VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSIA P OA TAIL VDDI sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSIB Q OB TAIL VDDI sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSPA LA LB P VDDI sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSPB LB LA Q VDDI sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSNA LA LB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSNB LB LA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* reset low while STB is low
+* input pair sized for matching: about 2 mV of Vth spread each
+XSIA P OA TAIL VDDI sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSIB Q OB TAIL VDDI sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSPA LA LB P VDDI sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSPB LB LA Q VDDI sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSNA LA LB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSNB LB LA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* outputs reset low while STB is low; P and Q are not reset, so the reset only pulls OA and OB down
 XSRA LA STBB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSRB LB STBB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSRP P STBB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSRQ Q STBB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* decision flag: high only once LA and LB have split; it pulls OA and OB low after the decision
-XDN LA LB VSS VSS VDDI VDDI DONE sky130_fd_sc_hd__xor2_1
-* SR latch and output buffer; LA high sets CMP (Y above its reset level)
+* decision flag: high once LA and LB have split, cleared with STB; zeroing starts with it
+XDX LA LB VSS VSS VDDI VDDI SPLIT sky130_fd_sc_hd__xor2_1
+XDN SPLIT STB VSS VSS VDDI VDDI DONE sky130_fd_sc_hd__and2_1
+XAZ AZ DONE VSS VSS VDDI VDDI AZE sky130_fd_sc_hd__or2_1
+
+* SR latch and output buffer; LA rising sets CMP (Y above its reset level)
 XSA LB SQB VSS VSS VDDI VDDI SQ sky130_fd_sc_hd__nor2_1
 XSB LA SQ VSS VSS VDDI VDDI SQB sky130_fd_sc_hd__nor2_1
 XOB SQ VSS VSS VDDI VDDI CMP sky130_fd_sc_hd__buf_1

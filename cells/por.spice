@@ -7,7 +7,7 @@ XDW m VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=30e-12 perim=22e-6
 XP2 x VSS m m sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * native pull-down, Vgs = 0: its current rises where the thresholds fall, so the trip holds across corners
 XN0 x VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* hysteresis: a second native switched out once released (trip down ~70 mV lower)
+* hysteresis: a second native, switched out once released (trip down about 80 mV lower)
 XN3 x VSS h VSS sky130_fd_pr__nfet_05v0_nvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XS h xb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * first inverter on VDD: low threshold (strong NMOS) since x rises only to VDD - Vgs_n

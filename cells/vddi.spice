@@ -5,7 +5,7 @@ XP1 g1 VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 
 XP2 g2 VSS g1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP3 g3 VSS g2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP4 G VSS g3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* gate clamp: two long thick NMOS diodes; lower at slow-cold, higher at fast-hot than VDD needs
+* gate clamp: two long thick NMOS diodes, about 1.8 V at ff_hot and 1.9 V at ss_cold
 XC1 G G c1 c1 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XC2 c1 c1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * XC1 sits in its own p-well (body at c1) inside a deep n-well at VDD

@@ -17,8 +17,8 @@ let int = -i(Vd) - i(Vs3) - i(Vs5)
 let in3 = i(Vs3)
 let in5 = i(Vs5)
 let ip = i(Vdp)
-let gmid_nt = deriv(ln(abs(int) + 1e-18)) / deriv(v(g))
-let gmid_p = deriv(ln(abs(ip) + 1e-18)) / deriv(v(g))
+let gmid_nt = deriv(int) / int
+let gmid_p = deriv(ip) / ip
 wrdata devices_id.txt int in3 in5 ip gmid_nt gmid_p
 meas dc vt_nt find v(g) when int=10n
 meas dc vt_n3 find v(g) when in3=11.1n

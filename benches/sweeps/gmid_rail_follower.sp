@@ -13,17 +13,17 @@ set num_threads=1
 dc Vg 1.2 2.2 0.002
 let id = i(Vs)
 let vgs = v(g) - 1.6
-let gmid = deriv(ln(abs(id) + 1e-15)) / deriv(v(g))
+let gmid = deriv(id) / id
 wrdata follower_gmid.txt vgs id gmid
 meas dc vgs_30n find vgs when id=30n
 meas dc vgs_750n find vgs when id=750n
 meas dc gmid_750n find gmid when id=750n
-dc Ic 1n 1u 1n
-meas dc vc_10n find v(c) at=10n
-meas dc vc_40n find v(c) at=40n
 echo "follower_vgs_30na_v = $&vgs_30n"
 echo "follower_vgs_750na_v = $&vgs_750n"
 echo "follower_gmid_750na = $&gmid_750n"
+dc Ic 1n 1u 1n
+meas dc vc_10n find v(c) at=10n
+meas dc vc_40n find v(c) at=40n
 echo "clamp_v_10na_v = $&vc_10n"
 echo "clamp_v_40na_v = $&vc_40n"
 .endc
