@@ -26,6 +26,9 @@ Xc y vref az stb cmp vddi 0 comparator
 * the logic's input
 Ccmp cmp 0 3f
 
+* defined start for the comparator's SR latch (an operating point would leave it balanced)
+.ic v(xc.sq)=0 v(xc.sqb)={vddi}
+
 .option method=gear reltol=1e-4
 .save v(vout) v(y) v(vddi) v(cmp) i(Vsup) v(xc.oa) v(xc.ob) v(xc.xa) v(xc.xb) v(xc.yr) v(vref) v(xc.la) v(xc.lb)
 

@@ -6,10 +6,14 @@
 XSWR YR AZ VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCYR YR VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCLR VSS VDDI YR YR sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Y and YR are also tied to VREF from the decision to the end of the strobe, so the input step
+* of the last decision has settled out of the zeroing long before the next release
+XSWD Y DONE VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSWDR YR DONE VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* input coupling
-XCA Y XA sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-XCB YR XB sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* input coupling; 100 fF keeps the switch pedestal and kT/C at the preamplifier input small
+XCA Y XA sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCB YR XB sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * bias: 18 pfets of L = 20 in series, gates at VSS, so the current follows (VDDI - Vth)^2
 XL1 cb1 VSS VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -30,44 +34,60 @@ XL15 cb15 VSS cb14 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd
 XL16 cb16 VSS cb15 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XL17 cb17 VSS cb16 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XL18 VBN VSS cb17 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XBN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* preamplifier, side A: common source, zeroed by tying OA to XA while AZ is high
+* preamplifier, side A: common source, zeroed by tying OA to XA while AZE is high
 XPA OA XA VDDI VDDI sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLA OA VGN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XZA XA AZE OA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XLA OA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XZNA XA AZE OA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* output offset storage into the latch input LIA, held at VREF while AZE is high
+XCOA OA LIA sky130_fd_pr__cap_mim_m3_1 w=3.73 l=3.73
+XZLA LIA AZL VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XZMA LIA AZLB VREF VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* preamplifier, side B: common source, zeroed by tying OB to XB while AZ is high
+* preamplifier, side B: common source, zeroed by tying OB to XB while AZE is high
 XPB OB XB VDDI VDDI sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLB OB VGN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XZB XB AZE OB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XLB OB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XZNB XB AZE OB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* output offset storage into the latch input LIB, held at VREF while AZE is high
+XCOB OB LIB sky130_fd_pr__cap_mim_m3_1 w=3.73 l=3.73
+XZLB LIB AZL VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XZMB LIB AZLB VREF VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* common-mode feedback: the load gates sit at VBN while AZ is high, then follow the mean of OA and OB
-XZG VGN AZE VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCGA OA VGN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCGB OB VGN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-
-* StrongARM latch, pmos input, strobed while STB is high; outputs reset low
-XIS STB VSS VSS VDDI VDDI STBB sky130_fd_sc_hd__inv_1
-XST TAIL STBB VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* input pair sized for matching: about 2 mV of Vth spread each
-XSIA P OA TAIL VDDI sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSIB Q OB TAIL VDDI sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSPA LA LB P VDDI sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSPB LB LA Q VDDI sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSNA LA LB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSNB LB LA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* outputs reset low while STB is low; P and Q are not reset, so the reset only pulls OA and OB down
-XSRA LA STBB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSRB LB STBB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* decision flag: high once LA and LB have split, cleared with STB; zeroing starts with it
-XDX LA LB VSS VSS VDDI VDDI SPLIT sky130_fd_sc_hd__xor2_1
-XDN SPLIT STB VSS VSS VDDI VDDI DONE sky130_fd_sc_hd__and2_1
+* zeroing runs while AZ is high and again from the decision to the end of the strobe
 XAZ AZ DONE VSS VSS VDDI VDDI AZE sky130_fd_sc_hd__or2_1
+* the dummies switch after the input switches open, and the latch inputs are released last,
+* so neither disturbs XA and XB while they are still connected
+XAZI AZE VSS VSS VDDI VDDI AZEB sky130_fd_sc_hd__inv_1
+XAZD1 AZE VSS VSS VDDI VDDI AZL1 sky130_fd_sc_hd__dlygate4sd3_1
+XAZD2 AZL1 VSS VSS VDDI VDDI AZL2 sky130_fd_sc_hd__dlygate4sd3_1
+XAZD3 AZL2 VSS VSS VDDI VDDI AZL3 sky130_fd_sc_hd__dlygate4sd3_1
+XAZD4 AZL3 VSS VSS VDDI VDDI AZL sky130_fd_sc_hd__dlygate4sd3_1
+XAZLI AZL VSS VSS VDDI VDDI AZLB sky130_fd_sc_hd__inv_1
 
-* SR latch and output buffer; LA rising sets CMP (Y above its reset level)
-XSA LB SQB VSS VSS VDDI VDDI SQ sky130_fd_sc_hd__nor2_1
-XSB LA SQ VSS VSS VDDI VDDI SQB sky130_fd_sc_hd__nor2_1
+* StrongARM latch, nmos input, strobed while STB is high; precharged high
+XST TAIL STB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSIA P LIA TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSIB Q LIB TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSNA LA LB P VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSNB LB LA Q VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSPA LA LB VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSPB LB LA VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSRA LA STB VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSRB LB STB VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSRP P STB VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSRQ Q STB VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* identical inverters on LA and LB, so the latch sees the same load whatever the last decision
+XIA LA VSS VSS VDDI VDDI DA sky130_fd_sc_hd__inv_1
+XIB LB VSS VSS VDDI VDDI DB sky130_fd_sc_hd__inv_1
+
+* decision flag: high once LA and LB have split, cleared with STB
+XDX DA DB VSS VSS VDDI VDDI SPLIT sky130_fd_sc_hd__xor2_1
+XDN SPLIT STB VSS VSS VDDI VDDI DONE sky130_fd_sc_hd__and2_1
+
+* SR latch and output buffer; LB falling (DB rising) sets CMP, i.e. Y above its reset level
+XSA DA SQB VSS VSS VDDI VDDI SQ sky130_fd_sc_hd__nor2_1
+XSB DB SQ VSS VSS VDDI VDDI SQB sky130_fd_sc_hd__nor2_1
 XOB SQ VSS VSS VDDI VDDI CMP sky130_fd_sc_hd__buf_1
 .ends comparator

@@ -7,12 +7,13 @@ XM2 DCIN DCOUT n1 DCIN sky130_fd_pr__nfet_01v8_lvt w=15 l=0.35 nf=2 ad=2.18 as=4
 * pump: p-well at n1, its source while blocking
 XM1 n1 g DCOUT n1 sky130_fd_pr__nfet_01v8_lvt w=15 l=0.35 nf=2 ad=2.18 as=4.35 pd=15.58 ps=31.16
 * upper leg of the bias divider, back to back: M4 diode from DCOUT, M3 at Vgs = 0 into g
-XM4 DCOUT DCOUT mid DCIN sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4 DCOUT DCOUT mid DCIN sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * thick oxide: its high threshold lets g peak about 0.4 V above mid before M3 clips it, so the
-* settled gate sits near DCOUT; a thin-oxide M3 clipped g to DCOUT - 0.15 V and starved M1
-XM3 mid g g DCIN sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* settled gate sits above DCOUT; a thin-oxide M3 clipped g to DCOUT - 0.15 V and starved M1.
+* Width 4 keeps the gate's time constant near 150 us, so the simulator's charge error cannot move it
+XM3 mid g g DCIN sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * start-up and lower leg: lifts g to n1 - Vth within cycles, leaks g back toward n1 once settled
-XM5 n1 n1 g DCIN sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM5 n1 n1 g DCIN sky130_fd_pr__nfet_01v8 w=1.7 l=4 ad=0.49 as=0.49 pd=3.98 ps=3.98
 * isolated p-wells in the deep n-well at DNW: one at n1 for M1; one at DCIN for M2 and the bias
 * devices, whose junctions would charge mid from n1's RF peaks in n1's well
 XDW1 n1 DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=50e-12 perim=30e-6

@@ -1,19 +1,24 @@
 """One sbg_stage driven at a given swing and step: its settled gate bias.
 
-The gate node g of a stage settles over milliseconds through leakage devices, far too slowly
-to simulate. We preset g, run a few hundred RF cycles, and read its drift from the mean of g
-over whole cycles at the start and end of the window. Near the settled point the drift is
-linear in g, dg/dt = (g_settled - g) / tau, so two presets give g_settled and tau, and a
-secant step refines them. The implied shift of any preset is drift x tau, which equals the
-window's mean net current times the node's resistance to its stage output (tau = R C).
+The gate node g and the divider's middle node mid settle over milliseconds through leakage
+devices, far too slowly to simulate. The bench ties each to a DC source through 1 MOhm, which
+settles them within a microsecond and carries their mean net device current as a voltage
+across the resistor; 200 kOhm loads neither node at 915 MHz. Newton steps on the two sources
+drive both currents to zero: the node voltages are then the settled ones. Once found, the
+resistors are removed and the gate preset 20 mV either side of its settled value: its drift
+there gives its time constant, tau = R C, from which a drift in any window implies a shift.
 """
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
+import numpy as np
+
 from . import spice
 
-START = 30e-9
-CYCLES = 40
+TIE = 2e5
+FINE = (".options reltol=1e-6 vntol=1e-8 abstol=1e-14", 3e-12)
+COARSE = (".options reltol=1e-5", 5e-12)
+CYCLES = 100
 
 
 @dataclass
@@ -21,25 +26,24 @@ class Settled:
     vpk: float
     step: float
     gate: float          # settled g minus DCIN
-    tau: float           # s
+    tau: float           # time constant of g, s
     n1: float            # mean of n1 minus DCIN
-    mid: float           # mean of the divider's middle node minus DCIN
+    mid: float           # settled mid minus DCIN
     current: float       # mean DC output current, A
-    drift: float         # residual drift at the last preset, V/s
-    junction: float = 0.0  # mean current from DNW into the wells, A
+    junction: float      # mean current from DNW into the wells, A
+    resistance: float    # incremental resistance of g to its stage output, Ohm
 
     @property
     def gap(self):
         return self.step - self.gate
 
 
-def deck(gate, vpk, step, vin=0.0, dnw=None, tstop=400e-9, gmin=1e-12, mid=None, n1=None):
+def _deck(vpk, step, vin, dnw, gmin, tstop, gate, mid, n1, tied, numerics):
     dnw = vin + step if dnw is None else dnw
-    mid = vin + step - 0.15 if mid is None else mid
-    n1 = vin + 0.2 if n1 is None else n1
     period = spice.PERIOD
-    a0, a1 = START, START + CYCLES * period
     b0, b1 = tstop - CYCLES * period, tstop
+    a0, a1 = b0 - CYCLES * period, b0
+    ties = f"Vtg tg 0 {gate}\nRtg tg x1.g {TIE}\n" if tied else ""
     return f"""one self-biased-gate stage at a fixed swing and step
 {spice.header()}
 Vrf rfs 0 dc 0 sin(0 {vpk} {spice.FREQ})
@@ -48,89 +52,100 @@ Vin din 0 {vin}
 Vout dout 0 {vin + step}
 Vdnw dnw 0 {dnw}
 X1 rf din dout dnw 0 sbg_stage
-.ic v(x1.g)={gate} v(x1.n1)={n1} v(x1.xcore.mid)={mid}
-.options reltol=1e-5 gmin={gmin}
-.save v(x1.g) v(x1.n1) v(x1.xcore.mid) i(Vout) i(Vin) i(Vdnw)
+{ties}.ic v(x1.g)={gate} v(x1.n1)={n1} v(x1.xcore.mid)={mid}
+{numerics[0]} gmin={gmin}
+.save v(x1.g) v(x1.n1) v(x1.xcore.mid) i(Vout) i(Vdnw)
 .control
 set num_threads=1
-tran 5p {tstop} 0 5p uic
+tran 10p {tstop} 0 {numerics[1]} uic
 {spice.measures([
         ("ga", f"avg v(x1.g) from={a0} to={a1}"),
         ("gb", f"avg v(x1.g) from={b0} to={b1}"),
+        ("mb", f"avg v(x1.xcore.mid) from={b0} to={b1}"),
         ("n1m", f"avg v(x1.n1) from={b0} to={b1}"),
-        ("midm", f"avg v(x1.xcore.mid) from={b0} to={b1}"),
         ("iout", f"avg i(Vout) from={b0} to={b1}"),
         ("idnw", f"avg i(Vdnw) from={b0} to={b1}"),
     ])}
+let tie_pa = ({gate} - gb) / {TIE} * 1e12
+let drift_uv = (gb - ga) * 1e6
+print tie_pa drift_uv
 .endc
 .end
 """
 
 
-def probe(gate, vpk, step, name, **kw):
-    tstop = kw.get("tstop", 400e-9)
-    log = spice.run(deck(gate, vpk, step, **kw), name)
-    got = spice.printed(log, ["ga", "gb", "n1m", "midm", "iout", "idnw"])
-    span = (tstop - CYCLES * spice.PERIOD) - (START + CYCLES * spice.PERIOD)
-    got["drift"] = (got["gb"] - got["ga"]) / span
+def probe(name, vpk, step, gate, mid, n1, vin=0.0, dnw=None, gmin=1e-12, tied=True,
+          tstop=1.0e-6, numerics=FINE):
+    log = spice.run(_deck(vpk, step, vin, dnw, gmin, tstop, gate, mid, n1, tied, numerics), name)
+    got = spice.printed(log, ["ga", "gb", "mb", "n1m", "iout", "idnw", "tie_pa", "drift_uv"])
+    # mean device current out of g: what its tie supplies (differences printed at full scale)
+    got["ig"] = got["tie_pa"] * 1e-12
+    got["drift"] = got["drift_uv"] * 1e-6 / (CYCLES * spice.PERIOD)
     return got
 
 
-def settle(vpk, step, vin=0.0, dnw=None, gmin=1e-12, guess=None, name="stage", iterations=3,
-           tstop=400e-9):
+def settle(vpk, step, vin=0.0, dnw=None, gmin=1e-12, guess=None, name="stage", iterations=6,
+           numerics=FINE, tau=True):
     """Settled gate bias of one stage, relative to DCIN.
 
-    The drift of g falls as g rises through the settled point, so we first bracket the point
-    between a preset that drifts up and one that drifts down, then close in by secant steps,
-    two presets a time.
+    mid sits between two devices that are both off once settled; its level moves the gate's
+    net current by less than 0.5 pA per 20 mV, so it is preset and left free while the tie on
+    g is moved by secant steps to zero current.
     """
-    centre = vin + (step + 0.25 if guess is None else guess)
+    gate = vin + step + (-0.05 if guess is None else guess - step)
+    mid = vin + step + 0.05
+    n1 = vin + 0.3
+    pool = ThreadPoolExecutor(3)
     seen = []
-    pool = ThreadPoolExecutor(2)
-    count = [0]
-
-    def pair(low, high):
-        jobs = [pool.submit(probe, g, vpk, step, f"{name}_{count[0]}{tag}", vin=vin, dnw=dnw,
-                            gmin=gmin, tstop=tstop)
-                for g, tag in ((low, "a"), (high, "b"))]
-        count[0] += 1
-        seen.extend(job.result() for job in jobs)
-
-    def bracket():
-        ups = [p for p in seen if p["drift"] > 0]
-        downs = [p for p in seen if p["drift"] <= 0]
-        if not ups or not downs:
-            return None
-        return max(ups, key=lambda p: p["gb"]), min(downs, key=lambda p: p["gb"])
-
-    pair(centre - 0.05, centre + 0.05)
+    jobs = [pool.submit(probe, f"{name}_{tag}", vpk, step, g, mid, n1, vin, dnw, gmin, True, 1.0e-6, numerics)
+            for g, tag in ((gate - 0.05, "a"), (gate, "b"), (gate + 0.05, "c"))]
+    seen += [(g, job.result()) for g, job in zip((gate - 0.05, gate, gate + 0.05), jobs)]
+    # the tie current rises through zero at the settled point; bracket it first
     for _ in range(6):
-        if bracket():
+        if min(r["ig"] for _, r in seen) < 0 < max(r["ig"] for _, r in seen):
             break
-        if all(p["drift"] > 0 for p in seen):
-            top = max(p["gb"] for p in seen)
-            pair(top + 0.1, top + 0.2)
-        else:
-            bottom = min(p["gb"] for p in seen)
-            pair(bottom - 0.2, bottom - 0.1)
-    else:
+        side = 1 if max(r["ig"] for _, r in seen) <= 0 else -1
+        edge = max(g for g, _ in seen) if side > 0 else min(g for g, _ in seen)
+        tries = (edge + side * 0.08, edge + side * 0.16)
+        jobs = [pool.submit(probe, f"{name}_x{len(seen)}{index}", vpk, step, g, mid, n1, vin,
+                            dnw, gmin, True, 1.0e-6, numerics) for index, g in enumerate(tries)]
+        seen += [(g, job.result()) for g, job in zip(tries, jobs)]
+    converged = False
+    for iteration in range(iterations):
+        below = max(((g, r) for g, r in seen if r["ig"] < 0), key=lambda item: item[0], default=None)
+        above = min(((g, r) for g, r in seen if r["ig"] >= 0), key=lambda item: item[0], default=None)
+        if below is None or above is None or above[0] <= below[0]:
+            break
+        (g1, r1), (g2, r2) = below, above
+        target = g1 - r1["ig"] * (g2 - g1) / (r2["ig"] - r1["ig"])
+        result = probe(f"{name}_{iteration}", vpk, step, target, mid, r1["n1m"], vin, dnw, gmin,
+                       numerics=numerics)
+        seen.append((target, result))
+        if abs(result["ig"]) < 1e-12:
+            converged = True
+            break
+    if not converged:
         pool.shutdown()
-        raise spice.SimulationError(f"{name}: no preset of g drifts both ways near {centre:.3f} V")
-    width = 0.02
-    for _ in range(iterations):
-        up, down = bracket()
-        target = up["gb"] + up["drift"] * (down["gb"] - up["gb"]) / (up["drift"] - down["drift"])
-        if abs(down["gb"] - up["gb"]) < 0.004:
-            break
-        width = min(width, abs(down["gb"] - up["gb"]) / 4)
-        pair(target - width, target + width)
-        width /= 3
+        points = ", ".join(f"{g:.4f} V: {r['ig'] * 1e12:.1f} pA" for g, r in sorted(seen, key=lambda item: item[0]))
+        raise spice.SimulationError(f"{name}: the gate tie did not reach zero current ({points})")
+    gate, base = seen[-1]
+    (g1, r1), (g2, r2) = sorted(seen[:-1], key=lambda item: abs(item[0] - gate))[:2]
+    conductance = abs((r2["ig"] - r1["ig"]) / (g2 - g1))
+    resistance = 1.0 / conductance if conductance > 0 else float("inf")
+
+    if not tau:
+        pool.shutdown()
+        return Settled(vpk, step, gate - vin, float("nan"), base["n1m"] - vin, base["mb"] - vin,
+                       base["iout"], -base["idnw"], resistance)
+
+    # time constant of g on its own, from presets either side of the settled point
+    delta = 0.02
+    jobs = [pool.submit(probe, f"{name}_tau{tag}", vpk, step, gate + offset, mid, base["n1m"],
+                        vin, dnw, gmin, False) for offset, tag in ((-delta, "a"), (delta, "b"))]
+    low, high = (job.result() for job in jobs)
     pool.shutdown()
-    up, down = bracket()
-    if up["gb"] >= down["gb"]:
-        raise spice.SimulationError(f"{name}: the drift of g does not fall as g rises")
-    tau = (down["gb"] - up["gb"]) / (up["drift"] - down["drift"])
-    target = up["gb"] + up["drift"] * tau
-    closer = min(seen, key=lambda p: abs(p["gb"] - target))
-    return Settled(vpk, step, target - vin, tau, closer["n1m"] - vin, closer["midm"] - vin,
-                   closer["iout"], closer["drift"], -closer["idnw"])
+    if not low["drift"] > high["drift"]:
+        raise spice.SimulationError(f"{name}: the gate does not return toward its settled value")
+    tau = (high["gb"] - low["gb"]) / (low["drift"] - high["drift"])
+    return Settled(vpk, step, gate - vin, tau, base["n1m"] - vin, base["mb"] - vin,
+                   base["iout"], -base["idnw"], resistance)
