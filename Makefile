@@ -1,11 +1,7 @@
 # jiarect: build, test and sign off
 PYTHON ?= python3
 CONFIG := signoff/jiarect.toml
-VVP := build/rtl/search_w2_s8.vvp build/rtl/search_w2_s5.vvp build/rtl/search_w2_s4.vvp \
-       build/rtl/search_w2_s3.vvp build/rtl/search_w2_s6.vvp build/rtl/search_w2_s7.vvp \
-       build/rtl/search_w2_s2.vvp build/rtl/search_w2_s1.vvp build/rtl/search_w2_s0.vvp \
-       build/rtl/search_w2_s9.vvp build/rtl/search_w2_s10.vvp build/rtl/search_w2_s11.vvp \
-       build/rtl/search_w2_s12.vvp build/rtl/search_w16_s8.vvp
+VVP := $(foreach s,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,build/rtl/search_w2_s$(s).vvp) build/rtl/search_w16_s8.vvp
 
 .PHONY: all rtl test signoff startup plots clean
 

@@ -37,7 +37,7 @@ Rload VOUT 0 100k
 .save v(VOUT) v(xtop.xrect.s1) v(xtop.xrect.s5) v(xtop.xrect.s9) v(xtop.xrect.x1.g) v(xtop.xrect.x5.g) v(xtop.xrect.x10.g) v(RFIN)
 .control
 set num_threads=1
-tran 10p 2.5u 0 10p uic
+tran 10p 2.5u 0 20p uic
 meas tran t_1v when v(VOUT)=1.0 rise=1
 let t_1v_us = t_1v * 1e6
 print t_1v_us

@@ -4,18 +4,20 @@
 * replica of the sampled node, reset with AZ: same switch, capacitance and clamp as Y,
 * so the reset pedestal and the leakage of Y appear on both preamplifier inputs
 XSWR YR AZ VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSWRP YR AZB VREF VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XAZB AZ VSS VSS VDDI VDDI AZB sky130_fd_sc_hd__inv_1
 XCYR YR VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCLR VSS VDDI YR YR sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* Y and YR are also tied to VREF from the decision to the end of the strobe, so the input step
-* of the last decision has settled out of the zeroing long before the next release
-XSWD Y DONE VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSWDR YR DONE VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Y and YR are also tied to VREF from the decision on (AZE), so the input step of the last
+* decision has settled out of the zeroing long before the next release
+XSWD Y AZE VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSWDR YR AZE VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * input coupling; 100 fF keeps the switch pedestal and kT/C at the preamplifier input small
 XCA Y XA sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCB YR XB sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
-* bias: 18 pfets of L = 20 in series, gates at VSS, so the current follows (VDDI - Vth)^2
+* bias: 36 pfets of L = 20 in series, gates at VSS, so the current follows (VDDI - Vth)^2
 XL1 cb1 VSS VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XL2 cb2 VSS cb1 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XL3 cb3 VSS cb2 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -33,11 +35,31 @@ XL14 cb14 VSS cb13 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd
 XL15 cb15 VSS cb14 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XL16 cb16 VSS cb15 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XL17 cb17 VSS cb16 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL18 VBN VSS cb17 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XBN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL18 cb18 VSS cb17 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL19 cb19 VSS cb18 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL20 cb20 VSS cb19 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL21 cb21 VSS cb20 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL22 cb22 VSS cb21 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL23 cb23 VSS cb22 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL24 cb24 VSS cb23 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL25 cb25 VSS cb24 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL26 cb26 VSS cb25 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL27 cb27 VSS cb26 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL28 cb28 VSS cb27 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL29 cb29 VSS cb28 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL30 cb30 VSS cb29 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL31 cb31 VSS cb30 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL32 cb32 VSS cb31 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL33 cb33 VSS cb32 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL34 cb34 VSS cb33 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL35 cb35 VSS cb34 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL36 VBN VSS cb35 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* diode at twice the length of the loads: each preamplifier side carries twice the bias current
+XBN1 VBN VBN BN1 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBN2 BN1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * preamplifier, side A: common source, zeroed by tying OA to XA while AZE is high
-XPA OA XA VDDI VDDI sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPA OA XA VDDI VDDI sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLA OA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XZNA XA AZE OA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * output offset storage into the latch input LIA, held at VREF while AZE is high
@@ -46,7 +68,7 @@ XZLA LIA AZL VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 XZMA LIA AZLB VREF VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * preamplifier, side B: common source, zeroed by tying OB to XB while AZE is high
-XPB OB XB VDDI VDDI sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPB OB XB VDDI VDDI sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLB OB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XZNB XB AZE OB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * output offset storage into the latch input LIB, held at VREF while AZE is high
@@ -60,9 +82,7 @@ XAZ AZ DONE VSS VSS VDDI VDDI AZE sky130_fd_sc_hd__or2_1
 * so neither disturbs XA and XB while they are still connected
 XAZI AZE VSS VSS VDDI VDDI AZEB sky130_fd_sc_hd__inv_1
 XAZD1 AZE VSS VSS VDDI VDDI AZL1 sky130_fd_sc_hd__dlygate4sd3_1
-XAZD2 AZL1 VSS VSS VDDI VDDI AZL2 sky130_fd_sc_hd__dlygate4sd3_1
-XAZD3 AZL2 VSS VSS VDDI VDDI AZL3 sky130_fd_sc_hd__dlygate4sd3_1
-XAZD4 AZL3 VSS VSS VDDI VDDI AZL sky130_fd_sc_hd__dlygate4sd3_1
+XAZD2 AZL1 VSS VSS VDDI VDDI AZL sky130_fd_sc_hd__dlygate4sd3_1
 XAZLI AZL VSS VSS VDDI VDDI AZLB sky130_fd_sc_hd__inv_1
 
 * StrongARM latch, nmos input, strobed while STB is high; precharged high

@@ -1,16 +1,16 @@
 * dvout_sampler: samples the change of VOUT on node Y, and makes VREF
 .subckt dvout_sampler VOUT Y VREF RST_S VDDI VSS
 
-* series stack VOUT to Y: 1.2 pF each, 0.40 pF in all; each MIM holds a third of VOUT
+* series stack VOUT to Y: 1.2 pF each, 0.40 pF in all, a third of VOUT across each MIM
 XCS1 VOUT n1 sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
 XCS2 n1 n2 sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
 XCS3 n2 Y sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
-* C_Y: gain 0.8 with the parasitics at Y
+* C_Y: gain 0.79 with the comparator input and the switches on Y
 XCY Y VSS sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 
-* DC definition of n1 and n2: twelve diode-connected thick-oxide pfets from VOUT to VSS,
-* each in its own n-well at its source, so the chain splits VOUT in equal thirds like the stack.
-* About 1 V and a few nA per device at VOUT = 12 V; far below that it only leaks.
+* DC path for n1 and n2: twelve diode-connected thick-oxide pfets from VOUT to VSS, each in its
+* own n-well at its source, so the chain splits VOUT in thirds as the stack does. About 1 V and
+* 3 nA per device at VOUT = 12 V; at a few volts it only leaks, and the stack holds the split.
 XD1 d1 d1 VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XD2 d2 d2 d1 d1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XD3 d3 d3 d2 d2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -24,13 +24,16 @@ XD10 d10 d10 d9 d9 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=
 XD11 d11 d11 d10 d10 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XD12 VSS VSS d11 d11 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* reset switch: Y to VREF while RST_S is high
+* reset: Y to VREF while RST_S is high. The pfet half carries the stack's current when VOUT slews
+* with Y held, which lifts VREF and leaves the nfet with little gate drive.
 XSW Y RST_S VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* Y clamp: gate on VDDI, so it conducts only when VDDI is absent and holds Y near 1.2 V;
-* off by 0.9 V of gate drive in normal operation
+XSWP Y RSTB VREF VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRI RST_S VSS VSS VDDI VDDI RSTB sky130_fd_sc_hd__inv_1
+* Y clamp, gate on VDDI: conducts only when VDDI is absent, holding Y near 1 V as VOUT rises;
+* its source and well sit 0.9 V below the gate in operation, so it leaks nothing into Y
 XCL VSS VDDI Y Y sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* VREF = VDDI/2: two diode-connected pfets, wells at their sources, a few nA
+* VREF = VDDI/2: two diode-connected pfets, wells at their sources, about 6 nA
 XR1 VREF VREF VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XR2 VSS VSS VREF VREF sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * VREF decap, 2 pF of gate

@@ -148,8 +148,12 @@ def drift_rate(time, signal, freq, cycles):
     return (last - first) / (time[-1] - time[0] - span)
 
 
-def bias_shift(rate, capacitance, resistance):
-    """Shift that a node's mean net current implies: I = C dV/dt, shift = I R."""
-    if capacitance <= 0 or resistance <= 0:
-        raise MeasurementError("node capacitance and resistance must be positive")
-    return rate * capacitance * resistance
+def bias_shift(rate, tau):
+    """Shift that a node's mean net current implies.
+
+    The net current is C dV/dt and the node's resistance to its stage output R, so the shift
+    is I R = dV/dt x tau, with tau = R C measured on the node itself.
+    """
+    if not (math.isfinite(rate) and math.isfinite(tau)) or tau <= 0:
+        raise MeasurementError("the node's time constant must be positive and finite")
+    return rate * tau

@@ -1,10 +1,12 @@
 """Settled operating point of the whole circuit at one code, load and corner.
 
 Every rectifier node is preset from a settled one-stage run at the chain's own swing and step.
-Two short runs with VOUT preset on either side of a guess give VOUT's drift, and a secant step
-moves the guess to zero drift; the stage is settled again at the new swing and step. The
-result is checked over a final window: VOUT drifts less than 0.5 %, and every bias node's
-drift times its time constant from the one-stage run implies a shift under 10 mV.
+A short whole-circuit run from those presets shows VOUT and the swing relaxing toward their
+settled values with one dominant time constant (the output hold against the rectifier's
+output resistance), so three whole-cycle means extrapolate them (Aitken's step); the stage
+is settled again there and the run repeated. The result is checked over a final window at
+fine numerics: VOUT drifts less than 0.5 %, and every bias node's drift times its time
+constant from the one-stage run implies a shift under 10 mV.
 """
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
@@ -25,97 +27,158 @@ class Point:
     rate: float = 0.0
 
 
+COARSE = (".options reltol=1e-4 method=trap", "20p")
+SEARCH = (".options reltol=1e-4 method=trap", "10p")
+FINE = (".options reltol=1e-6 vntol=1e-8 abstol=1e-14 method=trap", "3p")
+
+
 def probe_nodes():
     nodes = ["VOUT", "RFIN", "port"]
     nodes += [f"xtop.xrect.x{k}.g" for k in range(1, 11)]
     return nodes
 
 
-def deck(setup, vout, settled, tstop, name, save=None, vddi=1.75):
+def deck(setup, vout, settled, tstop, name, save, numerics=COARSE, vddi=1.75):
     entries = bench.rf_presets(vout, settled, setup.code, vddi) | setup.presets
-    save = save or probe_nodes()
     vectors = " ".join(f"v({node})" for node in save) + " i(Vrf)"
     return f"""jiarect whole circuit, preset at its operating point
 {bench.includes()}
 {bench.top(setup)}
 {setup.extra}
 {preset.ic_line(entries)}
-.options reltol=1e-4 method=trap
+{numerics[0]}
 .save {vectors}
 .control
 set num_threads=1
-tran 5p {tstop} 0 5p
+tran 10p {tstop} 0 {numerics[1]}
 wrdata {name}.dat {vectors}
 .endc
 .end
 """
 
 
-def simulate(setup, vout, settled, tstop, name, save=None):
+def core_deck(setup, vout, settled, tstop, name, save, numerics=COARSE, vddi=1.75):
+    """RF path alone (bank, rectifier, output hold), for finding presets quickly.
+
+    The rest of the whole circuit draws nothing from the RF path; it is left out here only to
+    make the preset search about five times faster. Figures come from the whole circuit.
+    """
+    entries = {key.replace("xtop.", "xcore."): value
+               for key, value in bench.rf_presets(vout, settled, setup.code, vddi).items()}
+    vectors = " ".join(f"v({node.replace('xtop.', 'xcore.')})" for node in save) + " i(Vrf)"
+    bits = "\n".join(f"Vd{bit} cd{bit} 0 {vddi if (setup.code >> bit) & 1 else 0}"
+                     for bit in range(4))
+    return f"""jiarect RF path, preset at its operating point
+{bench.includes()}
+.subckt jiarect_rf_core RFIN VOUT VDDI VSS d0 d1 d2 d3
+Xbank RFIN d0 d1 d2 d3 VDDI VSS match_bank
+Xrect RFIN VOUT VSS sbg_rectifier
+XCO1 VOUT co1 sky130_fd_pr__cap_mim_m3_2 w=173 l=173
+XCO2 co1 co2 sky130_fd_pr__cap_mim_m3_1 w=173 l=173
+XCO3 co2 VSS sky130_fd_pr__cap_mim_m3_2 w=173 l=173
+.ends jiarect_rf_core
+{bench.rf_source(setup)}
+Vddi vddis 0 {vddi}
+Rddi vddis vddi 1k
+Cddi vddi 0 10p
+Xcore RFIN VOUT vddi 0 cd0 cd1 cd2 cd3 jiarect_rf_core
+{bits}
+Rload VOUT 0 {setup.rload}
+{preset.ic_line(entries)}
+{numerics[0]}
+.save {vectors}
+.control
+set num_threads=1
+tran 10p {tstop} 0 {numerics[1]}
+wrdata {name}.dat {vectors}
+.endc
+.end
+"""
+
+
+def simulate(setup, vout, settled, tstop, name, save=None, numerics=COARSE, core=False):
     save = save or probe_nodes()
-    spice.run(deck(setup, vout, settled, tstop, name, save), name)
+    build = core_deck if core else deck
+    spice.run(build(setup, vout, settled, tstop, name, save, numerics), name, timeout=4 * 3600)
     waves = spice.read_wrdata(spice.workdir() / f"{name}.dat", save + ["i_vrf"])
     waves["i_port"] = -waves["i_vrf"]
     return waves
 
 
-def summarise(waves, start=SETTLE_SKIP):
+def _aitken(first, second, third):
+    """Limit of a sequence converging geometrically; the last term where it does not."""
+    d1, d2 = second - first, third - second
+    if d1 == 0 or d2 / d1 <= 0 or d2 / d1 >= 0.95:
+        return third
+    return third - d2 * d2 / (d2 - d1)
+
+
+def _means(waves, ends, node):
     time = waves["time"]
-    keep = time >= start
-    cut = {key: value[keep] for key, value in waves.items()}
-    t = cut["time"]
-    end = t[-1]
-    vpk = abs(measure.phasor(t, cut["RFIN"], spice.FREQ, WINDOW_CYCLES, end))
-    rate = measure.drift_rate(t, cut["VOUT"], spice.FREQ, WINDOW_CYCLES)
-    vout = measure.mean(t, cut["VOUT"], end - WINDOW_CYCLES * spice.PERIOD, end)
-    return {"vpk": vpk, "rate": rate, "vout": vout, "cut": cut}
+    span = WINDOW_CYCLES * spice.PERIOD
+    return [measure.mean(time, waves[node], end - span, end) for end in ends]
 
 
-def find(setup, vout=5.0, vpk=0.65, name="op", iterations=4, tstop=300e-9, log=print):
-    """Secant search on the VOUT preset for zero drift, re-settling the stage each time."""
-    pool = ThreadPoolExecutor(2)
-    settled = None
+def _swings(waves, ends):
+    """Half the peak-to-peak of RFIN over the last cycles before each end.
+
+    The stage's bias follows the RF peaks, so the one-stage run is driven at the chain's peak
+    swing rather than at its fundamental.
+    """
+    time = waves["time"]
+    span = WINDOW_CYCLES * spice.PERIOD
+    out = []
+    for end in ends:
+        keep = (time > end - span) & (time <= end)
+        if keep.sum() < 10:
+            raise measure.MeasurementError("too few points to read the RF swing")
+        out.append(float(waves["RFIN"][keep].max() - waves["RFIN"][keep].min()) / 2)
+    return out
+
+
+def find(setup, vout=5.0, vpk=0.6, name="op", iterations=6, tstop=1.2e-6, log=None):
+    """Operating point at this code and load, from presets and extrapolated short runs."""
+    import sys
+    log = log or (lambda text: print(text, file=sys.stderr))
+    guess = None
+    ends = (tstop / 3, 2 * tstop / 3, tstop)
     for iteration in range(iterations):
-        step = vout / 10
-        guess = None if settled is None else settled.gate - settled.step
-        settled = stage.settle(vpk, step, name=f"{name}_st{iteration}", guess=guess)
-        low, high = vout * 0.97, vout * 1.03
-        jobs = [pool.submit(simulate, setup, v, settled, tstop, f"{name}_{iteration}{tag}")
-                for v, tag in ((low, "a"), (high, "b"))]
-        a, b = (summarise(job.result()) for job in jobs)
-        if a["rate"] == b["rate"]:
-            raise spice.SimulationError(f"{name}: VOUT drift does not depend on its preset")
-        slope = (b["rate"] - a["rate"]) / (high - low)
-        target = low - a["rate"] / slope
-        target = min(max(target, 0.5 * vout), 1.5 * vout)
-        new_vpk = a["vpk"] + (b["vpk"] - a["vpk"]) * (target - low) / (high - low)
-        log(f"{name}: iteration {iteration}: vout {vout:.4f} -> {target:.4f} V, "
-            f"vpk {vpk:.4f} -> {new_vpk:.4f} V, gap {settled.gap:+.4f} V, tau {settled.tau * 1e6:.1f} us")
-        done = abs(target - vout) < 0.002 * vout and abs(new_vpk - vpk) < 0.004
-        vout, vpk = target, new_vpk
-        if done and iteration > 0:
+        settled = stage.settle(vpk, vout / 10, name=f"{name}_st{iteration}", guess=guess,
+                               numerics=stage.COARSE, tau=False)
+        guess = settled.gate
+        waves = simulate(setup, vout, settled, tstop, f"{name}_{iteration}", core=True)
+        # with the gate frozen at its preset, a large VOUT step can run away, so steps are capped
+        new_vout = _aitken(*_means(waves, ends, "VOUT"))
+        new_vout = min(max(new_vout, 0.95 * vout), 1.05 * vout)
+        new_vpk = _swings(waves, ends)[-1]
+        log(f"{name}: iteration {iteration}: vout {vout:.4f} -> {new_vout:.4f} V, "
+            f"vpk {vpk:.4f} -> {new_vpk:.4f} V, gap {settled.gap:+.4f} V")
+        done = abs(new_vout - vout) < 0.004 * vout and abs(new_vpk - vpk) < 0.003
+        vout, vpk = new_vout, new_vpk
+        if done:
             break
-    pool.shutdown()
-    settled = stage.settle(vpk, vout / 10, name=f"{name}_stf", guess=settled.gate - settled.step)
+    settled = stage.settle(vpk, vout / 10, name=f"{name}_stf", guess=guess)
+    log(f"{name}: settled stage at vpk {vpk:.4f} V, step {vout / 10:.4f} V: gap "
+        f"{settled.gap:+.4f} V, tau {settled.tau * 1e6:.1f} us")
     return Point(vout, vpk, settled)
 
 
-def check(point, waves):
+def check(point, waves, skip=SETTLE_SKIP):
     """Settling figures of a window: VOUT drift in percent and the largest implied bias shift."""
     time = waves["time"]
-    keep = time >= SETTLE_SKIP
+    keep = time >= skip
     t = time[keep]
     vout_drift = measure.drift_pct(t, waves["VOUT"][keep], spice.FREQ, WINDOW_CYCLES)
     shifts = []
     for node in [f"xtop.xrect.x{k}.g" for k in range(1, 11)]:
         rate = measure.drift_rate(t, waves[node][keep], spice.FREQ, WINDOW_CYCLES)
-        shifts.append(rate * point.settled.tau)
+        shifts.append(measure.bias_shift(rate, point.settled.tau))
     worst = max(shifts, key=abs)
     return vout_drift, worst, shifts
 
 
-def settled_window(setup, point, tstop=1.0e-6, name="window", save=None):
-    waves = simulate(setup, point.vout, point.settled, tstop, name, save)
-    drift, worst, shifts = check(point, waves)
+def settled_window(setup, point, tstop=1.5e-6, name="window", save=None):
+    waves = simulate(setup, point.vout, point.settled, tstop, name, save, numerics=FINE)
+    drift, worst, shifts = check(point, waves, skip=0.3e-6)
     ok = abs(drift) < VOUT_DRIFT_PCT and abs(worst) < BIAS_SHIFT_V
     return waves, drift, worst, ok

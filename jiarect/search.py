@@ -36,7 +36,7 @@ def run(point, code, rload=100e3, wait=2, tmax=40e-6, name="search", l_scale=1.0
 .control
 set num_threads=1
 stop when v(l_done) > {LEVEL}
-tran 10n {tmax} 0 10p
+tran 10n {tmax} 0 {operate.COARSE[1]}
 linearize {vectors}
 wrdata {name}.dat {vectors}
 .endc

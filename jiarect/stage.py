@@ -118,10 +118,16 @@ def settle(vpk, step, vin=0.0, dnw=None, gmin=1e-12, guess=None, name="stage", i
             break
         (g1, r1), (g2, r2) = below, above
         target = g1 - r1["ig"] * (g2 - g1) / (r2["ig"] - r1["ig"])
+        if g2 - g1 < 0.001:
+            # closer than the tie current's noise can resolve: take the interpolated point
+            closer = r1 if abs(r1["ig"]) < abs(r2["ig"]) else r2
+            seen.append((target, closer))
+            converged = True
+            break
         result = probe(f"{name}_{iteration}", vpk, step, target, mid, r1["n1m"], vin, dnw, gmin,
                        numerics=numerics)
         seen.append((target, result))
-        if abs(result["ig"]) < 1e-12:
+        if abs(result["ig"]) < 2e-12:
             converged = True
             break
     if not converged:

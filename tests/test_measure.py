@@ -288,14 +288,15 @@ def test_drift_of_a_record_shorter_than_the_window_fails():
 
 
 def test_bias_shift():
-    assert measure.bias_shift(2e3, 5e-12, 1e6) == pytest.approx(1e-2, rel=1e-12)
-    assert measure.bias_shift(-2e3, 5e-12, 1e6) == pytest.approx(-1e-2, rel=1e-12)
+    # 2 kV/s on a node of tau = R C = 5 pF x 1 MOhm = 5 us implies 10 mV
+    assert measure.bias_shift(2e3, 5e-6) == pytest.approx(1e-2, rel=1e-12)
+    assert measure.bias_shift(-2e3, 5e-6) == pytest.approx(-1e-2, rel=1e-12)
 
 
-@pytest.mark.parametrize("capacitance, resistance", [(0.0, 1e6), (5e-12, 0.0), (-5e-12, 1e6)])
-def test_bias_shift_rejects_bad_node(capacitance, resistance):
+@pytest.mark.parametrize("tau", [0.0, -5e-6, float("nan"), float("inf")])
+def test_bias_shift_rejects_bad_node(tau):
     with pytest.raises(MeasurementError):
-        measure.bias_shift(2e3, capacitance, resistance)
+        measure.bias_shift(2e3, tau)
 
 
 # Largest terminal pair

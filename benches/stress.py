@@ -1,0 +1,105 @@
+#!/usr/bin/env python3
+"""stress: largest voltage across any two terminals of every 1.8 V device and across every MIM.
+
+Runs at one load (SIGNOFF_RLOAD): cold start at the reset code, the gate bias preset at 0, 25,
+50, 75 and 100 % of settled, a short run at every code from the settled presets, and the
+settled circuit at the code of largest RF swing.
+"""
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from jiarect import bench, measure, netlist, operate, preset, spice, stress  # noqa: E402
+
+START = 8
+
+
+def run_state(setup, entries, tstop, name, pairs_18v, pairs_mim, cold=False):
+    m18, _ = stress.meas_lines(list(pairs_18v), "d")
+    mmim, _ = stress.meas_lines(list(pairs_mim), "c")
+    vectors = stress.saves(list(pairs_18v) + list(pairs_mim))
+    ic = "" if cold else preset.ic_line(entries)
+    deck = f"""jiarect whole circuit, terminal-pair stress
+{bench.includes()}
+{bench.top(setup)}
+{ic}
+{operate.COARSE[0]}
+.save {vectors} v(RFIN) i(Vrf)
+.control
+set num_threads=1
+tran 10p {tstop} 0 {operate.COARSE[1]}{' uic' if cold else ''}
+{m18}
+{mmim}
+meas tran rfin_max max v(RFIN) from={tstop / 2}
+meas tran rfin_min min v(RFIN) from={tstop / 2}
+let swing_v = (rfin_max - rfin_min) / 2
+print swing_v
+.endc
+.end
+"""
+    log = spice.run(deck, name, timeout=4 * 3600)
+    device = stress.worst(log, list(pairs_18v), pairs_18v, "d")
+    mim = stress.worst(log, list(pairs_mim), pairs_mim, "c")
+    swing = spice.printed(log, ["swing_v"])["swing_v"]
+    return {"name": name, "device": device, "mim": mim, "swing": swing}
+
+
+def main():
+    text = os.environ.get("SIGNOFF_RLOAD")
+    if not text:
+        print("stress: SIGNOFF_RLOAD is not set", file=sys.stderr)
+        return 2
+    rload = float(text)
+    devs = stress.devices()
+    pairs_18v = stress.pairs(netlist.devices_18v(devs))
+    pairs_mim = stress.pairs(netlist.mims(devs))
+
+    guess = 5.0 if rload < 300e3 else 10.0
+    base = operate.find(bench.Setup(rload=rload, code=START), vout=guess, name="op_start")
+    settled = base.settled
+    runs = []
+    pool = ThreadPoolExecutor(3)
+    jobs = [pool.submit(run_state, bench.Setup(rload=rload, code=START), {}, 2.0e-6, "cold",
+                        pairs_18v, pairs_mim, True)]
+    for percent in (0, 25, 50, 75, 100):
+        partial = type(settled)(**{**settled.__dict__, "gate": settled.gate * percent / 100})
+        entries = bench.rf_presets(base.vout, partial, START)
+        jobs.append(pool.submit(run_state, bench.Setup(rload=rload, code=START), entries, 0.4e-6,
+                                f"bias{percent}", pairs_18v, pairs_mim))
+    for code in range(16):
+        entries = bench.rf_presets(base.vout, settled, code)
+        jobs.append(pool.submit(run_state, bench.Setup(rload=rload, code=code), entries, 0.4e-6,
+                                f"code{code}", pairs_18v, pairs_mim))
+    runs = [job.result() for job in jobs]
+    pool.shutdown()
+
+    sweep = [r for r in runs if r["name"].startswith("code")]
+    widest = max(sweep, key=lambda r: r["swing"])
+    code = int(widest["name"][4:])
+    point = operate.find(bench.Setup(rload=rload, code=code), vout=base.vout, vpk=base.vpk,
+                         name="op_widest")
+    runs.append(run_state(bench.Setup(rload=rload, code=code),
+                          bench.rf_presets(point.vout, point.settled, code), 1.0e-6,
+                          f"settled_code{code}", pairs_18v, pairs_mim))
+
+    for r in runs:
+        volts, device, pair = r["device"]
+        print(f"{r['name']}: {volts:.3f} V on {device} {pair}; MIM {r['mim'][0]:.3f} V; "
+              f"swing {r['swing']:.3f} V", file=sys.stderr)
+    device = max(runs, key=lambda r: r["device"][0])
+    mim = max(runs, key=lambda r: r["mim"][0])
+    print(f"vpeak_v = {device['device'][0]:.4f}")
+    print(f"vmim_v = {mim['mim'][0]:.4f}")
+    print(f"widest_code = {code}")
+    print(f"settled_vout_v = {point.vout:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasurementError, netlist.NetlistError) as error:
+        print(f"stress: {error}", file=sys.stderr)
+        sys.exit(2)
