@@ -1,23 +1,24 @@
 * comparator: auto-zeroed preamplifier, StrongARM latch and SR latch
 .subckt comparator Y VREF AZ STB CMP VDDI VSS
 
-* replica of the sampled node, reset with AZ: same switch, capacitance and clamp as Y,
-* so the reset pedestal and the leakage of Y appear on both preamplifier inputs
+* replica of Y for the B side: same reset gate, capacitance and clamp as the sampler,
+* so the reset pedestal and the leakage of Y reach both preamplifier inputs alike
 XSWR YR AZ VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSWRP YR AZB VREF VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XAZB AZ VSS VSS VDDI VDDI AZB sky130_fd_sc_hd__inv_1
 XCYR YR VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCLR VSS VDDI YR YR sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* Y and YR are also tied to VREF from the decision on (AZE), so the input step of the last
-* decision has settled out of the zeroing long before the next release
+* Y and YR also go to VREF from the decision on, so the last input step has settled out of the
+* zeroing long before the next release
 XSWD Y AZE VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSWDR YR AZE VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* input coupling; 100 fF keeps the switch pedestal and kT/C at the preamplifier input small
-XCA Y XA sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCB YR XB sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+* input coupling, 100 fF
+XCA Y XA sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
+XCB YR XB sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
 
-* bias: 36 pfets of L = 20 in series, gates at VSS, so the current follows (VDDI - Vth)^2
+* bias, 15 nA: 36 pfets of L 20 in series with their gates at VSS, so the current follows
+* (VDDI - Vth)^2 rather than an exponential; the chain's nodes never move
 XL1 cb1 VSS VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XL2 cb2 VSS cb1 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XL3 cb3 VSS cb2 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -54,38 +55,36 @@ XL33 cb33 VSS cb32 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd
 XL34 cb34 VSS cb33 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XL35 cb35 VSS cb34 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XL36 VBN VSS cb35 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* diode at twice the length of the loads: each preamplifier side carries twice the bias current
+* diode twice the loads' length: 30 nA per side
 XBN1 VBN VBN BN1 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBN2 BN1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* preamplifier, side A: common source, zeroed by tying OA to XA while AZE is high
-XPA OA XA VDDI VDDI sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* preamplifier side A: pfet common source, OA tied to XA while AZE is high
+XPA OA XA VDDI VDDI sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLA OA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XZNA XA AZE OA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* output offset storage into the latch input LIA, held at VREF while AZE is high
+* output offset storage: LIA held at VREF while AZL is high
 XCOA OA LIA sky130_fd_pr__cap_mim_m3_1 w=3.73 l=3.73
 XZLA LIA AZL VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XZMA LIA AZLB VREF VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* preamplifier, side B: common source, zeroed by tying OB to XB while AZE is high
-XPB OB XB VDDI VDDI sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* preamplifier side B: pfet common source, OB tied to XB while AZE is high
+XPB OB XB VDDI VDDI sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLB OB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XZNB XB AZE OB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* output offset storage into the latch input LIB, held at VREF while AZE is high
+* output offset storage: LIB held at VREF while AZL is high
 XCOB OB LIB sky130_fd_pr__cap_mim_m3_1 w=3.73 l=3.73
 XZLB LIB AZL VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XZMB LIB AZLB VREF VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* zeroing runs while AZ is high and again from the decision to the end of the strobe
+* zeroing: while AZ is high and from the decision to the end of the strobe. The latch inputs
+* are released about 1 ns after XA and XB, so the jump of OA and OB at that release is stored.
 XAZ AZ DONE VSS VSS VDDI VDDI AZE sky130_fd_sc_hd__or2_1
-* the dummies switch after the input switches open, and the latch inputs are released last,
-* so neither disturbs XA and XB while they are still connected
-XAZI AZE VSS VSS VDDI VDDI AZEB sky130_fd_sc_hd__inv_1
 XAZD1 AZE VSS VSS VDDI VDDI AZL1 sky130_fd_sc_hd__dlygate4sd3_1
 XAZD2 AZL1 VSS VSS VDDI VDDI AZL sky130_fd_sc_hd__dlygate4sd3_1
 XAZLI AZL VSS VSS VDDI VDDI AZLB sky130_fd_sc_hd__inv_1
 
-* StrongARM latch, nmos input, strobed while STB is high; precharged high
+* StrongARM latch, strobed while STB is high
 XST TAIL STB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSIA P LIA TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSIB Q LIB TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -93,12 +92,12 @@ XSNA LA LB P VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.
 XSNB LB LA Q VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSPA LA LB VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSPB LB LA VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* precharge
 XSRA LA STB VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSRB LB STB VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSRP P STB VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSRQ Q STB VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* identical inverters on LA and LB, so the latch sees the same load whatever the last decision
+* one identical inverter on each output, so the latch load does not depend on the last decision
 XIA LA VSS VSS VDDI VDDI DA sky130_fd_sc_hd__inv_1
 XIB LB VSS VSS VDDI VDDI DB sky130_fd_sc_hd__inv_1
 
@@ -106,7 +105,7 @@ XIB LB VSS VSS VDDI VDDI DB sky130_fd_sc_hd__inv_1
 XDX DA DB VSS VSS VDDI VDDI SPLIT sky130_fd_sc_hd__xor2_1
 XDN SPLIT STB VSS VSS VDDI VDDI DONE sky130_fd_sc_hd__and2_1
 
-* SR latch and output buffer; LB falling (DB rising) sets CMP, i.e. Y above its reset level
+* SR latch and output buffer: LB falling sets CMP (Y above its reset level)
 XSA DA SQB VSS VSS VDDI VDDI SQ sky130_fd_sc_hd__nor2_1
 XSB DB SQ VSS VSS VDDI VDDI SQB sky130_fd_sc_hd__nor2_1
 XOB SQ VSS VSS VDDI VDDI CMP sky130_fd_sc_hd__buf_1

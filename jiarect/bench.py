@@ -8,7 +8,7 @@ from . import preset, spice
 
 SOURCE_R = 50.0
 SOURCE_PEAK = math.sqrt(8 * SOURCE_R * 1e-3)   # 0 dBm available
-L_EXT = 18.5e-9
+L_EXT = 14.5e-9
 L_Q = 8.0
 L_BOND = 1.0e-9
 R_BOND = 0.15

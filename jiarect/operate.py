@@ -137,26 +137,45 @@ def _swings(waves, ends):
 
 
 def find(setup, vout=5.0, vpk=0.6, name="op", iterations=6, tstop=1.2e-6, log=None):
-    """Operating point at this code and load, from presets and extrapolated short runs."""
+    """Operating point at this code and load, from presets and short runs.
+
+    Each round settles one stage at the current swing and step, presets the RF path with VOUT
+    2 % either side of the current guess, and moves VOUT to where the interpolated drift over
+    the runs' second half is zero (capped at 5 % a round: with the gates frozen at their
+    presets, a large step can run away).
+    """
     import sys
+    from concurrent.futures import ThreadPoolExecutor
     log = log or (lambda text: print(text, file=sys.stderr))
     guess = None
-    ends = (tstop / 3, 2 * tstop / 3, tstop)
+    skip = tstop / 3
+    pool = ThreadPoolExecutor(2)
     for iteration in range(iterations):
         settled = stage.settle(vpk, vout / 10, name=f"{name}_st{iteration}", guess=guess,
-                               numerics=stage.COARSE, tau=False)
+                               tau=False)
         guess = settled.gate
-        waves = simulate(setup, vout, settled, tstop, f"{name}_{iteration}", core=True)
-        # with the gate frozen at its preset, a large VOUT step can run away, so steps are capped
-        new_vout = _aitken(*_means(waves, ends, "VOUT"))
-        new_vout = min(max(new_vout, 0.95 * vout), 1.05 * vout)
-        new_vpk = _swings(waves, ends)[-1]
-        log(f"{name}: iteration {iteration}: vout {vout:.4f} -> {new_vout:.4f} V, "
+        low, high = 0.98 * vout, 1.02 * vout
+        jobs = [pool.submit(simulate, setup, v, settled, tstop, f"{name}_{iteration}{tag}",
+                            core=True) for v, tag in ((low, "a"), (high, "b"))]
+        rates, swings = [], []
+        for job in jobs:
+            waves = job.result()
+            keep = waves["time"] >= skip
+            rates.append(measure.drift_rate(waves["time"][keep], waves["VOUT"][keep],
+                                            spice.FREQ, WINDOW_CYCLES))
+            swings.append(_swings(waves, (tstop,))[0])
+        if rates[0] == rates[1]:
+            raise spice.SimulationError(f"{name}: VOUT's drift does not depend on its preset")
+        target = low - rates[0] * (high - low) / (rates[1] - rates[0])
+        target = min(max(target, 0.95 * vout), 1.05 * vout)
+        new_vpk = swings[0] + (swings[1] - swings[0]) * (target - low) / (high - low)
+        log(f"{name}: iteration {iteration}: vout {vout:.4f} -> {target:.4f} V, "
             f"vpk {vpk:.4f} -> {new_vpk:.4f} V, gap {settled.gap:+.4f} V")
-        done = abs(new_vout - vout) < 0.004 * vout and abs(new_vpk - vpk) < 0.003
-        vout, vpk = new_vout, new_vpk
+        done = abs(target - vout) < 0.003 * vout and abs(new_vpk - vpk) < 0.003
+        vout, vpk = target, new_vpk
         if done:
             break
+    pool.shutdown()
     settled = stage.settle(vpk, vout / 10, name=f"{name}_stf", guess=guess)
     log(f"{name}: settled stage at vpk {vpk:.4f} V, step {vout / 10:.4f} V: gap "
         f"{settled.gap:+.4f} V, tau {settled.tau * 1e6:.1f} us")

@@ -47,10 +47,10 @@ let ip400 = i(Vt5)
 let iplvt = i(Vt6)
 wrdata gmid_comparator_id.txt in015 in050 in100 in200 in400 ip015 ip050 ip100 ip200 ip400 iplvt
 
-* preamplifier input, pfet L = 1 at 7.5 nA/um (30 nA in W = 4)
+* preamplifier input, pfet L = 1 at 15 nA/um (30 nA in W = 2)
 let gp100 = deriv(ip100) / ip100
-meas dc vsg_pre find v(gn) when ip100=7.5n
-meas dc gmid_pre find gp100 when ip100=7.5n
+meas dc vsg_pre find v(gn) when ip100=15n
+meas dc gmid_pre find gp100 when ip100=15n
 * latch input, nfet L = 1, and preamplifier load, nfet L = 4 at 30 nA/um
 let gn100 = deriv(in100) / in100
 let gn400 = deriv(in400) / in400
