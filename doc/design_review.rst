@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, and again later by reading the plan and the
+specification. Each row below is a case that held for the plan: the failing case, how serious
+it is, what was done, and the bench or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - R1
+     - VDD at 1.98 V sits across every 1.8 V device.
+     - high
+     - ``vddi``, a loop-free native follower, feeds every 1.8 V device; POR and clock input are
+       thick oxide.
+     - ``vddi`` bench at three VDD values, every corner; ``stress``
+   * - R2
+     - At 1 MOhm VOUT reaches 7 to 12 V across MIMs rated for 5 V.
+     - high
+     - Upper stages, C_OUT and the sampler use series MIM stacks.
+     - ``stress`` prints ``vmim_v``
+   * - R3
+     - Gates start at 0 V DC and the cold start stalls.
+     - high
+     - A start-up device per stage; the gate junction to the DCIN well also lifts the gate, so
+       the planted fault that removes the device is not caught by the cold-start row.
+     - ``coldstart``; fault listed as a miss
+   * - R4
+     - No gate tunnelling in the models, so the bias divider has no lower leg and its level
+       depends on gmin.
+     - high
+     - The start-up device is the lower leg; a diode from mid back to DCOUT keeps the gate's
+       resistance near 0.5 GOhm so neither gmin nor integration error sets it.
+     - ``onestage`` gmin test
+   * - R5
+     - A divided VOUT leaves about 1 mV at a comparator with 15 mV offset.
+     - high
+     - Sample the change of VOUT; auto-zeroed preamplifier; offset bound 2 mV referred to
+       dVOUT.
+     - ``comparator`` (30 samples), ``search_step``
+   * - R6
+     - The search starts before the bias settles.
+     - high
+     - Counted wait of 16384 clocks; benches preset every node and say when they shorten the
+       wait.
+     - ``startup``
+   * - R7
+     - Light load or unsettled bias lifts the swing past the device rating.
+     - high
+     - Rectifier sized for about 300 Ohm; stress scan over cold start, bias fractions and every
+       code.
+     - ``stress``, both loads
+   * - R8
+     - A well tied to the conduction-time source forward-biases a junction each cycle.
+     - medium
+     - Each well at the terminal that is its device's source while blocking.
+     - ``onestage`` junction current
+   * - R9
+     - Rows named benches that did not exist.
+     - low
+     - Rows read ``startup``.
+     - ``signoff run``
+   * - R10
+     - Search logic power near its budget.
+     - medium
+     - Gated clocks, ripple counter, logic on VDDI.
+     - ``power`` (analog share); flow not built
+   * - R11
+     - CI time passes its aim.
+     - medium
+     - Presets found on the RF path alone; one whole-circuit search per corner.
+     - README bench times
+   * - R12
+     - The bank's on-branch loss takes the pad-and-bank budget.
+     - medium
+     - Switches sized for on-branch Q near 45; off plates held at VDDI/2.
+     - ``make codes`` records efficiency at codes 0 and 15
+   * - C1
+     - After done the sampler node Y floats and follows VOUT far above 1.8 V on a load step or
+       an RF return.
+     - high
+     - The logic keeps RST_S and AZ high in reset, in the wait and after done (RTL bench checks
+       it); the sampler has a thick-oxide clamp at Y for when VDD is absent.
+     - sampler stress deck; the whole-circuit load step after done is not built yet (listed)
+   * - C2
+     - With a low-Q match adjacent codes differ by less than the comparator offset, and RFIN
+       capacitance had no budget.
+     - medium
+     - LSB of about 60 fF; the transistor sweep in ``search_step`` prints VOUT at every code, so
+       the adjacent-code change can be held against the offset.
+     - ``search_step``
+   * - C3
+     - The search-step row passes with a stuck or inverted comparator, since the first move is
+       an undecided trial.
+     - high
+     - Only moves after the trial are counted; a second run starts three codes above the best
+       and must move back toward it.
+     - ``search_step`` (``step_codes``, ``reverse_codes``)
+   * - C4
+     - Stress is tested only at nominal inductance; at L_ext + 20 % the swing grows by about 9 %.
+     - high
+     - Stress at L_ext + 20 % as a project row at both loads.
+     - not built yet (listed)
+   * - C5
+     - At 1 MOhm VOUT does not settle within the 2 us hold, so the search can stop two codes
+       off.
+     - medium
+     - The search model must run at both loads as a project row, and the LSB is sized so that
+       settling lag plus offset costs at most one code at 1 MOhm.
+     - not built yet: comes with the model (listed)
