@@ -30,14 +30,15 @@ Ccmp cmp 0 3f
 .ic v(xc.sq)=0 v(xc.sqb)={vddi}
 
 .option method=gear reltol=1e-4
-.save v(vout) v(y) v(vddi) v(cmp) i(Vsup) v(xc.oa) v(xc.ob) v(xc.xa) v(xc.xb) v(xc.yr) v(vref) v(xc.la) v(xc.lb)
+.save v(vout) v(y) v(vddi) v(cmp) i(Vsup)
 
 .control
 set num_threads=1
 * vectors die with their plot, so values that outlive a run are kept as variables
 set amax = 0.025
 
-* no input: droop, energy per step and the first decision
+* no input: droop of Y over the hold, energy per 2 us step (sampler, comparator and the three
+* buffers, from VDDI) and the first decision
 alterparam astep = 0
 reset
 tran 0.5n 4.95u
@@ -54,7 +55,8 @@ set cz = "$&cz"
 echo "droop_mv = $&droop"
 echo "e_step_pj = $&epj"
 
-* bracket: the largest steps must give both decisions
+* bracket: the largest steps must give both decisions; gainv maps the source step to dVOUT,
+* VOUT at the strobe minus VOUT at the release
 alterparam astep = $amax
 reset
 tran 0.5n 4.95u
@@ -71,7 +73,7 @@ tran 0.5n 4.95u
 let clo = v(cmp)[length(v(cmp)) - 1] gt $half
 set clo = "$&clo"
 
-* bisection on the source step
+* bisection on the source step down to 0.05 mV of dVOUT, at most 12 runs
 let lo = -$amax
 let hi = $amax
 if $cz
@@ -83,8 +85,8 @@ set lo = "$&lo"
 set hi = "$&hi"
 let span = ($hi - $lo) * $gainv
 set span = "$&span"
-let tries = 0
-dowhile $span gt 5e-5
+set tries = 0
+dowhile $span gt 5e-5 and $tries lt 12
   let mid = 0.5 * ($lo + $hi)
   set mid = "$&mid"
   alterparam astep = $mid
@@ -98,12 +100,15 @@ dowhile $span gt 5e-5
   end
   let span = ($hi - $lo) * $gainv
   set span = "$&span"
+  let tries = $tries + 1
+  set tries = "$&tries"
 end
 let off = 1000 * $gainv * 0.5 * ($lo + $hi)
-if $chi and not $clo
+* offset_mv: the dVOUT at which CMP flips
+if $chi and not $clo and $span le 5e-5
   echo "offset_mv = $&off"
 else
-  echo "bracket failed: decisions $chi at +amax and $clo at -amax"
+  echo "no offset: decisions $chi at +amax and $clo at -amax, last interval $span V"
 end
 .endc
 .end

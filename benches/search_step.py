@@ -12,19 +12,21 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from jiarect import bench, measure, operate, search, spice  # noqa: E402
+from jiarect import bench, measure, operate, search, spice, stage  # noqa: E402
 
 RLOAD = 100e3
 DECISIONS = 2
 
 
 def sweep(point, rload):
+    """VOUT (extrapolated over a short run) and RF swing at every code, from settled presets."""
     def one(code):
         setup = bench.Setup(rload=rload, code=code)
         waves = operate.simulate(setup, point.vout, point.settled, 1.2e-6, f"sweep{code}",
                                  core=True)
         ends = (0.4e-6, 0.8e-6, 1.2e-6)
-        return operate._aitken(*operate._means(waves, ends, "VOUT"))
+        return (operate._aitken(*operate._means(waves, ends, "VOUT")),
+                operate._swings(waves, (1.2e-6,))[0])
     with ThreadPoolExecutor(3) as pool:
         return list(pool.map(one, range(16)))
 
@@ -38,16 +40,23 @@ def decided_moves(history, best):
 
 
 def main():
-    start = operate.find(bench.Setup(rload=RLOAD, code=8), name="op8")
-    vouts = sweep(start, RLOAD)
+    start = operate.find(bench.Setup(rload=RLOAD, code=8), vout=5.1, vpk=0.68, name="op8")
+    points = sweep(start, RLOAD)
+    vouts = [vout for vout, _ in points]
     best = max(range(16), key=lambda code: vouts[code])
     print("sweep: " + ", ".join(f"{code}: {v:.4f}" for code, v in enumerate(vouts)),
           file=sys.stderr)
     below, above = max(best - 3, 0), min(best + 3, 15)
+    steps = [abs(vouts[code] - vouts[code + 1]) * 1e3 for code in range(15)]
+    near = [steps[code] for code in (best - 1, best) if 0 <= code < 15]
+    print(f"adjacent_mv = {min(near):.3f}")
 
     def climb(code, tag):
-        point = operate.find(bench.Setup(rload=RLOAD, code=code), vout=start.vout,
-                             vpk=start.vpk, name=f"op_{tag}")
+        # the gates settled at this code's own swing and step
+        vout, swing = points[code]
+        settled = stage.settle(swing, vout / 10, name=f"st_{tag}", guess=start.settled.gate,
+                               tau=False)
+        point = operate.Point(vout, swing, settled)
         # trial step, then the decisions; the wait is shortened to 2 clocks
         tmax = (2 + 2 * (2 + DECISIONS)) * 1e-6 + 0.5e-6
         return search.run(point, code, rload=RLOAD, wait=2, tmax=tmax, name=f"search_{tag}")

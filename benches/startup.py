@@ -28,7 +28,8 @@ def figures(setup, point, name):
 
 def main():
     codes = [int(c) for c in os.environ.get("JIARECT_EXTRA_CODES", "").split(",") if c]
-    first = operate.find(bench.Setup(rload=RLOAD, code=START), name="op_start")
+    first = operate.find(bench.Setup(rload=RLOAD, code=START), vout=5.1, vpk=0.68,
+                          name="op_start")
     result = search.run(first, START, rload=RLOAD, wait=WAIT)
     print(f"search: codes {result['history']}, done {int(result['done'])}, "
           f"{result['strobes']} decisions, {result['time'] * 1e6:.1f} us", file=sys.stderr)

@@ -13,9 +13,9 @@ XCLR VSS VDDI YR YR sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 
 XSWD Y AZE VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSWDR YR AZE VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* input coupling, 70 fF: larger cuts the pedestal spread, smaller zeroes faster after a decision
-XCA Y XA sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
-XCB YR XB sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
+* input coupling, 100 fF: larger cuts the pedestal spread, smaller zeroes faster after a decision
+XCA Y XA sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCB YR XB sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * bias, 15 nA: 36 pfets of L 20 in series with their gates at VSS, so the current follows
 * (VDDI - Vth)^2 rather than an exponential; the chain's nodes never move

@@ -2,8 +2,8 @@
 import re
 from pathlib import Path
 
-DEVICE_18V = re.compile(r"^sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$")
-MIM = re.compile(r"^sky130_fd_pr__cap_mim_m3_[12]$")
+DEVICE_18V = re.compile(r"^sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$", re.I)
+MIM = re.compile(r"^sky130_fd_pr__cap_mim_m3_[12]$", re.I)
 
 
 class NetlistError(ValueError):
@@ -39,15 +39,16 @@ def read_subckts(*paths):
             if key == ".subckt":
                 if len(words) < 2:
                     raise NetlistError(f"{path}: .subckt without a name")
-                ports = [w for w in words[2:] if "=" not in w and w.lower() != "params:"]
-                current = (words[1], ports, [])
+                ports = [w.lower() for w in words[2:] if "=" not in w and w.lower() != "params:"]
+                current = (words[1].lower(), ports, [])
             elif key == ".ends":
                 if current is None:
                     raise NetlistError(f"{path}: .ends without .subckt")
                 subckts.setdefault(current[0], (current[1], current[2]))
                 current = None
             elif current is not None and key[0] in "xmcr":
-                current[2].append(words)
+                # SPICE names ignore case
+                current[2].append([w if "=" in w else w.lower() for w in words])
         if current is not None:
             raise NetlistError(f"{path}: .subckt {current[0]} has no .ends")
     return subckts
@@ -59,6 +60,8 @@ def flatten(subckts, top, instance, nets, leaf=lambda name: name.startswith("sky
     Returns a list of (hierarchical name, leaf model, [terminal nets]) with nets named as
     ngspice names them (instance path, then the local net).
     """
+    top = top.lower()
+    nets = [n.lower() for n in nets]
     if top not in subckts:
         raise NetlistError(f"unknown subcircuit {top}")
     ports, body = subckts[top]
@@ -86,8 +89,6 @@ def flatten(subckts, top, instance, nets, leaf=lambda name: name.startswith("sky
             out.append((path, model, terminals))
         elif model in subckts:
             out += flatten(subckts, model, path, terminals, leaf)
-        elif model.startswith("sky130_fd_sc_"):
-            out += flatten(subckts, model, path, terminals, leaf) if model in subckts else []
         else:
             raise NetlistError(f"{path}: unknown subcircuit {model}")
     return out

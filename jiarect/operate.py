@@ -196,7 +196,7 @@ def check(point, waves, skip=SETTLE_SKIP):
     return vout_drift, worst, shifts
 
 
-def settled_window(setup, point, tstop=1.5e-6, name="window", save=None):
+def settled_window(setup, point, tstop=1.0e-6, name="window", save=None):
     waves = simulate(setup, point.vout, point.settled, tstop, name, save, numerics=FINE)
     drift, worst, shifts = check(point, waves, skip=0.3e-6)
     ok = abs(drift) < VOUT_DRIFT_PCT and abs(worst) < BIAS_SHIFT_V
