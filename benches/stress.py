@@ -56,8 +56,9 @@ def main():
     pairs_18v = stress.pairs(netlist.devices_18v(devs))
     pairs_mim = stress.pairs(netlist.mims(devs))
 
-    guess = 5.0 if rload < 300e3 else 10.0
-    base = operate.find(bench.Setup(rload=rload, code=START), vout=guess, name="op_start")
+    # starting guesses near the typical operating points
+    vout, vpk = (5.1, 0.68) if rload < 300e3 else (10.0, 0.8)
+    base = operate.find(bench.Setup(rload=rload, code=START), vout=vout, vpk=vpk, name="op_start")
     settled = base.settled
     runs = []
     pool = ThreadPoolExecutor(3)

@@ -31,7 +31,7 @@ def _v(a, b):
         return f"v({b})", -1
     if b == "0":
         return f"v({a})", 1
-    return f"v({a},{b})", 1
+    return f"v({a})-v({b})", 1
 
 
 def meas_lines(node_pairs, prefix):
@@ -41,8 +41,10 @@ def meas_lines(node_pairs, prefix):
     for index, (a, b) in enumerate(node_pairs):
         expr, _ = _v(a, b)
         hi, lo = f"{prefix}h{index}", f"{prefix}l{index}"
-        lines.append(f"meas tran {hi} max {expr}")
-        lines.append(f"meas tran {lo} min {expr}")
+        lines.append(f"let pair = {expr}")
+        lines.append(f"meas tran {hi} max pair")
+        lines.append(f"meas tran {lo} min pair")
+        lines.append("unlet pair")
         names += [hi, lo]
     lines.append("set numdgt=8")
     lines += [f"print {name}" for name in names]
