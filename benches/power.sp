@@ -59,7 +59,7 @@ let p_s = 1e6 * es / 16u
 let p_c = 1e6 * ec / 16u
 let p_d = 1e6 * ed / 16u
 let p_all = p_s + p_c + p_d
-echo "p_search_uw = $&p_all"
+echo "p_analog_uw = $&p_all"
 echo "p_comparator_uw = $&p_c"
 echo "p_sampler_uw = $&p_s"
 echo "p_drivers_uw = $&p_d"

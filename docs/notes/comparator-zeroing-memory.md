@@ -11,7 +11,7 @@ Smaller input capacitors zero faster but spread the switch pedestal on XA and XB
 
 | input capacitors | memory after +/-20 mV | offset, mean +/- 3 sigma (30 samples, tt) |
 |---|---|---|
-| 100 fF | +1.4 / -1.8 mV | -1.00 to +1.19 mV |
+| 100 fF | +1.4 / -1.8 mV | -1.12 to +1.24 mV |
 | 70 fF | +0.66 / -0.92 mV | -1.29 to +1.46 mV |
 | 50 fF | +0.32 / -0.37 mV | not run (0.50 mV sigma from the preamplifier alone, 12 samples) |
 
