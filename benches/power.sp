@@ -1,7 +1,7 @@
 * power: sampler, comparator and their phase drivers through eight search steps
 * Only the analog share of the search power is measured here: the comparator, the sampler and the
 * three phase-driver buffers on VDDI. The logic's share comes from the routed netlist's power
-* report and is not in p_search_uw.
+* report, which is not built yet, so this deck prints p_analog_uw and not the row's p_search_uw.
 .param vddi = {min(vdd, 1.9)}
 
 * VDDI: bench source through 1 kOhm with 50 pF of rail decap standing in for the vddi block;
