@@ -30,10 +30,23 @@ def figures(text):
     return {key: float(value) for key, value in re.findall(r"(\w+)=([-+0-9.eE]+)", text)}
 
 
-def gate_bias():
+def onestage_figures(corner):
+    """Figures the onestage bench printed at a corner: from the last signoff run, else a new run."""
+    logs = sorted((ROOT / "build" / "signoff").glob(f"*/spec/onestage/{corner}/command.log"),
+                  key=lambda path: path.stat().st_mtime, reverse=True)
+    for log in logs:
+        if log.is_file():
+            got = {key: float(value) for key, value in
+                   re.findall(r"^(\w+) = ([-+0-9.eE]+)$", log.read_text(), re.M)}
+            if "bias_gap_v" in got:
+                return got
+    return figures(sim("onestage", corner))
+
+
+def gate_bias(corners=CORNERS):
     fig, ax = plt.subplots(figsize=(5.5, 3.6))
-    for corner in CORNERS:
-        got = figures(sim("onestage", corner))
+    for corner in corners:
+        got = onestage_figures(corner)
         steps, gates = [0.5], [0.5 - got["bias_gap_v"]]
         for key, gap in got.items():
             match = re.match(r"gap_at_step_(\d+)_v", key)
@@ -83,5 +96,8 @@ def coldstart():
 
 
 if __name__ == "__main__":
-    coldstart()
-    gate_bias()
+    which = sys.argv[1:] or ["coldstart", "gate_bias"]
+    if "coldstart" in which:
+        coldstart()
+    if "gate_bias" in which:
+        gate_bias()

@@ -196,8 +196,25 @@ def check(point, waves, skip=SETTLE_SKIP):
     return vout_drift, worst, shifts
 
 
-def settled_window(setup, point, tstop=1.0e-6, name="window", save=None):
-    waves = simulate(setup, point.vout, point.settled, tstop, name, save, numerics=FINE)
-    drift, worst, shifts = check(point, waves, skip=0.3e-6)
-    ok = abs(drift) < VOUT_DRIFT_PCT and abs(worst) < BIAS_SHIFT_V
-    return waves, drift, worst, ok
+def settled_window(setup, point, tstop=1.0e-6, name="window", save=None, corrections=2):
+    """Final window at fine numerics, with Newton corrections of the gate presets.
+
+    A stage inside the chain sees its neighbours, the deep n-well at VOUT and the simulator's
+    own charge error, none of which the one-stage run holds exactly, so its gate can drift.
+    Each gate's drift times its time constant is the shift still to come; while the largest
+    exceeds 10 mV, every gate preset is moved by its own shift and the window is run again.
+    """
+    from dataclasses import replace as _replace
+    presets = dict(setup.presets)
+    for attempt in range(corrections + 1):
+        run = _replace(setup, presets=presets)
+        waves = simulate(run, point.vout, point.settled, tstop, f"{name}{attempt}", save,
+                         numerics=FINE)
+        drift, worst, shifts = check(point, waves, skip=0.3e-6)
+        ok = abs(drift) < VOUT_DRIFT_PCT and abs(worst) < BIAS_SHIFT_V
+        if ok or attempt == corrections:
+            return waves, drift, worst, ok
+        base = bench.rf_presets(point.vout, point.settled, setup.code)
+        for k, shift in zip(range(1, 11), shifts):
+            node = f"xtop.xrect.x{k}.g"
+            presets[node] = presets.get(node, base[node]) + shift

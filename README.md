@@ -33,7 +33,52 @@ comparing a sample of VOUT's change; the match is then left at the best code.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no block is drawn yet), simulated in ngspice 45 on the
+sky130A models, on 2026-12-23. "op" figures are the whole circuit's settled operating point at
+code 8 as found by the benches' preset search (the RF path with every node preset from the
+one-stage bench, VOUT moved to zero drift); they are not a bench's printed figure.
+
+| quantity | tt | ss_cold | ff_hot | run | limit |
+|---|---|---|---|---|---|
+| VOUT at 0 dBm, 100 kOhm, code 8 (op) | 5.10 V | 5.80 V | 4.77 V | startup, op_start | 3.162 V |
+| efficiency implied by that VOUT (op) | 26 % | 34 % | 23 % | startup, op_start | 10 % |
+| RF swing at RFIN, peak (op) | 0.68 V | 0.59 V | 0.69 V | startup, op_start | |
+| gate gap DCOUT - gate, 0.69 V peak, 0.5 V step | 70 mV | | | onestage | shown |
+| gap change, gmin 1e-12 to 1e-15 | 2.7 mV | | | onestage | 10 mV |
+| gate time constant | 0.56 ms | 0.41 ms (op) | 0.03 ms (op) | onestage, startup | settle 10 ms |
+| cold start to VOUT = 1.0 V, code 8 | 0.58 us | | | coldstart | 2 us |
+| largest terminal pair, 1.8 V devices, 100 kOhm | 16.4 V (cold start, comparator bias chain); 1.84 V in every other state | | | stress | 1.95 V |
+| largest voltage across a MIM, 100 kOhm | 2.11 V | | | stress | 5.0 V |
+| widest-swing code and its VOUT, 100 kOhm | 7, 5.13 V | | | stress | |
+| comparator and sampler offset, 30 samples, mean +/- 3 sigma | -1.12 to +1.24 mV | | | comparator | +/-2 mV |
+| sampler, comparator and drivers during the search | 0.334 uW | | | power (analog share only) | 2 uW with the logic |
+| sampler node Y, VOUT 4.5 to 9 V with RST_S high | 1.39 V | 1.40 V | 1.34 V | sampler_stress | 1.95 V |
+| VDDI over VDD 1.62 to 1.98 V | 1.47 to 1.81 V | 1.44 to 1.81 V | 1.50 to 1.81 V | vddi | 1.30 to 1.90 V |
+| reset release after VDD passes 1.5 V | 1.40 us | 3.62 us | 0.71 us | por | 10 us |
+
+Blank cells were not run by the time of writing; `make signoff` runs every bench at every
+corner, and the rows still open, each with its reason, are in signoff/pending. The settled
+startup figures (final code, VOUT, efficiency and reflection after the search) come from the
+`startup` bench in the sign-off run and are not copied here.
+
+## How it works
+
+Each rectifier stage is a clamp M2 from the previous stage's output to node 1 and a pump M1 from
+node 1 to the stage's output, both low-threshold NMOS in isolated p-wells inside a deep n-well at
+VOUT. M1's gate is coupled to RFIN by CF2 and biased from the stage's own output through the
+back-to-back diode-connected devices M4 and M3; M3 clips the gate's RF peaks about 0.2 V above
+the divider's middle node, and M6 returns that charge to the output, so the gate settles near
+the output (about 70 mV below it at the typical operating point) with a time constant near
+0.5 ms. M5, from node 1, is the divider's lower leg. The settled gap grows with the stage's step,
+so the gate follows the output closely at low power and holds back at high power, before the
+pump conducts in reverse.
+
+The benches never wait for milliseconds of bias settling. The `onestage` bench ties one stage's
+gate to a DC source through 200 kOhm, finds the tie voltage at which the tie carries no current
+(the settled gate), then releases the tie to measure the gate's own time constant. Every
+whole-circuit bench presets every node from that result at its own corner, load and swing, and
+a figure is printed only when VOUT drifts less than 0.5 % over the final window and every gate's
+drift times its time constant stays under 10 mV.
 
 ## Set-up
 
@@ -47,8 +92,29 @@ settled figures) and prints the final code, done, VOUT and efficiency; the secon
 
 The project needs `signoff`, its sign-off tool (`signoff help`), and ngspice 45 with the
 d_cosim Icarus library, Icarus Verilog 13, Python 3 with NumPy and pytest, and the sky130A kit
-under PDK_ROOT. `make signoff` runs `signoff run signoff/jiarect.toml`, every bench at every
+under PDK_ROOT; `make plots` also needs matplotlib. `make signoff` runs `signoff run signoff/jiarect.toml`, every bench at every
 corner. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list, signoff/pending, which says why for each row.
 
-BENCH_TIMES
+## Bench times
+
+Wall times seen in one run of every bench at once on 8 cores (the machine shared with other
+work, so slower than alone): `startup` about 90 minutes a corner (the search from reset takes
+most of it, at about 150 s of simulation a microsecond of the whole circuit), `stress` about 45
+minutes a corner and load, `search_step` about as long as `startup`, `onestage` about 12
+minutes, `coldstart` about 15 minutes, the comparator's 30 mismatch samples about 20 minutes.
+The whole `signoff run` therefore takes some hours, far over the 30 minutes it aims at; this is
+open (review finding R11).
+
+## Layout of the project
+
+| folder | what is in it |
+|---|---|
+| cells/ | one SPICE subcircuit a block |
+| rtl/ | the search logic |
+| benches/ | ngspice decks and the command benches' Python drivers; sweeps/ holds the gm/ID sweeps |
+| jiarect/ | measurement code: presets, settled bias search, power, reflection, device stress |
+| tests/ | pytest tests of the measurement code (inputs in tests/cases/), RTL benches in tests/rtl/, planted faults in tests/faults/ |
+| signoff/ | the sign-off configuration, its locked limits and the pending list |
+| docs/ | the review table, design notes (docs/notes/) and plots, drawn by docs/plots.py |
+| doc/ | the design review |
