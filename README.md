@@ -46,7 +46,8 @@ one-stage bench, VOUT moved to zero drift); they are not a bench's printed figur
 | gate gap DCOUT - gate, 0.69 V peak, 0.5 V step | 70 mV | | | onestage | shown |
 | gap change, gmin 1e-12 to 1e-15 | 2.7 mV | | | onestage | 10 mV |
 | gate time constant | 0.56 ms | 0.41 ms (op) | 0.03 ms (op) | onestage, startup | settle 10 ms |
-| cold start to VOUT = 1.0 V, code 8 | 0.58 us | | | coldstart | 2 us |
+| cold start to VOUT = 1.0 V, code 8 | 0.58 us | 0.81 us | 0.43 us | coldstart | 2 us |
+| the same with M5 left out (planted fault) | 0.58 us | 0.80 us | 0.43 us | coldstart on the patched copy | must fail |
 | largest terminal pair, 1.8 V devices, 100 kOhm | 16.4 V (cold start, comparator bias chain); 1.84 V in every other state | | | stress | 1.95 V |
 | largest voltage across a MIM, 100 kOhm | 2.11 V | | | stress | 5.0 V |
 | widest-swing code and its VOUT, 100 kOhm | 7, 5.13 V | | | stress | |
