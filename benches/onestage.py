@@ -25,14 +25,21 @@ def main():
     print(f"bias_res_mohm = {point.resistance * 1e-6:.1f}")
     print(f"stage_current_ua = {point.current * 1e6:.3f}")
     print(f"junction_na = {point.junction * 1e9:.4f}")
-    for step in CURVE:
-        other = stage.settle(VPK, step, name=f"curve{int(step * 100)}", guess=point.gate, tau=False)
-        print(f"gap_at_step_{int(step * 100)}_v = {other.gap:.5f}")
-    if abs(moved) > GMIN_LIMIT:
+    failed = abs(moved) > GMIN_LIMIT
+    if failed:
         print(f"onestage: gap moved {moved * 1e3:.1f} mV between gmin 1e-12 and 1e-15",
               file=sys.stderr)
-        return 1
-    return 0
+    # the curve for the datasheet; a point that cannot be settled is reported and fails the run
+    for step in CURVE:
+        try:
+            other = stage.settle(VPK, step, name=f"curve{int(step * 100)}", guess=point.gate,
+                                 tau=False)
+        except spice.SimulationError as error:
+            print(f"onestage: {error}", file=sys.stderr)
+            failed = True
+            continue
+        print(f"gap_at_step_{int(step * 100)}_v = {other.gap:.5f}")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
