@@ -43,9 +43,9 @@ one-stage bench, VOUT moved to zero drift); they are not a bench's printed figur
 | VOUT at 0 dBm, 100 kOhm, code 8 (op) | 5.10 V | 5.80 V | 4.77 V | startup, op_start | 3.162 V |
 | efficiency implied by that VOUT (op) | 26 % | 34 % | 23 % | startup, op_start | 10 % |
 | RF swing at RFIN, peak (op) | 0.68 V | 0.59 V | 0.69 V | startup, op_start | |
-| gate gap DCOUT - gate, 0.69 V peak, 0.5 V step | 70 mV | | | onestage | shown |
-| gap change, gmin 1e-12 to 1e-15 | 2.7 mV | | | onestage | 10 mV |
-| gate time constant | 0.56 ms | 0.41 ms (op) | 0.03 ms (op) | onestage, startup | settle 10 ms |
+| gate gap DCOUT - gate, 0.69 V peak, 0.5 V step | 70 mV | 8.7 mV | 110 mV | onestage | shown |
+| gap change, gmin 1e-12 to 1e-15 | 2.7 mV | 3.2 mV | 7.5 mV | onestage | 10 mV |
+| gate time constant (5 tau settles) | 0.56 ms | 0.51 ms | 0.043 ms | onestage | 5 tau within 10 ms |
 | cold start to VOUT = 1.0 V, code 8 | 0.58 us | 0.81 us | 0.43 us | coldstart | 2 us |
 | the same with M5 left out (planted fault) | 0.58 us | 0.80 us | 0.43 us | coldstart on the patched copy | must fail |
 | largest terminal pair, 1.8 V devices, 100 kOhm | 16.4 V (cold start, comparator bias chain); 1.84 V in every other state | | | stress | 1.95 V |
