@@ -29,7 +29,7 @@ class Point:
 
 COARSE = (".options reltol=1e-4 method=trap", "20p")
 SEARCH = (".options reltol=1e-4 method=trap", "10p")
-FINE = (".options reltol=1e-6 vntol=1e-8 abstol=1e-14 method=trap", "3p")
+FINE = (".options reltol=1e-6 vntol=1e-8 abstol=1e-14 method=trap", "4p")
 
 
 def probe_nodes():
@@ -196,7 +196,7 @@ def check(point, waves, skip=SETTLE_SKIP):
     return vout_drift, worst, shifts
 
 
-def settled_window(setup, point, tstop=1.0e-6, name="window", save=None, corrections=2):
+def settled_window(setup, point, tstop=0.8e-6, name="window", save=None, corrections=2):
     """Final window at fine numerics, with Newton corrections of the gate presets.
 
     A stage inside the chain sees its neighbours, the deep n-well at VOUT and the simulator's
@@ -210,7 +210,7 @@ def settled_window(setup, point, tstop=1.0e-6, name="window", save=None, correct
         run = _replace(setup, presets=presets)
         waves = simulate(run, point.vout, point.settled, tstop, f"{name}{attempt}", save,
                          numerics=FINE)
-        drift, worst, shifts = check(point, waves, skip=0.3e-6)
+        drift, worst, shifts = check(point, waves, skip=0.25e-6)
         ok = abs(drift) < VOUT_DRIFT_PCT and abs(worst) < BIAS_SHIFT_V
         if ok or attempt == corrections:
             return waves, drift, worst, ok
