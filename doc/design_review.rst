@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and again later by reading the plan and the
-specification. Each row below is a case that held for the plan: the failing case, how serious
-it is, what was done, and the bench or run that covers it.
+The plan went through a design review before any circuit existed, and a second reading of the
+plan and the specification found five more cases (C1 to C5). Each row below is a case that held for the plan: the
+failing case, how serious it is, what was done, and the bench or run that covers it.
 
 .. list-table::
    :header-rows: 1
