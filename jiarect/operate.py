@@ -214,7 +214,9 @@ def settled_window(setup, point, tstop=0.8e-6, name="window", save=None, correct
         ok = abs(drift) < VOUT_DRIFT_PCT and abs(worst) < BIAS_SHIFT_V
         if ok or attempt == corrections:
             return waves, drift, worst, ok
+        # Far from its settled point a gate's clip current grows exponentially, so tau
+        # overstates the shift still to come there; each correction is capped at 30 mV.
         base = bench.rf_presets(point.vout, point.settled, setup.code)
         for k, shift in zip(range(1, 11), shifts):
             node = f"xtop.xrect.x{k}.g"
-            presets[node] = presets.get(node, base[node]) + shift
+            presets[node] = presets.get(node, base[node]) + max(-0.03, min(0.03, shift))
