@@ -58,9 +58,15 @@ one-stage bench, VOUT moved to zero drift); they are not a bench's printed figur
 | reset release after VDD passes 1.5 V | 1.40 us | 3.62 us | 0.71 us | por | 10 us |
 
 Blank cells were not run by the time of writing; `make signoff` runs every bench at every
-corner, and the rows still open, each with its reason, are in signoff/pending. The settled
-startup figures (final code, VOUT, efficiency and reflection after the search) come from the
-`startup` bench in the sign-off run and are not copied here.
+corner, and the rows still open, each with its reason, are in signoff/pending. The startup
+bench's own figures (final code, VOUT, efficiency and reflection after the search) have not been
+seen yet: in a trial at tt its final window failed the settling check, because the gates preset
+from one stage sit far from their settled points inside the chain (docs/notes). Until that is
+fixed, main_typical, efficiency and reflection stay pending.
+
+The settled gate bias against the stage's step at each corner is in docs/gate_bias.png, and the
+cold start of every stage output and gate in docs/coldstart.png; both are drawn by docs/plots.py
+from the runs named in their titles.
 
 ## How it works
 
