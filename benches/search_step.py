@@ -25,7 +25,7 @@ def sweep(point, rload):
         waves = operate.simulate(setup, point.vout, point.settled, 1.2e-6, f"sweep{code}",
                                  core=True)
         ends = (0.4e-6, 0.8e-6, 1.2e-6)
-        return (operate._aitken(*operate._means(waves, ends, "VOUT")),
+        return (operate.aitken(*operate.means(waves, ends, "VOUT")),
                 operate._swings(waves, (1.2e-6,))[0])
     with ThreadPoolExecutor(3) as pool:
         return list(pool.map(one, range(16)))

@@ -1,13 +1,13 @@
 """Settled operating point of the whole circuit at one code, load and corner.
 
 Every rectifier node is preset from a settled one-stage run at the chain's own swing and step.
-A short whole-circuit run from those presets shows VOUT and the swing relaxing toward their
-settled values with one dominant time constant (the output hold against the rectifier's
-output resistance), so three whole-cycle means extrapolate them (Aitken's step); the stage
-is settled again there and the run repeated. The result is checked over a final window at
-fine numerics: VOUT drifts less than 0.5 %, and every bias node's drift times its time
-constant from the one-stage run implies a shift under 10 mV.
+Two short runs of the RF path with VOUT preset 2 % either side of a guess give VOUT's drift,
+and a secant step moves the guess to zero drift; the stage is settled again at the new swing
+and step. The result is checked over a final window of the whole circuit at fine numerics:
+VOUT drifts less than 0.5 %, and every bias node's drift times its time constant from the
+one-stage run implies a shift under 10 mV.
 """
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 
@@ -24,11 +24,9 @@ class Point:
     vout: float
     vpk: float
     settled: stage.Settled
-    rate: float = 0.0
 
 
 COARSE = (".options reltol=1e-4 method=trap", "20p")
-SEARCH = (".options reltol=1e-4 method=trap", "10p")
 FINE = (".options reltol=1e-6 vntol=1e-8 abstol=1e-14 method=trap", "4p")
 
 
@@ -38,14 +36,9 @@ def probe_nodes():
     return nodes
 
 
-def deck(setup, vout, settled, tstop, name, save, numerics=COARSE, vddi=1.75):
-    entries = bench.rf_presets(vout, settled, setup.code, vddi) | setup.presets
-    vectors = " ".join(f"v({node})" for node in save) + " i(Vrf)"
-    return f"""jiarect whole circuit, preset at its operating point
-{bench.includes()}
-{bench.top(setup)}
-{setup.extra}
-{preset.ic_line(entries)}
+def _tail(entries, vectors, numerics, tstop, name):
+    """Presets, numerics and the transient that writes the saved vectors."""
+    return f"""{preset.ic_line(entries)}
 {numerics[0]}
 .save {vectors}
 .control
@@ -55,6 +48,16 @@ wrdata {name}.dat {vectors}
 .endc
 .end
 """
+
+
+def deck(setup, vout, settled, tstop, name, save, numerics=COARSE, vddi=1.75):
+    entries = bench.rf_presets(vout, settled, setup.code, vddi) | setup.presets
+    vectors = " ".join(f"v({node})" for node in save) + " i(Vrf)"
+    return f"""jiarect whole circuit, preset at its operating point
+{bench.includes()}
+{bench.top(setup)}
+{setup.extra}
+{_tail(entries, vectors, numerics, tstop, name)}"""
 
 
 def core_deck(setup, vout, settled, tstop, name, save, numerics=COARSE, vddi=1.75):
@@ -84,16 +87,7 @@ Cddi vddi 0 10p
 Xcore RFIN VOUT vddi 0 cd0 cd1 cd2 cd3 jiarect_rf_core
 {bits}
 Rload VOUT 0 {setup.rload}
-{preset.ic_line(entries)}
-{numerics[0]}
-.save {vectors}
-.control
-set num_threads=1
-tran 10p {tstop} 0 {numerics[1]}
-wrdata {name}.dat {vectors}
-.endc
-.end
-"""
+{_tail(entries, vectors, numerics, tstop, name)}"""
 
 
 def simulate(setup, vout, settled, tstop, name, save=None, numerics=COARSE, core=False):
@@ -105,7 +99,7 @@ def simulate(setup, vout, settled, tstop, name, save=None, numerics=COARSE, core
     return waves
 
 
-def _aitken(first, second, third):
+def aitken(first, second, third):
     """Limit of a sequence converging geometrically; the last term where it does not."""
     d1, d2 = second - first, third - second
     if d1 == 0 or d2 / d1 <= 0 or d2 / d1 >= 0.95:
@@ -113,7 +107,7 @@ def _aitken(first, second, third):
     return third - d2 * d2 / (d2 - d1)
 
 
-def _means(waves, ends, node):
+def means(waves, ends, node):
     time = waves["time"]
     span = WINDOW_CYCLES * spice.PERIOD
     return [measure.mean(time, waves[node], end - span, end) for end in ends]
@@ -144,8 +138,6 @@ def find(setup, vout=5.0, vpk=0.6, name="op", iterations=6, tstop=1.2e-6, log=No
     the runs' second half is zero (capped at 5 % a round: with the gates frozen at their
     presets, a large step can run away).
     """
-    import sys
-    from concurrent.futures import ThreadPoolExecutor
     log = log or (lambda text: print(text, file=sys.stderr))
     guess = None
     skip = tstop / 3
@@ -204,10 +196,9 @@ def settled_window(setup, point, tstop=0.8e-6, name="window", save=None, correct
     Each gate's drift times its time constant is the shift still to come; while the largest
     exceeds 10 mV, every gate preset is moved by its own shift and the window is run again.
     """
-    from dataclasses import replace as _replace
     presets = dict(setup.presets)
     for attempt in range(corrections + 1):
-        run = _replace(setup, presets=presets)
+        run = replace(setup, presets=presets)
         waves = simulate(run, point.vout, point.settled, tstop, f"{name}{attempt}", save,
                          numerics=FINE)
         drift, worst, shifts = check(point, waves, skip=0.25e-6)
