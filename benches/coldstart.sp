@@ -5,8 +5,8 @@ coldstart: whole circuit from all nodes at 0 V, 0 dBm into 100 kOhm, code 8
 * 0 dBm from 50 Ohm, L_ext of Q 8, bond wire and pad
 Vrf rfs 0 dc 0 sin(0 0.632456 915e6)
 Rsrc rfs port 50
-Lext port lx 18.5n
-Rext lx lb 13.2948
+Lext port lx 14.5n
+Rext lx lb 10.4203
 Lbond lb lp 1n
 Rbond lp RFIN 0.15
 Cpad RFIN 0 150f
@@ -37,7 +37,7 @@ Rload VOUT 0 100k
 .save v(VOUT) v(xtop.xrect.s1) v(xtop.xrect.s5) v(xtop.xrect.s9) v(xtop.xrect.x1.g) v(xtop.xrect.x5.g) v(xtop.xrect.x10.g) v(RFIN)
 .control
 set num_threads=1
-tran 10p 2.5u 0 20p uic
+tran 10p 2.1u 0 20p uic
 meas tran t_1v when v(VOUT)=1.0 rise=1
 let t_1v_us = t_1v * 1e6
 print t_1v_us
@@ -48,6 +48,6 @@ meas tran s9_2us avg v(xtop.xrect.s9) from=1.99u to=2u
 meas tran g1_2us avg v(xtop.xrect.x1.g) from=1.99u to=2u
 meas tran g5_2us avg v(xtop.xrect.x5.g) from=1.99u to=2u
 meas tran g10_2us avg v(xtop.xrect.x10.g) from=1.99u to=2u
-meas tran vpk_rfin max v(RFIN) from=1.5u to=2.5u
+meas tran vpk_rfin max v(RFIN) from=1.5u to=2.1u
 .endc
 .end

@@ -15,7 +15,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from jiarect import bench, measure, operate, search, spice, stage  # noqa: E402
 
 RLOAD = 100e3
-DECISIONS = 2
+DECISIONS = 1                   # one search step, as the row states
 
 
 def sweep(point, rload):

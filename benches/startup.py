@@ -2,6 +2,7 @@
 """startup: whole circuit at 0 dBm into 100 kOhm, own search from reset, then settled figures."""
 import os
 import sys
+from dataclasses import replace
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
@@ -27,19 +28,27 @@ def figures(setup, point, name):
 
 
 def main():
-    codes = [int(c) for c in os.environ.get("JIARECT_EXTRA_CODES", "").split(",") if c]
+    # the reset code's operating point, with every gate settled in the chain
     first = operate.find(bench.Setup(rload=RLOAD, code=START), vout=5.1, vpk=0.68,
-                          name="op_start")
-    result = search.run(first, START, rload=RLOAD, wait=WAIT)
+                         name="op_start")
+    presets = operate.settle_chain(bench.Setup(rload=RLOAD, code=START), first, name="chain_start")
+    result = search.run(first, START, rload=RLOAD, wait=WAIT, presets=presets)
     print(f"search: codes {result['history']}, done {int(result['done'])}, "
           f"{result['strobes']} decisions, {result['time'] * 1e6:.1f} us", file=sys.stderr)
     if not result["done"]:
         print("startup: the search did not finish", file=sys.stderr)
         return 1
     final = result["final"]
+    # the final code's operating point: VOUT from the search's last cycles, gates settled anew
+    waves = result["waves"]
+    end = waves["time"][-1]
+    reached = measure.mean(waves["time"], waves["vout"], end - operate.WINDOW_CYCLES * spice.PERIOD,
+                           end)
     setup = bench.Setup(rload=RLOAD, code=final)
-    point = operate.find(setup, vout=first.vout, vpk=first.vpk, name="op_final")
-    got = figures(setup, point, "window")
+    moved = {node: value for node, value in presets.items() if "xbank" not in node}
+    settled = operate.settle_chain(bench.Setup(rload=RLOAD, code=final, presets=moved), first,
+                                   vout=reached, name="chain_final")
+    got = figures(replace(setup, presets=settled), first, "window")
     print(f"code = {final}")
     print(f"done = {int(result['done'])}")
     print(f"search_us = {result['time'] * 1e6:.3f}")
@@ -51,12 +60,6 @@ def main():
     print(f"vout_v = {got['vout']:.4f}")
     print(f"eff_pct = {got['eff']:.3f}")
     print(f"s11_db = {got['s11']:.3f}")
-    for code in codes:
-        other = bench.Setup(rload=RLOAD, code=code)
-        extra = figures(other, operate.find(other, vout=point.vout, vpk=point.vpk,
-                                            name=f"op_code{code}"), f"window{code}")
-        if extra["ok"]:
-            print(f"eff_code{code}_pct = {extra['eff']:.3f}")
     return 0
 
 

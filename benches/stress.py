@@ -1,9 +1,13 @@
 #!/usr/bin/env python3
 """stress: largest voltage across any two terminals of every 1.8 V device and across every MIM.
 
-Runs at one load (SIGNOFF_RLOAD): cold start at the reset code, the gate bias preset at 0, 25,
-50, 75 and 100 % of settled, a short run at every code from the settled presets, and the
-settled circuit at the code of largest RF swing.
+Runs at one load (SIGNOFF_RLOAD), at the reset code unless named:
+- power_up: every node and the control rail at 0 V, the rail ramped to VDD over 1 us with the RF
+  already on;
+- cold: the control rail at its operating point, the rectifier and VOUT at 0 V, the RF from zero;
+- the gate bias preset at 0, 25, 50, 75 and 100 % of settled;
+- a short run at every code from the settled presets;
+- the settled circuit at the code of largest RF swing.
 """
 import os
 import sys
@@ -16,11 +20,11 @@ from jiarect import bench, measure, netlist, operate, preset, spice, stress  # n
 START = 8
 
 
-def run_state(setup, entries, tstop, name, pairs_18v, pairs_mim, cold=False):
+def run_state(setup, entries, tstop, name, pairs_18v, pairs_mim, uic=False):
     m18, _ = stress.meas_lines(list(pairs_18v), "d")
     mmim, _ = stress.meas_lines(list(pairs_mim), "c")
     vectors = stress.saves(list(pairs_18v) + list(pairs_mim))
-    ic = "" if cold else preset.ic_line(entries)
+    ic = preset.ic_line(entries) if entries else ""
     deck = f"""jiarect whole circuit, terminal-pair stress
 {bench.includes()}
 {bench.top(setup)}
@@ -29,7 +33,7 @@ def run_state(setup, entries, tstop, name, pairs_18v, pairs_mim, cold=False):
 .save {vectors} v(RFIN) i(Vrf)
 .control
 set num_threads=1
-tran 10p {tstop} 0 {operate.COARSE[1]}{' uic' if cold else ''}
+tran 10p {tstop} 0 {operate.COARSE[1]}{' uic' if uic else ''}
 {m18}
 {mmim}
 meas tran rfin_max max v(RFIN) from={tstop / 2}
@@ -62,17 +66,22 @@ def main():
     settled = base.settled
     runs = []
     pool = ThreadPoolExecutor(3)
-    jobs = [pool.submit(run_state, bench.Setup(rload=rload, code=START), {}, 2.0e-6, "cold",
-                        pairs_18v, pairs_mim, True)]
+    # all at 0 V with sources that start at 0 V, so the initial state is consistent
+    jobs = [pool.submit(run_state, bench.Setup(rload=rload, code=START, vdd_ramp=1e-6),
+                        {}, 1.5e-6, "power_up", pairs_18v, pairs_mim, True),
+            # the operating point with the RF at zero: rail up, rectifier and VOUT at 0 V
+            pool.submit(run_state, bench.Setup(rload=rload, code=START), {}, 2.0e-6,
+                        "cold", pairs_18v, pairs_mim)]
+    # each preset state reaches its peaks within the first hundred RF cycles
     for percent in (0, 25, 50, 75, 100):
         partial = type(settled)(**{**settled.__dict__, "gate": settled.gate * percent / 100})
         entries = bench.rf_presets(base.vout, partial, START)
-        jobs.append(pool.submit(run_state, bench.Setup(rload=rload, code=START), entries, 0.4e-6,
-                                f"bias{percent}", pairs_18v, pairs_mim))
+        jobs.append(pool.submit(run_state, bench.Setup(rload=rload, code=START), entries,
+                                0.25e-6, f"bias{percent}", pairs_18v, pairs_mim))
     for code in range(16):
         entries = bench.rf_presets(base.vout, settled, code)
-        jobs.append(pool.submit(run_state, bench.Setup(rload=rload, code=code), entries, 0.4e-6,
-                                f"code{code}", pairs_18v, pairs_mim))
+        jobs.append(pool.submit(run_state, bench.Setup(rload=rload, code=code), entries,
+                                0.25e-6, f"code{code}", pairs_18v, pairs_mim))
     runs = [job.result() for job in jobs]
     pool.shutdown()
 

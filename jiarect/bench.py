@@ -23,9 +23,11 @@ class Setup:
     rload: float = 100e3
     code: int = 8
     l_scale: float = 1.0
-    vdd: float = 1.8
+    # the corner's control rail, as signoff sets it
+    vdd: float = field(default_factory=lambda: float(os.environ.get("SIGNOFF_VDD", "1.8")))
     rf_scale: float = 1.0           # source amplitude relative to 0 dBm
     rf_delay: float = 0.0
+    vdd_ramp: float = 0.0           # control rail ramped from 0 over this time, s (0: DC)
     logic: str = "sources"          # 'sources': D, RST_S, AZ, STB from the bench; 'cosim': lines given
     logic_lines: str = ""
     extra: str = ""
@@ -48,8 +50,10 @@ Cpad RFIN 0 {C_PAD}
 
 
 def rails(setup):
+    vdd_line = (f"Vdd vdds 0 pwl(0 0 {setup.vdd_ramp:.4e} {setup.vdd})" if setup.vdd_ramp > 0
+                else f"Vdd vdds 0 {setup.vdd}")
     return f"""* control rail and clock through their source impedances
-Vdd vdds 0 {setup.vdd}
+{vdd_line}
 Rrail vdds VDD {R_RAIL}
 Vck cks 0 pulse(0 {setup.vdd} 100n 5n 5n {CLOCK_PERIOD / 2 - 5e-9:.6e} {CLOCK_PERIOD:.6e})
 Rck cks CKI {R_CLOCK}

@@ -4,6 +4,10 @@ import numpy as np
 from . import bench, operate, preset, spice
 
 LEVEL = 0.9
+# The search decides on tens of millivolts between codes (5.09, 5.10 and 4.99 V at codes 7,
+# 8 and 9 at tt, from the preset search): a 40 ps limit (27 points an RF cycle, the truncation
+# test choosing shorter steps where it must) costs about 0.7 of the 20 ps limit's time.
+NUMERICS = (".options reltol=1e-4 method=trap", "40p")
 
 
 def vvp(wait, start):
@@ -31,12 +35,12 @@ def run(point, code, rload=100e3, wait=2, tmax=40e-6, name="search", l_scale=1.0
 {bench.includes()}
 {bench.top(setup)}
 {preset.ic_line(entries)}
-.options reltol=1e-4 method=trap
+{NUMERICS[0]}
 .save {vectors}
 .control
 set num_threads=1
 stop when v(l_done) > {LEVEL}
-tran 10n {tmax} 0 {operate.COARSE[1]}
+tran 10n {tmax} 0 {NUMERICS[1]}
 linearize {vectors}
 wrdata {name}.dat {vectors}
 .endc
