@@ -2,7 +2,6 @@
 """startup: whole circuit at 0 dBm into 100 kOhm, own search from reset, then settled figures."""
 import os
 import sys
-from dataclasses import replace
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
@@ -28,30 +27,24 @@ def figures(setup, point, name):
 
 
 def main():
-    # the reset code's operating point, with every gate settled in the chain
+    # the reset code's operating point, every gate preset from the one-stage bench
     first = operate.find(bench.Setup(rload=RLOAD, code=START), vout=5.1, vpk=0.68,
                          name="op_start")
-    presets = operate.settle_chain(bench.Setup(rload=RLOAD, code=START), first, name="chain_start")
-    result = search.run(first, START, rload=RLOAD, wait=WAIT, presets=presets)
+    result = search.run(first, START, rload=RLOAD, wait=WAIT)
     print(f"search: codes {result['history']}, done {int(result['done'])}, "
           f"{result['strobes']} decisions, {result['time'] * 1e6:.1f} us", file=sys.stderr)
     if not result["done"]:
         print("startup: the search did not finish", file=sys.stderr)
         return 1
     final = result["final"]
-    # the final code's operating point: VOUT from the search's last cycles, gates settled anew
-    waves = result["waves"]
-    end = waves["time"][-1]
-    reached = measure.mean(waves["time"], waves["vout"], end - operate.WINDOW_CYCLES * spice.PERIOD,
-                           end)
+    # the final code's operating point, then the window from its presets
     setup = bench.Setup(rload=RLOAD, code=final)
-    moved = {node: value for node, value in presets.items() if "xbank" not in node}
-    settled = operate.settle_chain(bench.Setup(rload=RLOAD, code=final, presets=moved), first,
-                                   vout=reached, name="chain_final")
-    got = figures(replace(setup, presets=settled), first, "window")
+    point = operate.find(setup, vout=first.vout, vpk=first.vpk, name="op_final")
     print(f"code = {final}")
     print(f"done = {int(result['done'])}")
     print(f"search_us = {result['time'] * 1e6:.3f}")
+    sys.stdout.flush()
+    got = figures(setup, point, "window")
     print(f"vout_drift_pct = {got['drift']:.4f}")
     print(f"bias_shift_mv = {got['shift'] * 1e3:.3f}")
     if not got["ok"]:

@@ -64,13 +64,15 @@ def main():
     vout, vpk = (5.1, 0.68) if rload < 300e3 else (10.0, 0.8)
     base = operate.find(bench.Setup(rload=rload, code=START), vout=vout, vpk=vpk, name="op_start")
     settled = base.settled
+    cold = {node: 0.0 for node in bench.rf_presets(base.vout, settled, START) if "xbank" not in node}
     runs = []
     pool = ThreadPoolExecutor(3)
     # all at 0 V with sources that start at 0 V, so the initial state is consistent
     jobs = [pool.submit(run_state, bench.Setup(rload=rload, code=START, vdd_ramp=1e-6),
                         {}, 1.5e-6, "power_up", pairs_18v, pairs_mim, True),
-            # the operating point with the RF at zero: rail up, rectifier and VOUT at 0 V
-            pool.submit(run_state, bench.Setup(rload=rload, code=START), {}, 2.0e-6,
+            # the operating point with the RF at zero: rail up, rectifier and VOUT held at 0 V
+            # (.ic, which also gives the stacked MIMs' inner nodes their only DC value)
+            pool.submit(run_state, bench.Setup(rload=rload, code=START), cold, 2.0e-6,
                         "cold", pairs_18v, pairs_mim)]
     # each preset state reaches its peaks within the first hundred RF cycles
     for percent in (0, 25, 50, 75, 100):

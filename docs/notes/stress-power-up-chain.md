@@ -18,5 +18,10 @@ The bench no longer applies a rail step. It now has two states in place of one:
   already on, so the initial state agrees with every source;
 - cold: the control rail at its operating point with the RF at zero (the rectifier and VOUT at
   0 V), then the RF from zero.
-If power_up still shows the chain's nodes below ground, the chain needs a path to VSS at power-up
-(a device across each group of nodes), and the device_stress row stays open until it has one.
+With the 1 us ramp (tt, 100 kOhm) the chain still swings: 8.0 V between VDDI and the third
+node (cb3), every other state at most 1.84 V (the cold state 1.80 V). At 1 us the channel
+charge to be supplied (about 70 fF times 1.8 V a device) still needs some hundred nanoamps
+against the chain's 15 nA, so the same model behaviour applies; whether silicon would show it
+is not known from any run here. The device_stress row stays open: the chain needs a path that
+supplies its nodes at power-up, or far less gate area (fewer, shorter devices at the same
+current), and a rerun.
