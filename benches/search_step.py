@@ -22,11 +22,11 @@ def sweep(point, rload):
     """VOUT (extrapolated over a short run) and RF swing at every code, from settled presets."""
     def one(code):
         setup = bench.Setup(rload=rload, code=code)
-        waves = operate.simulate(setup, point.vout, point.settled, 1.2e-6, f"sweep{code}",
+        waves = operate.simulate(setup, point.vout, point.settled, 0.8e-6, f"sweep{code}",
                                  core=True)
-        ends = (0.4e-6, 0.8e-6, 1.2e-6)
+        ends = (0.4e-6, 0.6e-6, 0.8e-6)
         return (operate.aitken(*operate.means(waves, ends, "VOUT")),
-                operate._swings(waves, (1.2e-6,))[0])
+                operate._swings(waves, (0.8e-6,))[0])
     with ThreadPoolExecutor(3) as pool:
         return list(pool.map(one, range(16)))
 
@@ -40,7 +40,8 @@ def decided_moves(history, best):
 
 
 def main():
-    start = operate.find(bench.Setup(rload=RLOAD, code=8), vout=5.1, vpk=0.68, name="op8")
+    start = operate.find(bench.Setup(rload=RLOAD, code=8), vout=5.1, vpk=0.68, name="op8",
+                         tau=False)
     points = sweep(start, RLOAD)
     vouts = [vout for vout, _ in points]
     best = max(range(16), key=lambda code: vouts[code])

@@ -30,7 +30,8 @@ def main():
     # the reset code's operating point, every gate preset from the one-stage bench
     first = operate.find(bench.Setup(rload=RLOAD, code=START), vout=5.1, vpk=0.68,
                          name="op_start")
-    result = search.run(first, START, rload=RLOAD, wait=WAIT)
+    # the RTL bench's longest search from code 8 makes 10 steps of 2 us after the wait
+    result = search.run(first, START, rload=RLOAD, wait=WAIT, tmax=34e-6)
     print(f"search: codes {result['history']}, done {int(result['done'])}, "
           f"{result['strobes']} decisions, {result['time'] * 1e6:.1f} us", file=sys.stderr)
     if not result["done"]:
@@ -39,7 +40,7 @@ def main():
     final = result["final"]
     # the final code's operating point, then the window from its presets
     setup = bench.Setup(rload=RLOAD, code=final)
-    point = operate.find(setup, vout=first.vout, vpk=first.vpk, name="op_final")
+    point = operate.find(setup, vout=first.vout, vpk=first.vpk, name="op_final", iterations=3)
     print(f"code = {final}")
     print(f"done = {int(result['done'])}")
     print(f"search_us = {result['time'] * 1e6:.3f}")

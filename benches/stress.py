@@ -7,7 +7,7 @@ Runs at one load (SIGNOFF_RLOAD), at the reset code unless named:
 - cold: the control rail at its operating point, the rectifier and VOUT at 0 V, the RF from zero;
 - the gate bias preset at 0, 25, 50, 75 and 100 % of settled;
 - a short run at every code from the settled presets;
-- the settled circuit at the code of largest RF swing.
+- the code of largest RF swing held for 1 us from the same presets.
 """
 import os
 import sys
@@ -62,7 +62,8 @@ def main():
 
     # starting guesses near the typical operating points
     vout, vpk = (5.1, 0.68) if rload < 300e3 else (10.0, 0.8)
-    base = operate.find(bench.Setup(rload=rload, code=START), vout=vout, vpk=vpk, name="op_start")
+    base = operate.find(bench.Setup(rload=rload, code=START), vout=vout, vpk=vpk, name="op_start",
+                        tau=False)
     settled = base.settled
     cold = {node: 0.0 for node in bench.rf_presets(base.vout, settled, START) if "xbank" not in node}
     runs = []
@@ -87,14 +88,12 @@ def main():
     runs = [job.result() for job in jobs]
     pool.shutdown()
 
+    # the code of largest swing held for 1 us from the settled presets
     sweep = [r for r in runs if r["name"].startswith("code")]
-    widest = max(sweep, key=lambda r: r["swing"])
-    code = int(widest["name"][4:])
-    point = operate.find(bench.Setup(rload=rload, code=code), vout=base.vout, vpk=base.vpk,
-                         name="op_widest")
+    code = int(max(sweep, key=lambda r: r["swing"])["name"][4:])
     runs.append(run_state(bench.Setup(rload=rload, code=code),
-                          bench.rf_presets(point.vout, point.settled, code), 1.0e-6,
-                          f"settled_code{code}", pairs_18v, pairs_mim))
+                          bench.rf_presets(base.vout, settled, code), 1.0e-6,
+                          f"held_code{code}", pairs_18v, pairs_mim))
 
     for r in runs:
         volts, device, pair = r["device"]
@@ -105,7 +104,7 @@ def main():
     print(f"vpeak_v = {device['device'][0]:.4f}")
     print(f"vmim_v = {mim['mim'][0]:.4f}")
     print(f"widest_code = {code}")
-    print(f"settled_vout_v = {point.vout:.4f}")
+    print(f"settled_vout_v = {base.vout:.4f}")
     return 0
 
 

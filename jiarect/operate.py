@@ -137,7 +137,7 @@ def _swings(waves, ends):
     return out
 
 
-def find(setup, vout=5.0, vpk=0.6, name="op", iterations=6, tstop=1.2e-6, log=None):
+def find(setup, vout=5.0, vpk=0.6, name="op", iterations=6, tstop=1.2e-6, log=None, tau=True):
     """Operating point at this code and load, from presets and short runs.
 
     Each round settles one stage at the current swing and step, presets the RF path with VOUT
@@ -175,7 +175,8 @@ def find(setup, vout=5.0, vpk=0.6, name="op", iterations=6, tstop=1.2e-6, log=No
         if done:
             break
     pool.shutdown()
-    settled = stage.settle(vpk, vout / 10, name=f"{name}_stf", guess=guess)
+    # the gate's time constant only where a window is checked (tau=False leaves it NaN)
+    settled = stage.settle(vpk, vout / 10, name=f"{name}_stf", guess=guess, tau=tau)
     log(f"{name}: settled stage at vpk {vpk:.4f} V, step {vout / 10:.4f} V: gap "
         f"{settled.gap:+.4f} V, tau {settled.tau * 1e6:.1f} us")
     return Point(vout, vpk, settled)
