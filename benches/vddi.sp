@@ -1,4 +1,4 @@
-vddi bench: rail over VDD 1.62 / 1.80 / 1.98 V with a toggling logic load, and start-up from a VDD ramp
+vddi bench: rail over VDD 1.62 V, the corner's own VDD and 1.98 V with a toggling logic load, and start-up from a VDD ramp
 * Each supply comes through 100 Ohm with 5 pF of pad and rail capacitance.
 * Load: 20 kit inverters (inv_2) with 10 fF wire load each, toggled at 1 MHz for 20 us (about 1 uW),
 * plus 0.2 uA static (comparator and sampler stand-in) while active; idle before (the operating point) and after.
@@ -61,8 +61,8 @@ Rc1 clk in1 1k
 Xl1 in1 vddi1 0 logic_load
 Il1 vddi1 0 PWL(0 0 4u 0 4.01u {iact} 24u {iact} 24.01u 0)
 
-* supply 1.80 V
-Vs2 s2 0 1.80
+* supply at the corner's own VDD (1.62, 1.80 or 1.98 V); the other two stand at the range's ends
+Vs2 s2 0 {vdd}
 Rs2 s2 vdd2 100
 Cs2 vdd2 0 5p
 Xr2 vdd2 vddi2 q2 vddi
@@ -81,8 +81,8 @@ Rc3 clk in3 1k
 Xl3 in3 vddi3 0 logic_load
 Il3 vddi3 0 PWL(0 0 4u 0 4.01u {iact} 24u {iact} 24.01u 0)
 
-* start-up: VDD ramps 0 -> 1.8 V in 10 us, logic idle
-Vs4 s4 0 PWL(0 0 10u 1.8)
+* start-up: VDD ramps 0 -> the corner's VDD in 10 us, logic idle
+Vs4 s4 0 PWL(0 0 10u {vdd})
 Rs4 s4 vdd4 100
 Cs4 vdd4 0 5p
 Xr4 vdd4 vddi4 0 vddi

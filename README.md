@@ -34,35 +34,44 @@ comparing a sample of VOUT's change; the match is then left at the best code.
 ## Results
 
 All figures are from the schematic (no block is drawn yet), simulated in ngspice 45 on the
-sky130A models, on 2026-12-23. "op" figures are the whole circuit's settled operating point at
-code 8 as found by the benches' preset search (the RF path with every node preset from the
-one-stage bench, VOUT moved to zero drift); they are not a bench's printed figure.
+sky130A models, on 2026-12-23, in one whole `signoff run` of .ci/run on a clean clone (94
+minutes on 8 cores) unless the row names another run. "op" figures are the whole circuit's
+operating point at code 8 as found by the benches' preset search (the RF path with every node
+preset from the one-stage bench, VOUT moved to zero drift); they are not a bench's printed
+figure, and the ss_cold and ff_hot ones were found with the control rail at 1.8 V (notes:
+bench-corner-rail).
 
 | quantity | tt | ss_cold | ff_hot | run | limit |
 |---|---|---|---|---|---|
 | VOUT at 0 dBm, 100 kOhm, code 8 (op) | 5.10 V | 5.80 V | 4.77 V | startup, op_start | 3.162 V |
 | efficiency implied by that VOUT (op) | 26 % | 34 % | 23 % | startup, op_start | 10 % |
 | RF swing at RFIN, peak (op) | 0.68 V | 0.59 V | 0.69 V | startup, op_start | |
+| whole circuit's own search from code 8 | 8, 9, 8, 7, 6, 7: done at 7 | no figure | 8, 9, 8, 7, 6, 7: done at 7 | startup | |
+| startup window after the search | not settled (VOUT drift 49 %, gate shift 514 V): no VOUT printed | no figure | no figure | startup | settled |
+| best code of the transistor sweep (op, 100 kOhm) | 5 | 2 to 3 | 7 | search_step | |
+| VOUT step between the best code and its neighbours | 0.72 mV | 0.064 mV | 0.40 mV | search_step, adjacent_mv | |
 | gate gap DCOUT - gate, 0.69 V peak, 0.5 V step | 70 mV | 8.7 mV | 110 mV | onestage | shown |
 | gap change, gmin 1e-12 to 1e-15 | 2.7 mV | 3.2 mV | 7.5 mV | onestage | 10 mV |
 | gate time constant (5 tau settles) | 0.56 ms | 0.51 ms | 0.043 ms | onestage | 5 tau within 10 ms |
-| cold start to VOUT = 1.0 V, code 8 | 0.58 us | 0.81 us | 0.43 us | coldstart | 2 us |
-| the same with M5 left out (planted fault) | 0.58 us | 0.80 us | 0.43 us | coldstart on the patched copy | must fail |
-| largest terminal pair, 1.8 V devices, 100 kOhm | 16.4 V (cold start, comparator bias chain); 1.84 V in every other state | | | stress | 1.95 V |
-| largest voltage across a MIM, 100 kOhm | 2.11 V | | | stress | 5.0 V |
-| widest-swing code and its VOUT, 100 kOhm | 7, 5.13 V | | | stress | |
+| cold start to VOUT = 1.0 V, code 8 | 0.57 us | 0.76 us | 0.42 us | coldstart | 2 us |
+| the cold start with M5 left out (planted fault) | not caught: the row still passes | | | faults | must fail |
+| largest terminal pair, 1.8 V devices, both loads | 8.02 V | 8.52 V | 7.97 V | stress (power_up state: the comparator's bias chain) | 1.95 V |
+| the same in every other state | 1.80 V | 1.73 V | 1.98 V (bench logic sources at 1.98 V) | stress | 1.95 V |
+| largest voltage across a MIM, 100 kOhm / 1 MOhm | 2.11 / 3.11 V | 2.46 / 3.09 V | 1.98 / 3.42 V | stress | 5.0 V |
 | comparator and sampler offset, 30 samples, mean +/- 3 sigma | -1.12 to +1.24 mV | | | comparator | +/-2 mV |
-| sampler, comparator and drivers during the search | 0.334 uW | | | power (analog share only) | 2 uW with the logic |
+| sampler, comparator and drivers during the search | 0.334 uW | | | power, earlier run (analog share only) | 2 uW with the logic |
 | sampler node Y, VOUT 4.5 to 9 V with RST_S high | 1.39 V | 1.40 V | 1.34 V | sampler_stress | 1.95 V |
-| VDDI over VDD 1.62 to 1.98 V | 1.47 to 1.81 V | 1.44 to 1.81 V | 1.50 to 1.81 V | vddi | 1.30 to 1.90 V |
+| VDDI over VDD 1.62 to 1.98 V | 1.47 to 1.81 V | 1.44 to 1.81 V | 1.50 to 1.81 V | vddi, signoff sim at each corner after the deck took the corner's VDD | 1.30 to 1.90 V |
 | reset release after VDD passes 1.5 V | 1.40 us | 3.62 us | 0.71 us | por | 10 us |
 
-Blank cells were not run by the time of writing; `make signoff` runs every bench at every
-corner, and the rows still open, each with its reason, are in signoff/pending. The startup
-bench's own figures (final code, VOUT, efficiency and reflection after the search) have not been
-seen yet: in a trial at tt its final window failed the settling check, because the gates preset
-from one stage sit far from their settled points inside the chain (docs/notes). Until that is
-fixed, main_typical, efficiency and reflection stay pending.
+Blank cells were not run. Every row still open, with its reason, is in signoff/pending. The
+startup bench's VOUT, efficiency and reflection have not been printed: its final window does not
+pass the settling check, because the gates preset from one stage sit far from their balance
+inside the chain, and three methods that settle them in the chain did not converge
+(docs/notes/startup-window-gate-drift.md). The search_step figures are counted one step early
+(see the pending list). Near the best code the match curve is flat: neighbouring codes differ
+by 0.06 to 0.7 mV in VOUT, below the comparator's 2 mV offset bound, so the search ends within
+a few codes of the sweep's best (at tt it ended at 7 against a best of 5).
 
 The settled gate bias against the stage's step at each corner is in docs/gate_bias.png, and the
 cold start of every stage output and gate in docs/coldstart.png; both are drawn by docs/plots.py
@@ -90,9 +99,10 @@ drift times its time constant stays under 10 mV.
 ## Set-up
 
 Two commands, from the project's root. The first runs the whole circuit's start-up at the
-typical corner (presets, the search from reset with its wait shortened to 2 clocks, then the
-settled figures) and prints the final code, done, VOUT and efficiency; the second runs the tests
-(logic benches in Icarus and the measurement code's tests).
+typical corner (presets, the search from reset with its wait shortened to 2 clocks, the final
+code's presets and a 1.6 us window) and prints the final code, done and the search's length,
+then VOUT, efficiency and reflection only if the window passes its settling check (it does not
+yet); the second runs the tests (logic benches in Icarus and the measurement code's tests).
 
     make startup
     make test
@@ -105,13 +115,11 @@ everything that failed is on the pending list, signoff/pending, which says why f
 
 ## Bench times
 
-Wall times seen in one run of every bench at once on 8 cores (the machine shared with other
-work, so slower than alone): `startup` about 90 minutes a corner (the search from reset takes
-most of it, at about 150 s of simulation a microsecond of the whole circuit), `stress` about 45
-minutes a corner and load, `search_step` about as long as `startup`, `onestage` about 12
-minutes, `coldstart` about 15 minutes, the comparator's 30 mismatch samples about 20 minutes.
-The whole `signoff run` therefore takes some hours, far over the 30 minutes it aims at; this is
-open (review finding R11).
+Wall times in the .ci/run above, all benches at once on 8 cores (about two processes a core):
+`startup` up to its 75-minute limit a corner (the search from reset, 34 us of the whole circuit,
+takes most of it); `search_step`, `stress`, `onestage` and `coldstart` within their limits of
+60, 45, 40 and 30 minutes (each run's time was not recorded); the whole `signoff run` took about
+90 minutes, over the 30 minutes it aims at (review finding R11).
 
 ## Layout of the project
 
