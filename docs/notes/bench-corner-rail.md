@@ -10,3 +10,8 @@ Two bench faults, found by reading the generated decks, not by a failed figure.
 - benches/coldstart.sp kept an external inductor of 18.5 nH (and its Q 8 loss, 13.3 Ohm) after
   the match moved to 14.5 nH, so the cold-start row was measured on a mistuned match. It now has
   14.5 nH and 10.42 Ohm, as the command benches, and stops at 2.1 us (the row's limit is 2 us).
+- Found in the .ci/run that followed: with the rail following the corner, the benches' own logic
+  sources (code bits, RST_S, AZ, STB, when the logic is not in d_cosim) also stand at the corner's
+  VDD, so at ff_hot they put 1.98 V on the kit buffers' inputs, where the logic runs from VDDI
+  (at most 1.81 V). The stress bench reads that as 1.98 V on the drivers. Not fixed yet: the
+  sources should stand at the logic's rail.
