@@ -1,1 +1,0 @@
-cd /work/main/vddi_tt/spec/vddi/tt && stdbuf -oL ngspice -b /work/main/vddi_tt/spec/vddi/tt/run.sp
