@@ -9,7 +9,7 @@ one-stage run implies a shift under 10 mV.
 """
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 from . import bench, measure, preset, spice, stage
 
@@ -70,8 +70,8 @@ def core_deck(setup, vout, settled, tstop, name, save, numerics=COARSE, vddi=1.7
     The rest of the whole circuit draws nothing from the RF path; it is left out here only to
     make the preset search about two to three times faster. Figures come from the whole circuit.
     """
-    entries = bench.rf_presets(vout, settled, setup.code, vddi) | setup.presets
-    entries = {key.replace("xtop.", "xcore."): value for key, value in entries.items()}
+    entries = {key.replace("xtop.", "xcore."): value
+               for key, value in bench.rf_presets(vout, settled, setup.code, vddi).items()}
     vectors = " ".join(f"v({node.replace('xtop.', 'xcore.')})" for node in save) + " i(Vrf)"
     bits = "\n".join(f"Vd{bit} cd{bit} 0 {vddi if (setup.code >> bit) & 1 else 0}"
                      for bit in range(4))
@@ -96,11 +96,8 @@ Rload VOUT 0 {setup.rload}
 
 def simulate(setup, vout, settled, tstop, name, save=None, numerics=COARSE, core=False):
     save = save or probe_nodes()
-    if core:
-        text = core_deck(setup, vout, settled, tstop, name, save, numerics)
-    else:
-        text = deck(setup, vout, settled, tstop, name, save, numerics)
-    spice.run(text, name, timeout=4 * 3600)
+    build = core_deck if core else deck
+    spice.run(build(setup, vout, settled, tstop, name, save, numerics), name, timeout=4 * 3600)
     waves = spice.read_wrdata(spice.workdir() / f"{name}.dat", save + ["i_vrf"])
     waves["i_port"] = -waves["i_vrf"]
     return waves

@@ -4,9 +4,10 @@ import numpy as np
 from . import bench, operate, preset, spice
 
 LEVEL = 0.9
-# The search decides on tens of millivolts between codes (5.09, 5.10 and 4.99 V at codes 7,
-# 8 and 9 at tt, from the preset search): a 40 ps limit (27 points an RF cycle, the truncation
-# test choosing shorter steps where it must) costs about 0.7 of the 20 ps limit's time.
+# A 40 ps step limit (27 points an RF cycle, the truncation test choosing shorter steps where
+# it must) costs about 0.7 of the 20 ps limit's time. Near the best code neighbouring codes
+# differ by only 0.06 to 0.7 mV of VOUT (search_step's sweep); no run compared the search's
+# decisions at 40 ps with those at 20 ps.
 NUMERICS = (".options reltol=1e-4 method=trap", "40p")
 
 
