@@ -73,8 +73,12 @@ def values(log, tag="RES"):
     raise SimulationError(f"no {tag} line in the simulation log")
 
 
-def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file (time, value pairs) as a dict of arrays."""
+def read_wrdata(path, names, single_scale=False):
+    """Columns of an ngspice wrdata file as a dict of arrays.
+
+    wrdata writes a (time, value) pair for every vector, or one time column and then the
+    values once wr_singlescale is set (single_scale).
+    """
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"missing waveform file {path}")
@@ -84,14 +88,15 @@ def read_wrdata(path, names):
         raise SimulationError(f"garbled waveform file {path}: {exc}") from exc
     if data.shape[0] < 2:
         raise SimulationError(f"waveform file {path} has fewer than two rows")
-    if data.shape[1] != 2 * len(names):
+    expected = 1 + len(names) if single_scale else 2 * len(names)
+    if data.shape[1] != expected:
         raise SimulationError(f"waveform file {path} has {data.shape[1]} columns, "
-                              f"expected {2 * len(names)}")
+                              f"expected {expected}")
     if not np.all(np.isfinite(data)):
         raise SimulationError(f"waveform file {path} holds a value that is not finite")
     out = {"time": data[:, 0]}
     for index, name in enumerate(names):
-        out[name] = data[:, 2 * index + 1]
+        out[name] = data[:, 1 + index] if single_scale else data[:, 2 * index + 1]
     return out
 
 
