@@ -1,39 +1,46 @@
 #!/usr/bin/env python3
-"""onestage: settled gate bias of one sbg_stage against its output step, and the gmin test."""
+"""onestage: settled g and mid of each sbg_stage variant against its output step, and the gmin test."""
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from jiarect import spice, stage  # noqa: E402
+from jiarect import measure, spice, stage  # noqa: E402
 
 # the stage's operating point at 0 dBm into 100 kOhm (whole circuit at tt, code 8)
-VPK = 0.69
-STEP = 0.50
+VPK = 0.74
+STEP = 0.465
 CURVE = (0.2, 0.35, 0.65, 0.8)
 GMIN_LIMIT = 0.010
 
 
 def main():
-    point = stage.settle(VPK, STEP, name="main", gmin=1e-12)
-    low_gmin = stage.settle(VPK, STEP, name="gmin15", gmin=1e-15, guess=point.gate, tau=False)
+    point = stage.settle(VPK, STEP, name="main", gmin=1e-12, tau=True)
+    low_gmin = stage.settle(VPK, STEP, name="gmin15", gmin=1e-15, guess=(point.gate, point.mid))
     moved = low_gmin.gap - point.gap
     print(f"bias_gap_v = {point.gap:.5f}")
     print(f"bias_gap_gmin15_v = {low_gmin.gap:.5f}")
+    print(f"mid_above_output_v = {point.mid - point.step:.5f}")
+    print(f"gate_res_mohm = {point.r_gate * 1e-6:.1f}")
+    print(f"mid_res_mohm = {point.r_mid * 1e-6:.1f}")
+    print(f"gate_cap_ff = {point.capacitance[0] * 1e15:.1f}")
     print(f"tau_us = {point.tau * 1e6:.3f}")
     print(f"settle_ms = {5 * point.tau * 1e3:.4f}")
-    print(f"bias_res_mohm = {point.resistance * 1e-6:.1f}")
     print(f"stage_current_ua = {point.current * 1e6:.3f}")
     print(f"junction_na = {point.junction * 1e9:.4f}")
     failed = abs(moved) > GMIN_LIMIT
     if failed:
         print(f"onestage: gap moved {moved * 1e3:.1f} mV between gmin 1e-12 and 1e-15",
               file=sys.stderr)
+    # the stacked variants at the same point
+    for variant in stage.VARIANTS[1:]:
+        other = stage.settle(VPK, STEP, name=variant, guess=(point.gate, point.mid), variant=variant)
+        print(f"bias_gap_{variant[-2:]}_v = {other.gap:.5f}")
     # the curve for the datasheet; a point that cannot be settled is reported and fails the run
     for step in CURVE:
         try:
-            other = stage.settle(VPK, step, name=f"curve{int(step * 100)}", guess=point.gate,
-                                 tau=False)
+            other = stage.settle(VPK, step, name=f"curve{int(step * 100)}",
+                                 guess=(step - point.gap, step + point.mid - point.step))
         except spice.SimulationError as error:
             print(f"onestage: {error}", file=sys.stderr)
             failed = True
@@ -45,6 +52,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except spice.SimulationError as error:
+    except (spice.SimulationError, measure.MeasurementError) as error:
         print(f"onestage: {error}", file=sys.stderr)
         sys.exit(2)

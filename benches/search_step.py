@@ -1,34 +1,57 @@
 #!/usr/bin/env python3
 """search_step: the whole circuit's first decided steps from three codes below and above the best.
 
-The best code comes from a transistor sweep at the run's corner (every code preset from the
-settled start, its VOUT extrapolated over a short run). The logic then starts three codes
-below the best and, in a second run, three codes above it; both make the upward trial step
-first, which no comparison decides, so only the moves after it are counted toward the best.
+The best code comes from a transistor sweep of the RF path at the run's corner (every code
+preset from the settled reset-code point, its VOUT extrapolated over a short run). The logic
+then starts three codes below the best and, in a second run, three codes above it, each from
+its own settled point; both make the upward trial step first, which no comparison decides, so
+only the moves after it are counted toward the best. The curvature of VOUT over five codes
+around the best, and VOUT's creep over one 2 us hold in the search's own numerics, tell whether
+a decision can be trusted.
 """
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from jiarect import bench, measure, operate, search, spice, stage  # noqa: E402
+from jiarect import bench, measure, operate, search, spice  # noqa: E402
 
 RLOAD = 100e3
 DECISIONS = 1                   # one search step, as the row states
+SWEEP_RUN = 0.45e-6
 
 
 def sweep(point, rload):
     """VOUT (extrapolated over a short run) and RF swing at every code, from settled presets."""
-    def one(code):
+    out = []
+    for code in range(16):
         setup = bench.Setup(rload=rload, code=code)
-        waves = operate.simulate(setup, point.vout, point.settled, 0.8e-6, f"sweep{code}",
-                                 core=True)
-        ends = (0.4e-6, 0.6e-6, 0.8e-6)
-        return (operate.aitken(*operate.means(waves, ends, "VOUT")),
-                operate._swings(waves, (0.8e-6,))[0])
-    with ThreadPoolExecutor(3) as pool:
-        return list(pool.map(one, range(16)))
+        waves = operate.simulate(setup, point, SWEEP_RUN, f"sweep{code}", core=True, tstart=0.0,
+                                 light=True)
+        time = waves["time"]
+        span = operate.WINDOW_CYCLES * spice.PERIOD
+        means = [measure.mean(time, waves["v(VOUT)"], end - span, end)
+                 for end in (SWEEP_RUN / 3, 2 * SWEEP_RUN / 3, SWEEP_RUN)]
+        out.append((aitken(*means), operate.swing(waves)))
+    return out
+
+
+def aitken(first, second, third):
+    """Limit of a sequence converging geometrically; the last term where it does not."""
+    d1, d2 = second - first, third - second
+    if d1 == 0 or d2 / d1 <= 0 or d2 / d1 >= 0.95:
+        return third
+    return third - d2 * d2 / (d2 - d1)
+
+
+def curvature(vouts, best):
+    """a of VOUT = V0 - a (code - x)^2, fitted over the five codes around the best."""
+    low = min(max(best - 2, 0), 11)
+    codes = np.arange(low, low + 5)
+    coefficients = np.polyfit(codes, [vouts[c] for c in codes], 2)
+    return -coefficients[0]
 
 
 def decided_moves(history, best):
@@ -39,36 +62,45 @@ def decided_moves(history, best):
     return moves
 
 
+def hold(point, code):
+    """VOUT's change over one 2 us hold at one code, whole circuit, the search's numerics."""
+    setup = bench.Setup(rload=RLOAD, code=code)
+    waves = operate.simulate(setup, point, 2.2e-6, "hold", tstart=0.2e-6 - 2e-8,
+                             numerics=search.NUMERICS, light=True)
+    time = waves["time"]
+    span = operate.WINDOW_CYCLES * spice.PERIOD
+    first = measure.mean(time, waves["v(VOUT)"], 0.2e-6, 0.2e-6 + span)
+    last = measure.mean(time, waves["v(VOUT)"], 2.2e-6 - span, 2.2e-6)
+    return last - first
+
+
 def main():
-    start = operate.find(bench.Setup(rload=RLOAD, code=8), vout=5.1, vpk=0.68, name="op8",
-                         tau=False)
+    vout, vpk = bench.guess()
+    start = operate.find(bench.Setup(rload=RLOAD, code=8), vout=vout, vpk=vpk, name="op8")
     points = sweep(start, RLOAD)
     vouts = [vout for vout, _ in points]
     best = max(range(16), key=lambda code: vouts[code])
     print("sweep: " + ", ".join(f"{code}: {v:.4f}" for code, v in enumerate(vouts)),
           file=sys.stderr)
+    a = curvature(vouts, best)
+    print(f"best_code = {best}")
+    print(f"curvature_mv = {a * 1e3:.4f}")
+    creep = hold(start, best)
+    print(f"hold_creep_mv = {creep * 1e3:.4f}")
+    print(f"creep_over_curvature = {abs(creep) / a if a > 0 else float('inf'):.3f}")
+    sys.stdout.flush()
     below, above = max(best - 3, 0), min(best + 3, 15)
-    steps = [abs(vouts[code] - vouts[code + 1]) * 1e3 for code in range(15)]
-    near = [steps[code] for code in (best - 1, best) if 0 <= code < 15]
-    print(f"adjacent_mv = {min(near):.3f}")
-
-    def climb(code, tag):
-        # the gates settled at this code's own swing and step
-        vout, swing = points[code]
-        settled = stage.settle(swing, vout / 10, name=f"st_{tag}", guess=start.settled.gate,
-                               tau=False)
-        point = operate.Point(vout, swing, settled)
+    histories = {}
+    for code, tag in ((below, "below"), (above, "above")):
+        point = operate.find(bench.Setup(rload=RLOAD, code=code), name=f"op_{tag}", start=start)
         # trial step, then the decisions; the wait is shortened to 2 clocks
         tmax = (2 + 2 * (2 + DECISIONS)) * 1e-6 + 0.5e-6
-        return search.run(point, code, rload=RLOAD, wait=2, tmax=tmax, name=f"search_{tag}")
-
-    with ThreadPoolExecutor(2) as pool:
-        low, high = pool.map(lambda args: climb(*args), ((below, "below"), (above, "above")))
-    print(f"from {below}: codes {low['history']}; from {above}: codes {high['history']}",
+        histories[tag] = search.run(point, code, rload=RLOAD, wait=2, tmax=tmax,
+                                    name=f"search_{tag}")["history"]
+    print(f"from {below}: codes {histories['below']}; from {above}: codes {histories['above']}",
           file=sys.stderr)
-    print(f"best_code = {best}")
-    print(f"step_codes = {decided_moves(low['history'], best)}")
-    print(f"reverse_codes = {decided_moves(high['history'], best)}")
+    print(f"step_codes = {decided_moves(histories['below'], best)}")
+    print(f"reverse_codes = {decided_moves(histories['above'], best)}")
     return 0
 
 

@@ -13,43 +13,50 @@ WAIT = 2
 
 
 def figures(setup, point, name):
-    waves, drift, shift, ok = operate.settled_window(setup, point, name=name)
+    """VOUT, efficiency and reflection over the last cycles of the whole circuit's window."""
+    waves, check = operate.window(setup, point, name=name)
     time = waves["time"]
     end = time[-1]
     start = end - operate.WINDOW_CYCLES * spice.PERIOD
-    vout = measure.mean(time, waves["VOUT"], start, end)
-    load = measure.mean(time, waves["VOUT"] ** 2, start, end) / setup.rload
+    vout = measure.mean(time, waves["v(VOUT)"], start, end)
+    load = measure.mean(time, waves["v(VOUT)"] ** 2, start, end) / setup.rload
     available = measure.available_power(bench.SOURCE_PEAK, bench.SOURCE_R)
-    s11, _ = measure.reflection_db(time, waves["port"], waves["i_port"], spice.FREQ,
+    s11, _ = measure.reflection_db(time, waves["v(port)"], waves["i_port"], spice.FREQ,
                                    operate.WINDOW_CYCLES)
-    return {"vout": vout, "eff": measure.efficiency_pct(load, available), "s11": s11,
-            "drift": drift, "shift": shift, "ok": ok}
+    return {"vout": vout, "eff": measure.efficiency_pct(load, available), "s11": s11} | check
 
 
 def main():
-    # the reset code's operating point, every gate preset from the one-stage bench
-    first = operate.find(bench.Setup(rload=RLOAD, code=START), vout=5.1, vpk=0.68,
-                         name="op_start")
-    # the RTL bench's longest search from code 8 makes 10 steps of 2 us after the wait
+    # the reset code's operating point
+    vout, vpk = bench.guess()
+    first = operate.find(bench.Setup(rload=RLOAD, code=START), vout=vout, vpk=vpk, name="op_start")
+    # from reset, with the logic's wait shortened to 2 clocks: every node starts settled
     result = search.run(first, START, rload=RLOAD, wait=WAIT, tmax=34e-6)
     print(f"search: codes {result['history']}, done {int(result['done'])}, "
           f"{result['strobes']} decisions, {result['time'] * 1e6:.1f} us", file=sys.stderr)
+    print(f"done = {int(result['done'])}")
     if not result["done"]:
         print("startup: the search did not finish", file=sys.stderr)
         return 1
     final = result["final"]
-    # the final code's operating point, then the window from its presets
-    setup = bench.Setup(rload=RLOAD, code=final)
-    point = operate.find(setup, vout=first.vout, vpk=first.vpk, name="op_final", iterations=3)
     print(f"code = {final}")
-    print(f"done = {int(result['done'])}")
     print(f"search_us = {result['time'] * 1e6:.3f}")
     sys.stdout.flush()
+    # the final code's operating point, continued from the reset code's, then the window
+    setup = bench.Setup(rload=RLOAD, code=final)
+    point = operate.find(setup, name="op_final", start=first)
     got = figures(setup, point, "window")
-    print(f"vout_drift_pct = {got['drift']:.4f}")
-    print(f"bias_shift_mv = {got['shift'] * 1e3:.3f}")
+    stage, node, current, resistance, shift = got["worst"]
+    print(f"search_rounds = {point.figures['rounds']}")
+    print(f"vout_drift_pct = {got['drift_pct']:.4f}")
+    print(f"bias_worst_stage = {stage}")
+    print(f"bias_worst_pa = {current * 1e12:.3f}")
+    print(f"bias_worst_mohm = {resistance * 1e-6:.1f}")
+    print(f"bias_shift_mv = {shift * 1e3:.3f}")
+    print(f"rfin_swing_v = {got['swing']:.4f}")
     if not got["ok"]:
-        print("startup: not settled over the window; no figure printed", file=sys.stderr)
+        print(f"startup: not settled over the window (worst: stage {stage} {node}); no figure",
+              file=sys.stderr)
         return 1
     print(f"vout_v = {got['vout']:.4f}")
     print(f"eff_pct = {got['eff']:.3f}")

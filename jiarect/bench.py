@@ -18,6 +18,15 @@ R_CLOCK = 1e3
 CLOCK_PERIOD = 1e-6 / (1 + 100e-6)
 
 
+# starting guesses of VOUT and RF peak swing at 0 dBm, 100 kOhm, code 8 (from earlier runs,
+# scaled); the operating-point search moves from here
+GUESS = {"tt": (4.62, 0.74), "ss_cold": (5.25, 0.65), "ff_hot": (4.32, 0.75)}
+
+
+def guess():
+    return GUESS.get(spice.corner(), GUESS["tt"])
+
+
 @dataclass
 class Setup:
     rload: float = 100e3
@@ -92,13 +101,14 @@ def includes():
             + f".include {spice.ROOT}/cells/jiarect_analog.spice\n")
 
 
-def rf_presets(vout, settled, code, vddi=1.75):
-    """Presets of the RF path: rectifier from the settled stage, bank plates, output stack."""
-    entries = preset.rectifier("xtop.xrect", vout, settled)
+def rf_presets(point, code, vddi=1.75, gate_scale=1.0, prefix="xtop"):
+    """Presets of the RF path: rectifier nodes from the operating point, bank plates, output stack."""
+    entries = preset.rectifier(f"{prefix}.xrect", point.nodes, gate_scale)
+    vout = point.nodes[10]["s"]
     entries["VOUT"] = vout
-    entries["xtop.co1"] = 2 * vout / 3
-    entries["xtop.co2"] = vout / 3
+    entries[f"{prefix}.co1"] = 2 * vout / 3
+    entries[f"{prefix}.co2"] = vout / 3
     for bit in range(4):
-        entries[f"xtop.xbank.p{bit}"] = 0.0 if (code >> bit) & 1 else vddi / 2
-    entries["xtop.xbank.vh"] = vddi / 2
+        entries[f"{prefix}.xbank.p{bit}"] = 0.0 if (code >> bit) & 1 else vddi / 2
+    entries[f"{prefix}.xbank.vh"] = vddi / 2
     return entries

@@ -1,78 +1,99 @@
 """Settled operating point of the whole circuit at one code, load and corner.
 
-Every rectifier node is preset from a settled one-stage run at the chain's own swing and step.
-Two short runs of the RF path with VOUT preset 2 % either side of a guess give VOUT's drift,
-and a secant step moves the guess to zero drift; the stage is settled again at the new swing
-and step. The result is checked over a final window of the whole circuit at fine numerics:
-VOUT drifts less than 0.5 %, and every bias node's drift times its time constant from the
-one-stage run implies a shift under 10 mV.
+The gates and dividers of the ten stages settle over milliseconds, VOUT over microseconds, so
+the point is found in rounds of short runs of the RF path from presets, never by waiting. The
+stage variants are first settled alone (jiarect.stage) at the chain's swing and step, which
+presets an even ladder, and the single stage twice more, at a larger step and a larger swing,
+which gives its balance as a linear function of both. Each round runs the chain once and reads
+VOUT's drift, every stage's step, the RF swing and each bias node's mean net current from its
+devices. VOUT takes half a Newton step on its drift (the slope from one run with the ladder
+scaled, in the first round); every stage's g and mid move toward the balance at the step and
+swing that the stage ran at, plus a correction that each round's device currents add to
+(`_moves`). Rounds stop when VOUT's step is under 0.3 % and every bias node's current times its
+resistance to its stage output implies under 10 mV; a search that stops short fails.
 """
 import sys
-from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
-from . import bench, measure, preset, spice, stage
+import numpy as np
 
-WINDOW_CYCLES = 50
-SETTLE_SKIP = 60e-9
-VOUT_DRIFT_PCT = 0.5
+from . import bench, bias, measure, preset, spice, stage
+
+WINDOW_CYCLES = 100
+VOUT_DRIFT_PCT = 0.5       # the specification's settled window
 BIAS_SHIFT_V = 0.010
+VOUT_STEP_PCT = 0.3        # the search's own convergence
+SEARCH_SHIFT_V = 0.010
+ROUNDS = 14
+RUN = 0.4e-6
+SCALE = 0.02               # ladder scaling of the slope run
+RELAX = 0.65               # share of the way to the one-stage balance a round
+CORRECTION = np.array([0.3, 0.5])   # gain of the correction on g and on mid a round
+VOUT_DAMPING = 0.5
+NODE_LIMIT = 0.06          # largest bias move a round, V
+VOUT_LIMIT = 0.04          # largest VOUT move a round, relative
+
+COARSE = (".options reltol=1e-4 method=trap", "20p")
 
 
 @dataclass
 class Point:
     vout: float
     vpk: float
-    settled: stage.Settled
+    nodes: dict                      # stage -> absolute s, g, mid, n1
+    settled: dict                    # variant -> stage.Settled
+    figures: dict = field(default_factory=dict)
+    balance: object = None           # the one-stage balance the search used
+    corrections: dict = field(default_factory=dict)   # stage -> mid's correction, V
 
 
-COARSE = (".options reltol=1e-4 method=trap", "20p")
-# Tight Newton tolerances with the step left to the 20 ps limit (trtol relaxes the truncation
-# test): a one-stage gate's tie current at its settled point (stage.FINE) reads 31 pA here,
-# 15 pA at stage.FINE and -191 pA at COARSE (one-stage probes, tt, 0.68 V peak, 0.51 V step),
-# at about 1.3 times COARSE's cost in the whole circuit (0.1 us runs, 14 s against 11 s).
-WINDOW = (".options reltol=1e-6 vntol=1e-8 abstol=1e-14 trtol=1000 method=trap", "20p")
+def bias_terms(prefix):
+    """Per stage, the MOS terminals on g and on mid of a rectifier instance."""
+    return {k: stage.node_terms(preset.VARIANT[k], f"{prefix}.x{k}") for k in preset.STAGES}
 
 
-def probe_nodes():
+def saved(prefix):
+    """Node voltages and device vectors that a settling figure needs."""
     nodes = ["VOUT", "RFIN", "port"]
-    nodes += [f"xtop.xrect.x{k}.g" for k in range(1, 11)]
-    return nodes
+    for k in preset.STAGES:
+        nodes += [f"{prefix}.x{k}.g", f"{prefix}.x{k}.xcore.mid", f"{prefix}.x{k}.n1"]
+        if k < 10:
+            nodes.append(f"{prefix}.s{k}")
+    vectors = [f"v({node})" for node in nodes] + ["i(Vrf)"]
+    for g_terms, m_terms in bias_terms(prefix).values():
+        vectors += [v for v in bias.vectors(g_terms) + bias.vectors(m_terms) if v not in vectors]
+    return vectors
 
 
-def _tail(entries, vectors, numerics, tstop, name):
-    """Presets, numerics and the transient that writes the saved vectors."""
+def _tail(entries, vectors, numerics, tstop, tstart, name):
     return f"""{preset.ic_line(entries)}
 {numerics[0]}
-.save {vectors}
+.save {' '.join(vectors)}
 .control
 set num_threads=1
-tran 10p {tstop} 0 {numerics[1]}
-wrdata {name}.dat {vectors}
+set wr_singlescale
+tran 10p {tstop} {tstart:.6e} {numerics[1]}
+wrdata {name}.dat {' '.join(vectors)}
 .endc
 .end
 """
 
 
-def deck(setup, vout, settled, tstop, name, save, numerics=COARSE, vddi=1.75):
-    entries = bench.rf_presets(vout, settled, setup.code, vddi) | setup.presets
-    vectors = " ".join(f"v({node})" for node in save) + " i(Vrf)"
+def whole_body(setup):
+    """The whole circuit with its bench sources, without presets and analysis."""
     return f"""jiarect whole circuit, preset at its operating point
 {bench.includes()}
 {bench.top(setup)}
 {setup.extra}
-{_tail(entries, vectors, numerics, tstop, name)}"""
+"""
 
 
-def core_deck(setup, vout, settled, tstop, name, save, numerics=COARSE, vddi=1.75):
-    """RF path alone (bank, rectifier, output hold), for finding presets quickly.
+def core_body(setup, vddi=1.75):
+    """RF path alone (bank, rectifier, output hold), for finding the point quickly.
 
     The rest of the whole circuit draws nothing from the RF path; it is left out here only to
-    make the preset search about two to three times faster. Figures come from the whole circuit.
+    make the search about two to three times faster. Figures come from the whole circuit.
     """
-    entries = {key.replace("xtop.", "xcore."): value
-               for key, value in bench.rf_presets(vout, settled, setup.code, vddi).items()}
-    vectors = " ".join(f"v({node.replace('xtop.', 'xcore.')})" for node in save) + " i(Vrf)"
     bits = "\n".join(f"Vd{bit} cd{bit} 0 {vddi if (setup.code >> bit) & 1 else 0}"
                      for bit in range(4))
     return f"""jiarect RF path, preset at its operating point
@@ -91,116 +112,238 @@ Cddi vddi 0 10p
 Xcore RFIN VOUT vddi 0 cd0 cd1 cd2 cd3 jiarect_rf_core
 {bits}
 Rload VOUT 0 {setup.rload}
-{_tail(entries, vectors, numerics, tstop, name)}"""
+"""
 
 
-def simulate(setup, vout, settled, tstop, name, save=None, numerics=COARSE, core=False):
-    save = save or probe_nodes()
-    build = core_deck if core else deck
-    spice.run(build(setup, vout, settled, tstop, name, save, numerics), name, timeout=4 * 3600)
-    waves = spice.read_wrdata(spice.workdir() / f"{name}.dat", save + ["i_vrf"])
-    waves["i_port"] = -waves["i_vrf"]
+def presets(setup, point, core, vddi=1.75, gate_scale=1.0):
+    if core:
+        return bench.rf_presets(point, setup.code, vddi, gate_scale, prefix="xcore")
+    return bench.rf_presets(point, setup.code, vddi, gate_scale) | setup.presets
+
+
+def simulate(setup, point, tstop, name, core=False, tstart=None, numerics=COARSE, light=False):
+    """Run from the point's presets; waveforms of the saved vectors from tstart on.
+
+    light: only the port, RFIN and VOUT are saved.
+    """
+    prefix = "xcore.xrect" if core else "xtop.xrect"
+    vectors = ["v(VOUT)", "v(RFIN)", "v(port)", "i(Vrf)"] if light else saved(prefix)
+    tstart = tstop - 2.2 * WINDOW_CYCLES * spice.PERIOD if tstart is None else tstart
+    body = core_body(setup) if core else whole_body(setup)
+    text = body + _tail(presets(setup, point, core), vectors, numerics, tstop, tstart, name)
+    spice.run(text, name, timeout=4 * 3600)
+    waves = spice.read_wrdata(spice.workdir() / f"{name}.dat", vectors, single_scale=True)
+    waves["i_port"] = -waves["i(Vrf)"]
     return waves
 
 
-def aitken(first, second, third):
-    """Limit of a sequence converging geometrically; the last term where it does not."""
-    d1, d2 = second - first, third - second
-    if d1 == 0 or d2 / d1 <= 0 or d2 / d1 >= 0.95:
-        return third
-    return third - d2 * d2 / (d2 - d1)
-
-
-def means(waves, ends, node):
-    time = waves["time"]
-    span = WINDOW_CYCLES * spice.PERIOD
-    return [measure.mean(time, waves[node], end - span, end) for end in ends]
-
-
-def _swings(waves, ends):
-    """Half the peak-to-peak of RFIN over the last cycles before each end.
+def swing(waves, cycles=WINDOW_CYCLES):
+    """Half the peak-to-peak of RFIN over the last cycles.
 
     The stage's bias follows the RF peaks, so the one-stage run is driven at the chain's peak
     swing rather than at its fundamental.
     """
     time = waves["time"]
-    span = WINDOW_CYCLES * spice.PERIOD
-    out = []
-    for end in ends:
-        keep = (time > end - span) & (time <= end)
-        if keep.sum() < 10:
-            raise measure.MeasurementError("too few points to read the RF swing")
-        out.append(float(waves["RFIN"][keep].max() - waves["RFIN"][keep].min()) / 2)
+    keep = time > time[-1] - cycles * spice.PERIOD
+    if keep.sum() < 10:
+        raise measure.MeasurementError("too few points to read the RF swing")
+    rfin = waves["v(RFIN)"][keep]
+    return float(rfin.max() - rfin.min()) / 2
+
+
+def state(waves, prefix):
+    """Whole-cycle means of every stage's nodes and its bias nodes' device currents."""
+    time = waves["time"]
+    end = time[-1]
+    start = end - WINDOW_CYCLES * spice.PERIOD
+    nodes, currents = {}, {}
+    for k, (g_terms, m_terms) in bias_terms(prefix).items():
+        name = f"{prefix}.x{k}"
+        out = "v(VOUT)" if k == 10 else f"v({prefix}.s{k})"
+        nodes[k] = {key: measure.mean(time, waves[vec], start, end)
+                    for key, vec in (("s", out), ("g", f"v({name}.g)"),
+                                     ("mid", f"v({name}.xcore.mid)"), ("n1", f"v({name}.n1)"))}
+        currents[k] = np.array([bias.node_current(time, waves, g_terms, start, end),
+                                bias.node_current(time, waves, m_terms, start, end)])
+    drift = measure.drift_rate(time, waves["v(VOUT)"], spice.FREQ, WINDOW_CYCLES)
+    return {"nodes": nodes, "currents": currents, "drift": drift, "swing": swing(waves),
+            "vout": nodes[10]["s"]}
+
+
+def shifts(point, currents):
+    """Per stage, each bias node's current times its resistance to its stage output, V."""
+    return {k: stage.implied_shifts(point.settled[preset.VARIANT[k]].jacobian, currents[k])
+            for k in preset.STAGES}
+
+
+def worst_shift(point, currents):
+    """(stage, node, current A, resistance Ohm, shift V) of the largest implied shift."""
+    best = None
+    for k, pair in shifts(point, currents).items():
+        rs = stage.resistances(point.settled[preset.VARIANT[k]].jacobian)
+        for index, node in enumerate(("g", "mid")):
+            if best is None or abs(pair[index]) > abs(best[4]):
+                best = (k, node, currents[k][index], rs[index], pair[index])
+    return best
+
+
+def _moved(nodes, vout_ratio, offsets=None):
+    """Nodes with the ladder scaled by vout_ratio and bias nodes moved by offsets (stage -> dg, dm)."""
+    out = {}
+    for k in preset.STAGES:
+        node = nodes[k]
+        vin = nodes[k - 1]["s"] if k > 1 else 0.0
+        s_new = node["s"] * vout_ratio
+        vin_new = vin * vout_ratio
+        dg, dm = (0.0, 0.0) if offsets is None else offsets[k]
+        out[k] = {"s": s_new, "g": node["g"] - node["s"] + s_new + dg,
+                  "mid": node["mid"] - node["s"] + s_new + dm,
+                  "n1": node["n1"] - vin + vin_new}
     return out
 
 
-def find(setup, vout=5.0, vpk=0.6, name="op", iterations=6, tstop=1.2e-6, log=None, tau=True):
-    """Operating point at this code and load, from presets and short runs.
+def settle_stages(vpk, step, name, guess=None, log=None):
+    """Every stage variant settled alone at this swing and step."""
+    settled = {}
+    for variant in stage.VARIANTS:
+        start = guess.get(variant) if guess else None
+        settled[variant] = stage.settle(vpk, step, name=f"{name}_{variant}",
+                                        guess=None if start is None else (start.gate, start.mid),
+                                        variant=variant)
+    one = settled["sbg_stage"]
+    (log or _stderr)(f"{name}: stage at vpk {vpk:.4f} V, step {step:.4f} V: gap {one.gap:+.4f} V, "
+                     f"mid {one.mid - one.step:+.4f} V above DCOUT")
+    return settled
 
-    Each round settles one stage at the current swing and step, presets the RF path with VOUT
-    2 % either side of the current guess, and moves VOUT to where the interpolated drift over
-    the runs' second half is zero (capped at 5 % a round: with the gates frozen at their
-    presets, a large step can run away).
+
+def _stderr(text):
+    print(text, file=sys.stderr)
+
+
+@dataclass
+class Balance:
+    """Settled gap and mid of one stage, linear in its step and the swing about a centre."""
+    step: float
+    vpk: float
+    gap: np.ndarray          # value, d/dstep, d/dvpk
+    mid: np.ndarray          # mid above DCOUT: value, d/dstep, d/dvpk
+
+    def at(self, step, vpk):
+        offset = np.array([1.0, step - self.step, vpk - self.vpk])
+        return float(self.gap @ offset), float(self.mid @ offset)
+
+
+def balance(settled, name, log=None):
+    """The single stage's balance about its settled centre, from two more settles."""
+    centre = settled["sbg_stage"]
+    guess = (centre.gate, centre.mid)
+    steps = stage.settle(centre.vpk, centre.step * 1.1, name=f"{name}_bs", guess=guess)
+    swings = stage.settle(centre.vpk * 1.03, centre.step, name=f"{name}_bv", guess=guess)
+    gap = np.array([centre.gap, (steps.gap - centre.gap) / (0.1 * centre.step),
+                    (swings.gap - centre.gap) / (0.03 * centre.vpk)])
+    mid = [centre.mid - centre.step, steps.mid - steps.step, swings.mid - swings.step]
+    mid = np.array([mid[0], (mid[1] - mid[0]) / (0.1 * centre.step),
+                    (mid[2] - mid[0]) / (0.03 * centre.vpk)])
+    (log or _stderr)(f"{name}: gap {gap[0]:+.4f} V, {gap[1]:+.3f} V/V of step, "
+                     f"{gap[2]:+.3f} V/V of swing")
+    return Balance(centre.step, centre.vpk, gap, mid)
+
+
+def find(setup, vout=None, vpk=0.6, name="op", rounds=ROUNDS, log=None, start=None, guess=None):
+    """Operating point at this code and load from short runs of the RF path.
+
+    start: a Point to continue from (another code or load), moved to vout where that is
+    given; else an even ladder from stages settled at (vpk, vout / 10), each from guess
+    (variant -> Settled) where given.
     """
-    log = log or (lambda text: print(text, file=sys.stderr))
-    guess = None
-    skip = tstop / 3
-    pool = ThreadPoolExecutor(2)
-    for iteration in range(iterations):
-        settled = stage.settle(vpk, vout / 10, name=f"{name}_st{iteration}", guess=guess,
-                               tau=False)
-        guess = settled.gate
-        low, high = 0.98 * vout, 1.02 * vout
-        jobs = [pool.submit(simulate, setup, v, settled, tstop, f"{name}_{iteration}{tag}",
-                            core=True) for v, tag in ((low, "a"), (high, "b"))]
-        rates, swings = [], []
-        for job in jobs:
-            waves = job.result()
-            keep = waves["time"] >= skip
-            rates.append(measure.drift_rate(waves["time"][keep], waves["VOUT"][keep],
-                                            spice.FREQ, WINDOW_CYCLES))
-            swings.append(_swings(waves, (tstop,))[0])
-        if rates[0] == rates[1]:
-            raise spice.SimulationError(f"{name}: VOUT's drift does not depend on its preset")
-        target = low - rates[0] * (high - low) / (rates[1] - rates[0])
-        target = min(max(target, 0.95 * vout), 1.05 * vout)
-        new_vpk = swings[0] + (swings[1] - swings[0]) * (target - low) / (high - low)
-        log(f"{name}: iteration {iteration}: vout {vout:.4f} -> {target:.4f} V, "
-            f"vpk {vpk:.4f} -> {new_vpk:.4f} V, gap {settled.gap:+.4f} V")
-        done = abs(target - vout) < 0.003 * vout and abs(new_vpk - vpk) < 0.003
-        vout, vpk = target, new_vpk
-        if done:
-            break
-    pool.shutdown()
-    # the gate's time constant only where a window is checked (tau=False leaves it NaN)
-    settled = stage.settle(vpk, vout / 10, name=f"{name}_stf", guess=guess, tau=tau)
-    log(f"{name}: settled stage at vpk {vpk:.4f} V, step {vout / 10:.4f} V: gap "
-        f"{settled.gap:+.4f} V, tau {settled.tau * 1e6:.1f} us")
-    return Point(vout, vpk, settled)
+    log = log or _stderr
+    if start is None:
+        settled = settle_stages(vpk, vout / 10, f"{name}_st", guess=guess, log=log)
+        point = Point(vout, vpk, preset.ladder(vout, settled), settled)
+        centre = balance(settled, f"{name}_st", log)
+        corrections = {}
+    else:
+        ratio = 1.0 if vout is None else vout / start.vout
+        point = Point(start.vout * ratio, start.vpk, _moved(start.nodes, ratio), start.settled)
+        centre, corrections = start.balance, dict(start.corrections)
+        if abs(ratio - 1) > 0.1:
+            # another load: the stages and their balance afresh at the new step
+            point.settled = settle_stages(point.vpk, point.vout / 10, f"{name}_st",
+                                          guess=start.settled, log=log)
+            centre, corrections = balance(point.settled, f"{name}_st", log), {}
+            point.nodes = preset.ladder(point.vout, point.settled)
+    prefix = "xcore.xrect"
+    slope = None
+    for round_ in range(rounds):
+        base = state(simulate(setup, point, RUN, f"{name}_{round_}a", core=True), prefix)
+        worst = worst_shift(point, base["currents"])
+        if slope is None:
+            scaled = Point(point.vout * (1 + SCALE), point.vpk, _moved(point.nodes, 1 + SCALE),
+                           point.settled)
+            up = state(simulate(setup, scaled, RUN, f"{name}_{round_}b", core=True), prefix)
+            slope = (up["drift"] - base["drift"]) / (up["vout"] - base["vout"])
+        # the scaled run's slope is that of the ladder alone; over a whole round the bias
+        # nodes follow and about double the answer, so half a Newton step
+        dv = float(np.clip(-VOUT_DAMPING * base["drift"] / slope, -VOUT_LIMIT * base["vout"],
+                           VOUT_LIMIT * base["vout"]))
+        log(f"{name}: round {round_}: VOUT {base['vout']:.4f} V, drift "
+            f"{base['drift'] * 1e-3:+.3f} mV/us, step {dv * 1e3:+.1f} mV; swing "
+            f"{base['swing']:.4f} V; worst bias node: stage {worst[0]} {worst[1]}, "
+            f"{worst[2] * 1e12:+.2f} pA x {worst[3] * 1e-6:.0f} MOhm = {worst[4] * 1e3:+.2f} mV")
+        if abs(dv) < VOUT_STEP_PCT / 100 * base["vout"] and abs(worst[4]) < SEARCH_SHIFT_V:
+            found = Point(base["vout"], base["swing"], base["nodes"], point.settled,
+                          {"drift": base["drift"], "worst": worst, "rounds": round_ + 1})
+            found.balance, found.corrections = centre, corrections
+            return found
+        moves = _moves(base, centre, point, corrections)
+        ratio = (base["vout"] + dv) / base["vout"]
+        point = Point(base["vout"] + dv, base["swing"], _moved(base["nodes"], ratio, moves),
+                      point.settled)
+    raise spice.SimulationError(
+        f"{name}: operating point not found in {rounds} rounds: VOUT {base['vout']:.4f} V, "
+        f"its step {dv * 1e3:+.1f} mV; worst bias node stage {worst[0]} {worst[1]} "
+        f"{worst[4] * 1e3:+.2f} mV")
 
 
-def check(point, waves, skip=SETTLE_SKIP):
-    """Settling figures of a window: VOUT drift in percent and the largest implied bias shift."""
+def _moves(base, centre, point, corrections):
+    """Every stage's (g, mid) move toward its balance at the step and swing it ran at.
+
+    A stage's output answers to its own gate within the run (a stronger pump takes a larger
+    share of VOUT), so a Newton step on g through the one-stage Jacobian, which holds the step,
+    is mostly undone by the chain, and steps on g from the chain's currents were seen to grow
+    from round to round. Each stage is moved instead toward the one-stage balance at its own
+    measured step and the chain's swing, part of the way (RELAX), since the step then answers
+    back. The one-stage bench misses what the chain adds (the ripple of the stage's output on
+    mid's diodes, the first stage's input at ground), so each node's own Newton step from its
+    devices' current, through its own diagonal of the one-stage Jacobian, is added each round
+    to a per-stage correction of the balance, with a small gain on g (CORRECTION), whose
+    larger gains were seen to grow from round to round.
+    """
+    moves = {}
+    for k in preset.STAGES:
+        node = base["nodes"][k]
+        vin = base["nodes"][k - 1]["s"] if k > 1 else 0.0
+        gap, mid = centre.at(node["s"] - vin, base["swing"])
+        jac = point.settled[preset.VARIANT[k]].jacobian
+        own = -np.asarray(base["currents"][k]) / np.diag(jac)
+        corrections[k] = corrections.get(k, np.zeros(2)) + CORRECTION * np.clip(own, -0.03, 0.03)
+        target = np.array([node["s"] - gap, node["s"] + mid]) + corrections[k]
+        move = RELAX * (target - np.array([node["g"], node["mid"]]))
+        moves[k] = tuple(np.clip(move, -NODE_LIMIT, NODE_LIMIT))
+    return moves
+
+
+def window(setup, point, name="window", tstop=0.5e-6, core=False, numerics=COARSE):
+    """Final window from the point's presets: figures and whether it settled.
+
+    Settled: VOUT drifts less than 0.5 % over the saved window, and every bias node's mean
+    net current times its resistance to its stage output implies under 10 mV.
+    """
+    waves = simulate(setup, point, tstop, name, core=core, numerics=numerics)
+    got = state(waves, "xcore.xrect" if core else "xtop.xrect")
     time = waves["time"]
-    keep = time >= skip
-    t = time[keep]
-    vout_drift = measure.drift_pct(t, waves["VOUT"][keep], spice.FREQ, WINDOW_CYCLES)
-    shifts = []
-    for node in [f"xtop.xrect.x{k}.g" for k in range(1, 11)]:
-        rate = measure.drift_rate(t, waves[node][keep], spice.FREQ, WINDOW_CYCLES)
-        shifts.append(measure.bias_shift(rate, point.settled.tau))
-    worst = max(shifts, key=abs)
-    return vout_drift, worst, shifts
-
-
-def settled_window(setup, point, tstop=1.6e-6, name="window", save=None, skip=0.8e-6):
-    """Final window of the whole circuit from the operating point's presets.
-
-    Runs at WINDOW numerics; VOUT must drift less than 0.5 % and every gate's drift times its
-    time constant must imply a shift under 10 mV. The first 0.8 us, in which the nodes settle
-    from their presets at the RF cycle's scale, are left out of the check.
-    """
-    waves = simulate(setup, point.vout, point.settled, tstop, name, save, numerics=WINDOW)
-    drift, worst, shifts = check(point, waves, skip=skip)
-    ok = abs(drift) < VOUT_DRIFT_PCT and abs(worst) < BIAS_SHIFT_V
-    return waves, drift, worst, ok
+    drift_pct = measure.drift_pct(time, waves["v(VOUT)"], spice.FREQ, WINDOW_CYCLES)
+    worst = worst_shift(point, got["currents"])
+    ok = abs(drift_pct) < VOUT_DRIFT_PCT and abs(worst[4]) < BIAS_SHIFT_V
+    return waves, {"drift_pct": drift_pct, "worst": worst, "ok": ok, "swing": got["swing"],
+                   "vout": got["vout"]}

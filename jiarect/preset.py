@@ -1,40 +1,42 @@
-"""Initial conditions of every rectifier node from a settled one-stage run."""
+"""Initial conditions of every rectifier node from the chain's per-stage node voltages."""
+from . import stage
 
-STACKS = {k: 1 for k in range(1, 5)} | {k: 2 for k in range(5, 9)} | {9: 3, 10: 3}
+VARIANT = {k: "sbg_stage" for k in range(1, 5)} | {k: "sbg_stage_s2" for k in range(5, 9)} \
+    | {9: "sbg_stage_s3", 10: "sbg_stage_s3"}
+STAGES = range(1, 11)
 
 
-def rectifier(prefix, vout, settled, rfin_dc=0.0):
-    """.ic entries for a ten-stage rectifier instance (prefix like 'xtop.xrect')."""
+def ladder(vout, settled):
+    """Per-stage node voltages of an even ladder from settled stages (variant -> Settled)."""
     step = vout / 10
-    entries = {}
-    for k in range(1, 11):
+    nodes = {}
+    for k in STAGES:
+        one = settled[VARIANT[k]]
         vin = (k - 1) * step
-        stage = f"{prefix}.x{k}"
-        g = vin + step + (settled.gate - settled.step)
-        n1 = vin + settled.n1
-        entries[f"{stage}.g"] = g
-        entries[f"{stage}.n1"] = n1
-        entries[f"{stage}.xcore.mid"] = vin + step + (settled.mid - settled.step)
+        nodes[k] = {"s": k * step, "g": vin + step - one.gap,
+                    "mid": vin + step + (one.mid - one.step), "n1": vin + one.n1}
+    return nodes
+
+
+def rectifier(prefix, nodes, gate_scale=1.0, rfin_dc=0.0):
+    """.ic entries for a ten-stage rectifier instance (prefix like 'xtop.xrect').
+
+    gate_scale sets each gate at that fraction of its settled level above the stage's input.
+    """
+    entries = {}
+    for k in STAGES:
+        node = nodes[k]
+        vin = nodes[k - 1]["s"] if k > 1 else 0.0
+        name = f"{prefix}.x{k}"
+        gate = vin + (node["g"] - vin) * gate_scale
+        entries[f"{name}.g"] = gate
+        entries[f"{name}.n1"] = node["n1"]
+        entries[f"{name}.xcore.mid"] = node["mid"]
         if k < 10:
-            entries[f"{prefix}.s{k}"] = k * step
-        out = k * step
-        if STACKS[k] == 2:
-            entries[f"{stage}.c1"] = (rfin_dc + n1) / 2
-            entries[f"{stage}.c2"] = (rfin_dc + g) / 2
-            entries[f"{stage}.d1"] = out / 2
-        elif STACKS[k] == 3:
-            entries[f"{stage}.c1"] = rfin_dc + (n1 - rfin_dc) / 3
-            entries[f"{stage}.c3"] = rfin_dc + 2 * (n1 - rfin_dc) / 3
-            entries[f"{stage}.c2"] = rfin_dc + (g - rfin_dc) / 3
-            entries[f"{stage}.c4"] = rfin_dc + 2 * (g - rfin_dc) / 3
-            entries[f"{stage}.d1"] = 2 * out / 3
-            entries[f"{stage}.d2"] = out / 3
+            entries[f"{prefix}.s{k}"] = node["s"]
+        entries |= stage.stack_presets(name, VARIANT[k], node["n1"], gate, node["s"], rfin_dc)
     return entries
 
 
 def ic_line(entries):
     return ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in entries.items())
-
-
-def bias_nodes(prefix):
-    return [f"{prefix}.x{k}.g" for k in range(1, 11)]

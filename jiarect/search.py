@@ -4,11 +4,11 @@ import numpy as np
 from . import bench, operate, preset, spice
 
 LEVEL = 0.9
-# A 40 ps step limit (27 points an RF cycle, the truncation test choosing shorter steps where
-# it must) costs about 0.7 of the 20 ps limit's time. Near the best code neighbouring codes
-# differ by only 0.06 to 0.7 mV of VOUT (search_step's sweep); no run compared the search's
-# decisions at 40 ps with those at 20 ps.
-NUMERICS = (".options reltol=1e-4 method=trap", "40p")
+# A 40 ps step limit (27 points an RF cycle) with the truncation test relaxed (trtol 20): the
+# whole circuit then runs at the step limit, about 0.6 of the cost at the default trtol (0.6 us
+# from presets at tt: 42 s against 68 s). search_step holds one code for 2 us in these numerics
+# and prints VOUT's creep against the curvature of the match curve.
+NUMERICS = (".options reltol=1e-4 method=trap trtol=20", "40p")
 
 
 def vvp(wait, start):
@@ -30,7 +30,7 @@ def run(point, code, rload=100e3, wait=2, tmax=40e-6, name="search", l_scale=1.0
     """Run the search from reset; return the code history, the final code and done."""
     setup = bench.Setup(rload=rload, code=code, logic="cosim", logic_lines=logic_lines(wait, code),
                         l_scale=l_scale)
-    entries = bench.rf_presets(point.vout, point.settled, code) | (presets or {})
+    entries = bench.rf_presets(point, code) | (presets or {})
     vectors = "v(VOUT) v(D0) v(D1) v(D2) v(D3) v(l_done) v(STB) v(CMP)"
     deck = f"""jiarect whole circuit: search from reset
 {bench.includes()}

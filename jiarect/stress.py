@@ -11,10 +11,25 @@ TOP_NETS = ["RFIN", "VOUT", "VDD", "0", "CKI", "CK", "RSTN", "CMP", "D0", "D1", 
 
 def devices():
     """Every leaf device of jiarect_analog as instantiated by the benches (VSS at ground)."""
+    return netlist.flatten(_subckts(), "jiarect_analog", "xtop", [n.lower() for n in TOP_NETS])
+
+
+def _subckts():
     cells = sorted((spice.ROOT / "cells").glob("*.spice"))
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    subckts = netlist.read_subckts(*cells, kit)
-    return netlist.flatten(subckts, "jiarect_analog", "xtop", [n.lower() for n in TOP_NETS])
+    return netlist.read_subckts(*cells, kit)
+
+
+def core_devices():
+    """Leaf devices of the RF path alone as operate.core_body instantiates it."""
+    subckts = _subckts()
+    devices = netlist.flatten(subckts, "match_bank", "xcore.xbank",
+                              ["rfin", "cd0", "cd1", "cd2", "cd3", "vddi", "0"])
+    devices += netlist.flatten(subckts, "sbg_rectifier", "xcore.xrect", ["rfin", "vout", "0"])
+    for name, nets in (("xco1", ["vout", "xcore.co1"]), ("xco2", ["xcore.co1", "xcore.co2"]),
+                       ("xco3", ["xcore.co2", "0"])):
+        devices.append((f"xcore.{name}", "sky130_fd_pr__cap_mim_m3_1", nets))
+    return devices
 
 
 def pairs(devs):

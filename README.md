@@ -82,27 +82,48 @@ from the runs named in their titles.
 Each rectifier stage is a clamp M2 from the previous stage's output to node 1 and a pump M1 from
 node 1 to the stage's output, both low-threshold NMOS in isolated p-wells inside a deep n-well at
 VOUT. M1's gate is coupled to RFIN by CF2 and biased from the stage's own output through the
-back-to-back diode-connected devices M4 and M3; M3 clips the gate's RF peaks about 0.2 V above
-the divider's middle node, and M6 returns that charge to the output, so the gate settles near
-the output (about 70 mV below it at the typical operating point) with a time constant near
-0.5 ms. M5, from node 1, is the divider's lower leg. The settled gap grows with the stage's step,
-so the gate follows the output closely at low power and holds back at high power, before the
-pump conducts in reverse.
+back-to-back diode-connected devices M4 and M3; M3 clips the gate's RF peaks toward the divider's
+middle node mid, and M6 returns that charge to the output, so the gate settles below the output
+by a gap that grows with the stage's step (about 0.12 V at the typical operating point, 0.46 V
+step and 0.74 V peak swing) with a time constant near 0.5 ms. M5, from node 1, is the divider's
+lower leg. So the gate follows the output closely at low power and holds back at high power,
+before the pump conducts in reverse.
 
-The benches never wait for milliseconds of bias settling. The `onestage` bench ties one stage's
-gate to a DC source through 200 kOhm, finds the tie voltage at which the tie carries no current
-(the settled gate), then releases the tie to measure the gate's own time constant. Every
-whole-circuit bench presets every node from that result at its own corner, load and swing, and
-a figure is printed only when VOUT drifts less than 0.5 % over the final window and every gate's
-drift times its time constant stays under 10 mV.
+The benches never wait for milliseconds of bias settling. A bias node is settled when the
+currents of the devices on it add up to zero over whole RF cycles: for every MOS terminal on the
+node the channel current (ngspice's `id` times the sign of `vds`) and the junction currents
+(`ibd`, `ibs`) of the model instance, averaged over 100 cycles (jiarect/bias.py). A tie current
+or C dV/dt would read the integrator's charge error instead, about 1 nA at reltol 1e-4 on a node
+held by picoamps. The `onestage` bench holds one stage's g and mid at trial voltages through
+200 kOhm and 1 MOhm ties and moves both by Newton steps until their device currents vanish; the
+Jacobian of the two currents gives each node's resistance to its stage output, and a small step
+of each tie source gives the nodes' capacitances and so their time constant.
+
+The whole circuit's operating point at a code and load is found on the RF path alone in rounds of
+0.4 us runs (jiarect/operate.py): VOUT takes half a Newton step on its drift, and every stage's
+g and mid move toward the one-stage balance at the step and swing that the stage ran at, plus a
+per-stage correction that each round's device currents add to. The search fails unless VOUT's
+step falls under 0.3 % and every bias node's implied shift under 10 mV; it never returns an
+unsettled point. Why the plain Newton steps did not converge in the chain is in
+docs/notes/chain-operating-point.md.
+
+A figure is printed only from a settled window of the whole circuit. The window passes when VOUT
+drifts less than 0.5 % over its last 220 RF cycles and, on every bias node of the ten stages, the
+mean net device current over the last 100 cycles times the node's resistance to its stage output
+is under 10 mV. That resistance is the one-stage bench's: for g, 1 / |dI_g/dg - (dI_g/dmid)
+(dI_mid/dg) / (dI_mid/dmid)|, the pair's Jacobian with mid left free, since g reaches its output
+only through mid (and the same with the roles swapped for mid). For example, 40 pA into a gate of
+220 MOhm implies a shift of 8.8 mV. `startup` prints the worst node's current, resistance and
+shift.
 
 ## Set-up
 
 Two commands, from the project's root. The first runs the whole circuit's start-up at the
-typical corner (presets, the search from reset with its wait shortened to 2 clocks, the final
-code's presets and a 1.6 us window) and prints the final code, done and the search's length,
-then VOUT, efficiency and reflection only if the window passes its settling check (it does not
-yet); the second runs the tests (logic benches in Icarus and the measurement code's tests).
+typical corner (the operating point at code 8, the search from reset with its wait shortened to
+2 clocks, the final code's operating point and a 0.5 us window of the whole circuit) and prints
+the final code, done, the search's length, the window's settling figures, then VOUT, efficiency
+and reflection if the window passes its check; the second installs NumPy and pytest and runs the
+tests (logic benches in Icarus and the measurement code's tests).
 
     make startup
     make test
