@@ -31,7 +31,9 @@ def main():
     vout, vpk = bench.guess()
     first = operate.find(bench.Setup(rload=RLOAD, code=START), vout=vout, vpk=vpk, name="op_start")
     # from reset, with the logic's wait shortened to 2 clocks: every node starts settled
-    result = search.run(first, START, rload=RLOAD, wait=WAIT, tmax=34e-6)
+    # from code 8 at most ten holds of 2 us (the trial, a return, eight steps down) after the
+    # wait and the reset release
+    result = search.run(first, START, rload=RLOAD, wait=WAIT, tmax=26e-6)
     print(f"search: codes {result['history']}, done {int(result['done'])}, "
           f"{result['strobes']} decisions, {result['time'] * 1e6:.1f} us", file=sys.stderr)
     print(f"done = {int(result['done'])}")

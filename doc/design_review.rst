@@ -1,9 +1,11 @@
 Design review
 =============
 
-The plan went through a design review before any circuit existed, and a second reading of the
-plan and the specification found five more cases (C1 to C5). Each row below is a case that held for the plan: the
-failing case, how serious it is, what was done, and the bench or run that covers it.
+The plan went through a design review before any circuit existed (R1 to R12), and a second
+reading of the plan and the specification found five more cases (C1 to C5). A review of the
+first whole circuit (L1 to L10) and a reading of the revised plan (V1 to V5) followed. Each row
+below is a case that held for the plan: the failing case, how serious it is, what was done, and
+the bench or run that covers it, with its status.
 
 .. list-table::
    :header-rows: 1
@@ -114,3 +116,92 @@ failing case, how serious it is, what was done, and the bench or run that covers
      - The search model must run at both loads as a project row, and the LSB is sized so that
        settling lag plus offset costs at most one code at 1 MOhm.
      - not built yet: comes with the model (listed)
+   * - L1
+     - A bias node's net current read from a tie or from C dV/dt is the integrator's charge
+       error (about 1 nA at reltol 1e-4), not the circuit's picoamps.
+     - high
+     - The net current is the sum of the node's device currents over whole RF cycles
+       (``id`` signed by ``vds``, ``ibd``, ``ibs``); ngspice reports ``id`` unsigned, so the
+       sign comes from ``vds`` (notes: bias-current-sign).
+     - ``onestage``, the operating-point search and the ``startup`` window; tests/test_bias.py
+       against the simulator's own source currents. Built.
+   * - L2
+     - mid is a second slow node and was left free.
+     - high
+     - g and mid are settled together in ``onestage`` (two Newton unknowns, every variant) and
+       both are checked in the chain.
+     - ``onestage`` (bias_gap_s2_v, bias_gap_s3_v), ``startup``. Built.
+   * - L3
+     - The comparator's bias chain swings far below ground at power-up.
+     - high
+     - A compact bias reference with its start-up shown.
+     - ``stress`` power_up. Open: the circuit repair comes next (listed under device_stress).
+   * - L4
+     - The schematics carry no wire loads.
+     - medium
+     - Estimated wire and bottom-plate loads in the schematics.
+     - Open: not built yet (listed).
+   * - L5
+     - Series MIM stacks float.
+     - high
+     - A DC path for every inner node from the same stage's hold taps.
+     - Open: not built yet; the presets still split each stack evenly (listed).
+   * - L6
+     - Bench logic drives at VDD.
+     - medium
+     - Bench logic levels at VDDI.
+     - Open: not built yet (listed under device_stress).
+   * - L7
+     - The match's peak is too flat for the comparator.
+     - high
+     - Budget the curvature a over five codes against offset, creep and unsettled VOUT.
+     - ``search_step`` prints ``curvature_mv`` and ``hold_creep_mv``; the budget row comes with
+       the corners (listed).
+   * - L8
+     - Stress only at nominal inductance.
+     - high
+     - ``stress`` at L_ext + 20 %, both loads, as a project row.
+     - Open: not built yet (listed).
+   * - L9
+     - CI slow enough to stop landing; benches started pools of their own.
+     - high
+     - No pool inside any bench; the operating point on the RF path at reltol 1e-4; the
+       comparator's mismatch samples at a 10 ns step limit; each bench's CPU time recorded.
+     - README bench times. Open while the CPU budget is passed (see the README).
+   * - L10
+     - The 1 MOhm operating point was never found, so light-load stress went untested.
+     - high
+     - The search fails when unconverged; 1 MOhm is reached by continuation from 100 kOhm
+       through 200 and 450 kOhm.
+     - ``stress`` at 1 MOhm; status in signoff/pending.
+   * - V1
+     - The CI budget did not add up.
+     - high
+     - Budget in CPU-minutes (at most 200 in all, 30 for the longest); the startup search from
+       reset at every corner.
+     - README bench times, from signoff's logs.
+   * - V2
+     - Transistor search decisions can sit inside the simulator's creep.
+     - high
+     - ``search_step`` holds one code for 2 us in the search's own deck and numerics and prints
+       VOUT's change against the curvature (``creep_over_curvature``, to stay under 1/3).
+     - ``search_step``; the tt decision of the earlier search in docs/notes/search-decision-creep.
+   * - V3
+     - A DC path for a stacked gate MIM can pull the gate off its balance.
+     - high
+     - Paths from the hold taps only; the stacked variants settled in ``onestage``.
+     - ``onestage`` settles every variant (built); the paths are not built yet (listed).
+   * - V4
+     - Per-stage Newton steps in the chain converge only at the chain's loop gain.
+     - high
+     - VOUT and the bias nodes moved together (the ladder carries the gates); a search that
+       stops short fails. Plain per-stage Newton steps, full in-chain Jacobians and
+       Levenberg-Marquardt did not converge (notes: chain-operating-point); the search relaxes
+       each stage toward the one-stage balance at its own step with a correction from the
+       chain's currents.
+     - ``startup``, ``stress``, ``search_step``. Built.
+   * - V5
+     - The search budget used a figure (neighbouring codes' difference) that can be zero.
+     - medium
+     - The curvature a over five codes.
+     - ``search_step`` ``curvature_mv``. Built; the budget row comes with the corners.

@@ -23,6 +23,7 @@ RUN = 0.3e-6
 DELTA = 0.010          # finite-difference step of the Jacobian, V
 STEP_LIMIT = 0.08      # largest Newton move a probe, V
 CONVERGED = 5e-3       # implied shift of both nodes once settled, V
+RESOLUTION = 1.5e-12   # current that repeated runs at reltol 1e-4 do not resolve, A
 PROBES = 12            # probes after the Jacobian before a settle gives up
 VARIANTS = ("sbg_stage", "sbg_stage_s2", "sbg_stage_s3")
 LOG = None
@@ -158,8 +159,8 @@ def settle(vpk, step, vin=0.0, dnw=None, gmin=1e-12, guess=None, name="stage", t
            variant="sbg_stage"):
     """Settled g and mid of one stage at this swing and step, relative to DCIN.
 
-    guess: (g, mid) relative to DCIN. Fails unless both nodes' implied shifts fall under
-    CONVERGED within PROBES probes.
+    guess: (g, mid) relative to DCIN. Fails unless each node's implied shift falls under
+    CONVERGED, or its current under RESOLUTION, within PROBES probes.
     """
     g0, m0 = (step - 0.13, step + 0.14) if guess is None else guess
     x = np.array([vin + g0, vin + m0])
@@ -189,7 +190,8 @@ def settle(vpk, step, vin=0.0, dnw=None, gmin=1e-12, guess=None, name="stage", t
     jacobian = jacobian_at(xs, fs, "0")
     for iteration in range(1, PROBES + 1):
         shifts = implied_shifts(jacobian, fs)
-        if np.all(np.abs(shifts) < CONVERGED):
+        # each node within its shift bound, or its current within the runs' resolution
+        if np.all((np.abs(shifts) < CONVERGED) | (np.abs(fs) < RESOLUTION)):
             break
         move = np.clip(newton_step(jacobian, fs), -STEP_LIMIT, STEP_LIMIT)
         xn, fn, got = at(xs + move, f"{iteration}")
