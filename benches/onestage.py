@@ -18,6 +18,8 @@ def main():
     point = stage.settle(VPK, STEP, name="main", gmin=1e-12, tau=True)
     low_gmin = stage.settle(VPK, STEP, name="gmin15", gmin=1e-15, guess=(point.gate, point.mid))
     moved = low_gmin.gap - point.gap
+    print(f"swing_v = {VPK:.3f}")
+    print(f"step_v = {STEP:.3f}")
     print(f"bias_gap_v = {point.gap:.5f}")
     print(f"bias_gap_gmin15_v = {low_gmin.gap:.5f}")
     print(f"mid_above_output_v = {point.mid - point.step:.5f}")

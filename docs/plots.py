@@ -47,7 +47,7 @@ def gate_bias(corners=CORNERS):
     fig, ax = plt.subplots(figsize=(5.5, 3.6))
     for corner in corners:
         got = onestage_figures(corner)
-        steps, gates = [0.5], [0.5 - got["bias_gap_v"]]
+        steps, gates = [got["step_v"]], [got["step_v"] - got["bias_gap_v"]]
         for key, gap in got.items():
             match = re.match(r"gap_at_step_(\d+)_v", key)
             if match:
@@ -59,7 +59,8 @@ def gate_bias(corners=CORNERS):
     ax.plot([0.1, 0.9], [0.1, 0.9], "k:", lw=0.8, label="gate = output")
     ax.set_xlabel("stage output step DCOUT - DCIN (V)")
     ax.set_ylabel("settled gate bias - DCIN (V)")
-    ax.set_title("sbg_stage gate bias, onestage bench, 0.69 V peak, schematic", fontsize=9)
+    ax.set_title(f"sbg_stage gate bias, onestage bench, {got['swing_v']:.2f} V peak, schematic",
+                 fontsize=9)
     ax.legend(fontsize=8)
     ax.grid(alpha=0.3)
     fig.tight_layout()

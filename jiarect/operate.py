@@ -44,7 +44,7 @@ class Point:
     settled: dict                    # variant -> stage.Settled
     figures: dict = field(default_factory=dict)
     balance: object = None           # the one-stage balance the search used
-    corrections: dict = field(default_factory=dict)   # stage -> mid's correction, V
+    corrections: dict = field(default_factory=dict)   # stage -> (g, mid) correction, V
 
 
 def bias_terms(prefix):

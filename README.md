@@ -34,44 +34,39 @@ comparing a sample of VOUT's change; the match is then left at the best code.
 ## Results
 
 All figures are from the schematic (no block is drawn yet), simulated in ngspice 45 on the
-sky130A models, on 2026-12-23, in one whole `signoff run` of .ci/run on a clean clone (94
-minutes on 8 cores) unless the row names another run. "op" figures are the whole circuit's
-operating point at code 8 as found by the benches' preset search (the RF path with every node
-preset from the one-stage bench, VOUT moved to zero drift); they are not a bench's printed
-figure, and the ss_cold and ff_hot ones were found with the control rail at 1.8 V (notes:
-bench-corner-rail).
+sky130A models on 2026-12-23, in the .ci/run of this landing on a clean clone (8 cores), unless
+the row names another run. "op" figures are the whole circuit's settled operating point at code
+8 as the benches' own search finds it on the RF path (jiarect/operate.py); they are printed in
+the benches' logs, not as rows.
 
 | quantity | tt | ss_cold | ff_hot | run | limit |
 |---|---|---|---|---|---|
-| VOUT at 0 dBm, 100 kOhm, code 8 (op) | 5.10 V | 5.80 V | 4.77 V | startup, op_start | 3.162 V |
-| efficiency implied by that VOUT (op) | 26 % | 34 % | 23 % | startup, op_start | 10 % |
-| RF swing at RFIN, peak (op) | 0.68 V | 0.59 V | 0.69 V | startup, op_start | |
-| whole circuit's own search from code 8 | 8, 9, 8, 7, 6, 7: done at 7 | no figure | 8, 9, 8, 7, 6, 7: done at 7 | startup | |
-| startup window after the search | not settled (VOUT drift 49 %, gate shift 514 V): no VOUT printed | no figure | no figure | startup | settled |
-| best code of the transistor sweep (op, 100 kOhm) | 5 | 2 to 3 | 7 | search_step | |
-| VOUT step between the best code and its neighbours | 0.72 mV | 0.064 mV | 0.40 mV | search_step, adjacent_mv | |
-| gate gap DCOUT - gate, 0.69 V peak, 0.5 V step | 70 mV | 8.7 mV | 110 mV | onestage | shown |
-| gap change, gmin 1e-12 to 1e-15 | 2.7 mV | 3.2 mV | 7.5 mV | onestage | 10 mV |
-| gate time constant (5 tau settles) | 0.56 ms | 0.51 ms | 0.043 ms | onestage | 5 tau within 10 ms |
+| VOUT at 0 dBm, 100 kOhm, code 8 (op) | 4.64 V | not found | 4.63 V | stress, op100k | 3.162 V |
+| RF swing at RFIN, peak (op) | 0.741 V | | 0.710 V | stress, op100k | |
+| worst bias node of that point: current x resistance | +38 pA x 224 MOhm = 8.6 mV | 98 pA x 11 GOhm = 1.09 V after 14 rounds | 3.1 mV | stress, op100k | 10 mV |
+STARTUP_ROWS
+SEARCH_ROWS
+| gate gap DCOUT - gate, 0.74 V peak, 0.465 V step | 116 mV | 121 mV | 106 mV | onestage | shown |
+| gap change, gmin 1e-12 to 1e-15 | 1.2 mV | 3.0 mV | 1.1 mV | onestage | 10 mV |
+| gate and mid resistance to the stage output | 235 / 390 MOhm | 1.4 / 5.5 GOhm | 29 / 37 MOhm | onestage | |
+| slowest time constant of g and mid (5 tau settles) | 0.12 ms | 0.77 ms | 0.013 ms | onestage | 5 tau within 10 ms |
 | cold start to VOUT = 1.0 V, code 8 | 0.57 us | 0.76 us | 0.42 us | coldstart | 2 us |
 | the cold start with M5 left out (planted fault) | not caught: the row still passes | | | faults | must fail |
-| largest terminal pair, 1.8 V devices, both loads | 8.02 V | 8.52 V | 7.97 V | stress (power_up state: the comparator's bias chain) | 1.95 V |
-| the same in every other state | 1.80 V | 1.73 V | 1.98 V (bench logic sources at 1.98 V) | stress | 1.95 V |
-| largest voltage across a MIM, 100 kOhm / 1 MOhm | 2.11 / 3.11 V | 2.46 / 3.09 V | 1.98 / 3.42 V | stress | 5.0 V |
-| comparator and sampler offset, 30 samples, mean +/- 3 sigma | -1.12 to +1.24 mV | | | comparator | +/-2 mV |
-| sampler, comparator and drivers during the search | 0.334 uW | | | power, earlier run (analog share only) | 2 uW with the logic |
+| largest terminal pair, 1.8 V devices, 100 kOhm | 8.02 V | no figure (no op) | 7.97 V | stress (power_up: the comparator's bias chain) | 1.95 V |
+| the same in the RF path's states (bias 0 to 100 %, every code) and held at the widest code | 1.87 V (a bank inverter, the RF path's own 1.75 V rail); 1.80 V held | | 1.86 V; 1.98 V held (a driver's input from the bench's logic source at VDD) | stress | 1.95 V |
+| largest voltage across a MIM, 100 kOhm | 1.91 V | no figure | 1.98 V | stress | 5.0 V |
+| 1 MOhm operating point by continuation through 200 and 450 kOhm | not found (200 kOhm) | not found (100 kOhm) | not found (200 kOhm) | stress | settled |
+| comparator and sampler offset, 30 samples, mean +/- 3 sigma | -1.12 to +1.23 mV | | | comparator | +/-2 mV |
+| sampler, comparator and drivers during the search | 0.334 uW | | | power (analog share only) | 2 uW with the logic |
 | sampler node Y, VOUT 4.5 to 9 V with RST_S high | 1.39 V | 1.40 V | 1.34 V | sampler_stress | 1.95 V |
-| VDDI over VDD 1.62 to 1.98 V | 1.47 to 1.81 V | 1.44 to 1.81 V | 1.50 to 1.81 V | vddi, signoff sim at each corner after the deck took the corner's VDD | 1.30 to 1.90 V |
+| VDDI over VDD 1.62 to 1.98 V | 1.47 to 1.81 V | 1.44 to 1.81 V | 1.50 to 1.81 V | vddi | 1.30 to 1.90 V |
 | reset release after VDD passes 1.5 V | 1.40 us | 3.62 us | 0.71 us | por | 10 us |
 
 Blank cells were not run. Every row still open, with its reason, is in signoff/pending. The
-startup bench's VOUT, efficiency and reflection have not been printed: its final window does not
-pass the settling check, because the gates preset from one stage sit far from their balance
-inside the chain, and three methods that settle them in the chain did not converge
-(docs/notes/startup-window-gate-drift.md). The search_step figures are counted one step early
-(see the pending list). Near the best code the match curve is flat: neighbouring codes differ
-by 0.06 to 0.7 mV in VOUT, below the comparator's 2 mV offset bound, so the search ends within
-a few codes of the sweep's best (at tt it ended at 7 against a best of 5).
+operating-point search converges at tt and ff_hot at 100 kOhm but not at ss_cold, where mid's
+resistance to its output is about 11 GOhm and the 10 mV criterion asks for under 1 pA, nor on
+the way to 1 MOhm (docs/notes/chain-operating-point.md); the benches that need that point print
+no figure there.
 
 The settled gate bias against the stage's step at each corner is in docs/gate_bias.png, and the
 cold start of every stage output and gate in docs/coldstart.png; both are drawn by docs/plots.py

@@ -43,3 +43,18 @@ mid's diodes is one difference; the one-stage bench holds DCIN and DCOUT at DC).
 
 What the search now does is attempt 5 with a correction on g of gain 0.3 as well (see
 jiarect/operate.py, `_moves`); its figures are those of the benches that use it.
+
+## ss_cold and light loads (open)
+
+In the .ci/run of this landing the search converged at tt (100 kOhm, worst node 8.6 mV after six
+rounds) and at ff_hot, where the bias nodes are leaky (gate 29 MOhm, mid 37 MOhm in the
+onestage bench), but not at ss_cold. There the onestage bench gives the gate 1.4 GOhm and mid
+5.5 GOhm at its own point, and at the chain's swing (0.73 to 0.76 V) mid's resistance to its
+output is about 11 GOhm: mid's current of -80 to +136 pA implies hundreds of millivolts, and
+the relaxation toward the one-stage balance, whose slope against the step is steep there
+(+0.97 V/V), walked VOUT down from 5.17 to 4.64 V over fourteen rounds without settling the
+mids. At 10 mV the criterion asks for under 1 pA on mid at 0 C, about the resolution of the
+runs. At 200 kOhm (on the way to 1 MOhm) the search did not settle at tt or ff_hot either: the
+gates of the middle stages went nanoamps off their balance. Both stay open: the bias divider's
+mid is the node to make less resistive at cold (a circuit change for the review's repairs),
+and the light-load point needs the search to hold at a larger step.
