@@ -44,8 +44,11 @@ the benches' logs, not as rows.
 | VOUT at 0 dBm, 100 kOhm, code 8 (op) | 4.64 V | not found | 4.63 V | stress, op100k | 3.162 V |
 | RF swing at RFIN, peak (op) | 0.741 V | | 0.710 V | stress, op100k | |
 | worst bias node of that point: current x resistance | +38 pA x 224 MOhm = 8.6 mV | 98 pA x 11 GOhm = 1.09 V after 14 rounds | 3.1 mV | stress, op100k | 10 mV |
-STARTUP_ROWS
-SEARCH_ROWS
+| whole circuit's own search from reset, code 8 (wait shortened to 2 clocks) | 8, 9, 8, 7, 6, 7: done at 7 | no figure (no op) | 8, 9, 8, 7, 6, 7: done at 7 | startup | |
+| window after the search at the final code: VOUT drift, worst bias node | -0.015 %; stage 1 g, 69 pA x 224 MOhm = 15.6 mV: not settled, no figure | | -0.010 %; 417 pA x 18.6 MOhm = 7.7 mV: settled | startup | 0.5 %, 10 mV |
+| VOUT, efficiency, reflection at 0 dBm, 100 kOhm, calibrated code | not printed | not printed | 4.618 V, 21.3 %, -9.84 dB | startup | 3.162 V, 10 %, -10 dB at tt |
+| best code of the RF path's sweep, curvature a over five codes | 6, 1.59 mV | no figure | 7, 1.03 mV | search_step | |
+| VOUT's change over a 2 us hold at the best code, search numerics | 0.59 mV (0.37 a) | | 0.81 mV (0.78 a) | search_step | a/3 |
 | gate gap DCOUT - gate, 0.74 V peak, 0.465 V step | 116 mV | 121 mV | 106 mV | onestage | shown |
 | gap change, gmin 1e-12 to 1e-15 | 1.2 mV | 3.0 mV | 1.1 mV | onestage | 10 mV |
 | gate and mid resistance to the stage output | 235 / 390 MOhm | 1.4 / 5.5 GOhm | 29 / 37 MOhm | onestage | |
