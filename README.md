@@ -134,11 +134,26 @@ everything that failed is on the pending list, signoff/pending, which says why f
 
 ## Bench times
 
-Wall times in the .ci/run above, all benches at once on 8 cores (about two processes a core):
-`startup` up to its 75-minute limit a corner (the search from reset, 34 us of the whole circuit,
-takes most of it); `search_step`, `stress`, `onestage` and `coldstart` within their limits of
-60, 45, 40 and 30 minutes (each run's time was not recorded); the whole `signoff run` took about
-90 minutes, over the 30 minutes it aims at (review finding R11).
+Minutes from each run folder's first to last file in the .ci/run of this landing, 8 cores, at
+most eight runs at once under signoff, so close to each run's CPU time (search_step was still
+running when this was written; its figure is the time so far):
+
+| bench | tt | ss_cold | ff_hot | all runs |
+|---|---|---|---|---|
+| startup | 51.0 | 4.4 (stops: no op) | 49.1 | 104.5 |
+| search_step | over 75 | 4.0 (stops: no op) | over 75 | over 150 |
+| stress, 100 kOhm / 1 MOhm | 9.6 / 6.8 | 4.3 / 4.3 | 8.8 / 6.4 | 40.2 |
+| coldstart | 4.5 | 4.4 | 4.6 | 13.5 |
+| comparator, 30 samples | 5.7 | | | 5.7 |
+| onestage | 0.8 | 1.0 | 0.7 | 2.5 |
+| vddi, por, power, sampler_stress, cki, logic | | | | about 3 |
+
+In all, about 320 CPU-minutes, against the plan's 200, and the longest run about 80 minutes,
+against 30 (listed as ci_budget). The whole circuit with the logic in d_cosim costs 2 to 4
+CPU-minutes a simulated microsecond, so the searches dominate: startup's from reset (26 us at tt
+and ff_hot) and search_step's two from three codes below and above the best (8.5 us each). On a
+2-core machine this .ci/run would pass CI's 120 minutes. `make startup` takes about 50 minutes
+at tt, not the half hour it aims at.
 
 ## Layout of the project
 
