@@ -152,7 +152,7 @@ In all, about 320 CPU-minutes, against the plan's 200, and the longest run about
 against 30 (listed as ci_budget). The whole circuit with the logic in d_cosim costs 2 to 4
 CPU-minutes a simulated microsecond, so the searches dominate: startup's from reset (26 us at tt
 and ff_hot) and search_step's two from three codes below and above the best (8.5 us each). On a
-2-core machine this .ci/run would pass CI's 120-minute limit, so it would not land there. `make startup` takes about 50 minutes
+2-core machine this .ci/run would run past CI's 120-minute limit, so it would not land there. `make startup` takes about 50 minutes
 at tt, not the half hour it aims at.
 
 ## Layout of the project
