@@ -26,7 +26,6 @@ CONVERGED = 5e-3       # implied shift of both nodes once settled, V
 RESOLUTION = 1.5e-12   # current that repeated runs at reltol 1e-4 do not resolve, A
 PROBES = 12            # probes after the Jacobian before a settle gives up
 VARIANTS = ("sbg_stage", "sbg_stage_s2", "sbg_stage_s3")
-LOG = None
 
 
 @dataclass
@@ -172,9 +171,6 @@ def settle(vpk, step, vin=0.0, dnw=None, gmin=1e-12, guess=None, name="stage", t
         count += 1
         got = probe(f"{name}_{tag}", vpk, step, point[0], point[1], n1, vin, dnw, gmin, variant)
         n1 = got["n1"]
-        if LOG:
-            LOG(f"{name}_{tag}: g {got['g']:.5f} mid {got['mid']:.5f} I_g {got['ig'] * 1e12:+.2f} pA "
-                f"I_mid {got['imid'] * 1e12:+.2f} pA")
         return np.array([got["g"], got["mid"]]), np.array([got["ig"], got["imid"]]), got
 
     def jacobian_at(xs, fs, tag):
