@@ -6,8 +6,8 @@ preset from the settled reset-code point, its VOUT extrapolated over a short run
 then starts three codes below the best and, in a second run, three codes above it, each from
 its own settled point; both make the upward trial step first, which no comparison decides, so
 only the moves after it are counted toward the best. The curvature of VOUT over five codes
-around the best, and VOUT's creep over one 2 us hold in the search's own numerics, tell whether
-a decision can be trusted.
+around the best, and VOUT's creep over one 2 us hold of the settled code-8 point in the
+search's own numerics, tell whether a decision can be trusted.
 """
 import os
 import sys
@@ -55,7 +55,13 @@ def curvature(vouts, best):
 
 
 def decided_moves(history, best):
-    """Codes moved toward the best after the trial step, over the first decisions."""
+    """Codes moved toward the best after the trial step, over the first decisions.
+
+    history starts at the start code (the search's history from the reset's release); a
+    history without the trial and a decided step after it fails.
+    """
+    if len(history) < 2 + DECISIONS:
+        raise spice.SimulationError(f"code history {history} holds no decided step after the trial")
     moves = 0
     for before, after in list(zip(history, history[1:]))[1:1 + DECISIONS]:
         moves += abs(before - best) - abs(after - best)
@@ -63,7 +69,11 @@ def decided_moves(history, best):
 
 
 def hold(point, code):
-    """VOUT's change over one 2 us hold at one code, whole circuit, the search's numerics."""
+    """VOUT's change over one 2 us hold at one code, whole circuit, the search's numerics.
+
+    The hold is at the point's own code, so that a settled point leaves only the numerics'
+    creep (and what is left of the point's own drift).
+    """
     setup = bench.Setup(rload=RLOAD, code=code)
     waves = operate.simulate(setup, point, 2.2e-6, "hold", tstart=0.2e-6 - 2e-8,
                              numerics=search.NUMERICS, light=True)
@@ -85,7 +95,7 @@ def main():
     a = curvature(vouts, best)
     print(f"best_code = {best}")
     print(f"curvature_mv = {a * 1e3:.4f}")
-    creep = hold(start, best)
+    creep = hold(start, 8)
     print(f"hold_creep_mv = {creep * 1e3:.4f}")
     print(f"creep_over_curvature = {abs(creep) / a if a > 0 else float('inf'):.3f}")
     sys.stdout.flush()

@@ -32,7 +32,7 @@ def main():
     first = operate.find(bench.Setup(rload=RLOAD, code=START), vout=vout, vpk=vpk, name="op_start")
     # from reset, with the logic's wait shortened to 2 clocks: every node starts settled
     # from code 8 at most ten holds of 2 us (the trial, a return, eight steps down) after the
-    # wait and the reset release
+    # wait and the reset release; the run stops at done
     result = search.run(first, START, rload=RLOAD, wait=WAIT, tmax=26e-6)
     print(f"search: codes {result['history']}, done {int(result['done'])}, "
           f"{result['strobes']} decisions, {result['time'] * 1e6:.1f} us", file=sys.stderr)
@@ -50,6 +50,7 @@ def main():
     got = figures(setup, point, "window")
     stage, node, current, resistance, shift = got["worst"]
     print(f"search_rounds = {point.figures['rounds']}")
+    print(f"window_runs = {got['rounds']}")
     print(f"vout_drift_pct = {got['drift_pct']:.4f}")
     print(f"bias_worst_stage = {stage}")
     print(f"bias_worst_pa = {current * 1e12:.3f}")

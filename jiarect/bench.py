@@ -18,9 +18,10 @@ R_CLOCK = 1e3
 CLOCK_PERIOD = 1e-6 / (1 + 100e-6)
 
 
-# starting guesses of VOUT and RF peak swing at 0 dBm, 100 kOhm, code 8 (from earlier runs,
-# scaled); the operating-point search moves from here
-GUESS = {"tt": (4.62, 0.74), "ss_cold": (5.25, 0.65), "ff_hot": (4.32, 0.75)}
+# starting guesses of VOUT and RF peak swing at 0 dBm, 100 kOhm, code 8 (from earlier runs;
+# ss_cold from the rounds of the search that did not converge there); the operating-point
+# search moves from here
+GUESS = {"tt": (4.62, 0.74), "ss_cold": (4.5, 0.76), "ff_hot": (4.32, 0.75)}
 
 
 def guess():

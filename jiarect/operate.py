@@ -10,7 +10,9 @@ devices. VOUT takes half a Newton step on its drift (the slope from one run with
 scaled, in the first round); every stage's g and mid move toward the balance at the step and
 swing that the stage ran at, plus a correction that each round's device currents add to
 (`_moves`). Rounds stop when VOUT's step is under 0.3 % and every bias node's current times its
-resistance to its stage output implies under 10 mV; a search that stops short fails.
+resistance to its stage output implies under 7 mV; a search that stops short fails. The window
+then runs the whole circuit from the point and, where its check fails, continues the same
+rounds on the whole circuit (at most WINDOW_ROUNDS runs).
 """
 import sys
 from dataclasses import dataclass, field
@@ -22,16 +24,33 @@ from . import bench, bias, measure, preset, spice, stage
 WINDOW_CYCLES = 100
 VOUT_DRIFT_PCT = 0.5       # the specification's settled window
 BIAS_SHIFT_V = 0.010
-VOUT_STEP_PCT = 0.3        # the search's own convergence
-SEARCH_SHIFT_V = 0.010
-ROUNDS = 14
+# the search's own convergence, a little tighter on the bias nodes than the window's so that the
+# whole circuit's window, which adds the rest of the circuit to the RF path, has some room: at
+# tt a point found at 9.9 mV read 15.6 mV in the window (stage 1's gate, 44 against 69 pA).
+# 0.1 % and 5 mV were tried: VOUT then swung slowly through 100 mV over 20 rounds at tt
+# (notes: chain-operating-point)
+VOUT_STEP_PCT = 0.3
+SEARCH_SHIFT_V = 0.007
+ROUNDS = 20
+WINDOW_ROUNDS = 3          # whole-circuit rounds that the window may take to settle
 RUN = 0.4e-6
 SCALE = 0.02               # ladder scaling of the slope run
 RELAX = 0.65               # share of the way to the one-stage balance a round
 CORRECTION = np.array([0.3, 0.5])   # gain of the correction on g and on mid a round
 VOUT_DAMPING = 0.5
+# from the second round on, VOUT's step is taken on the secant of drift against VOUT over the
+# last two rounds, which holds the bias nodes' answer as well: at tt it was about a third of the
+# ladder's slope, so half Newton steps on the ladder's slope shrank by only a sixth a round
+SECANT_DAMPING = 0.7
+SECANT_RANGE = (1 / 8, 2.0)       # the secant's share of the ladder's slope that is trusted
 NODE_LIMIT = 0.06          # largest bias move a round, V
 VOUT_LIMIT = 0.04          # largest VOUT move a round, relative
+# the balance is linear about the swing and step it was settled at; where the chain has moved
+# further than this from that centre, the stages are settled again there (at ss_cold the
+# guess's 0.65 V swing against the chain's 0.76 V left the targets 0.1 V of swing away)
+RECENTRE_SWING = 0.03      # relative
+RECENTRE_STEP = 0.08       # relative
+RECENTRES = 2
 
 COARSE = (".options reltol=1e-4 method=trap", "20p")
 
@@ -274,8 +293,17 @@ def find(setup, vout=None, vpk=0.6, name="op", rounds=ROUNDS, log=None, start=No
             point.nodes = preset.ladder(point.vout, point.settled)
     prefix = "xcore.xrect"
     slope = None
+    recentred = 0
+    last = None                     # (VOUT, drift) of the round before
     for round_ in range(rounds):
         base = state(simulate(setup, point, RUN, f"{name}_{round_}a", core=True), prefix)
+        step = base["vout"] / 10
+        if recentred < RECENTRES and (abs(base["swing"] / centre.vpk - 1) > RECENTRE_SWING
+                                      or abs(step / centre.step - 1) > RECENTRE_STEP):
+            recentred += 1
+            point.settled = settle_stages(base["swing"], step, f"{name}_st{recentred}",
+                                          guess=point.settled, log=log)
+            centre = balance(point.settled, f"{name}_st{recentred}", log)
         worst = worst_shift(point, base["currents"])
         if slope is None:
             scaled = Point(point.vout * (1 + SCALE), point.vpk, _moved(point.nodes, 1 + SCALE),
@@ -283,16 +311,24 @@ def find(setup, vout=None, vpk=0.6, name="op", rounds=ROUNDS, log=None, start=No
             up = state(simulate(setup, scaled, RUN, f"{name}_{round_}b", core=True), prefix)
             slope = (up["drift"] - base["drift"]) / (up["vout"] - base["vout"])
         # the scaled run's slope is that of the ladder alone; over a whole round the bias
-        # nodes follow and about double the answer, so half a Newton step
-        dv = float(np.clip(-VOUT_DAMPING * base["drift"] / slope, -VOUT_LIMIT * base["vout"],
-                           VOUT_LIMIT * base["vout"]))
+        # nodes follow and change the answer, so half a Newton step on it, or a damped step on
+        # the secant of the last two rounds where that lies in a trusted share of it
+        dv = -VOUT_DAMPING * base["drift"] / slope
+        if last is not None and abs(base["vout"] - last[0]) > 1e-3:
+            secant = (base["drift"] - last[1]) / (base["vout"] - last[0])
+            share = secant / slope
+            if SECANT_RANGE[0] <= share <= SECANT_RANGE[1]:
+                dv = -SECANT_DAMPING * base["drift"] / secant
+        last = (base["vout"], base["drift"])
+        dv = float(np.clip(dv, -VOUT_LIMIT * base["vout"], VOUT_LIMIT * base["vout"]))
         log(f"{name}: round {round_}: VOUT {base['vout']:.4f} V, drift "
             f"{base['drift'] * 1e-3:+.3f} mV/us, step {dv * 1e3:+.1f} mV; swing "
             f"{base['swing']:.4f} V; worst bias node: stage {worst[0]} {worst[1]}, "
             f"{worst[2] * 1e12:+.2f} pA x {worst[3] * 1e-6:.0f} MOhm = {worst[4] * 1e3:+.2f} mV")
         if abs(dv) < VOUT_STEP_PCT / 100 * base["vout"] and abs(worst[4]) < SEARCH_SHIFT_V:
             found = Point(base["vout"], base["swing"], base["nodes"], point.settled,
-                          {"drift": base["drift"], "worst": worst, "rounds": round_ + 1})
+                          {"drift": base["drift"], "worst": worst, "rounds": round_ + 1,
+                           "slope": slope})
             found.balance, found.corrections = centre, corrections
             return found
         moves = _moves(base, centre, point, corrections)
@@ -333,17 +369,38 @@ def _moves(base, centre, point, corrections):
     return moves
 
 
-def window(setup, point, name="window", tstop=0.5e-6, core=False, numerics=COARSE):
+def window(setup, point, name="window", tstop=0.5e-6, core=False, numerics=COARSE,
+           rounds=WINDOW_ROUNDS, log=None):
     """Final window from the point's presets: figures and whether it settled.
 
     Settled: VOUT drifts less than 0.5 % over the saved window, and every bias node's mean
-    net current times its resistance to its stage output implies under 10 mV.
+    net current times its resistance to its stage output implies under 10 mV. Where a run
+    fails that check, the point takes one more round of its search on this circuit (VOUT's
+    half Newton step with the search's slope, the stages' moves with their corrections) and
+    the window runs again, at most rounds runs in all; the last run is the one judged.
     """
-    waves = simulate(setup, point, tstop, name, core=core, numerics=numerics)
-    got = state(waves, "xcore.xrect" if core else "xtop.xrect")
-    time = waves["time"]
-    drift_pct = measure.drift_pct(time, waves["v(VOUT)"], spice.FREQ, WINDOW_CYCLES)
-    worst = worst_shift(point, got["currents"])
-    ok = abs(drift_pct) < VOUT_DRIFT_PCT and abs(worst[4]) < BIAS_SHIFT_V
-    return waves, {"drift_pct": drift_pct, "worst": worst, "ok": ok, "swing": got["swing"],
-                   "vout": got["vout"]}
+    log = log or _stderr
+    prefix = "xcore.xrect" if core else "xtop.xrect"
+    slope = point.figures.get("slope")
+    for round_ in range(rounds):
+        tag = name if round_ == 0 else f"{name}_{round_}"
+        waves = simulate(setup, point, tstop, tag, core=core, numerics=numerics)
+        got = state(waves, prefix)
+        time = waves["time"]
+        drift_pct = measure.drift_pct(time, waves["v(VOUT)"], spice.FREQ, WINDOW_CYCLES)
+        worst = worst_shift(point, got["currents"])
+        ok = abs(drift_pct) < VOUT_DRIFT_PCT and abs(worst[4]) < BIAS_SHIFT_V
+        log(f"{tag}: VOUT {got['vout']:.4f} V, drift {drift_pct:+.4f} %; worst bias node: "
+            f"stage {worst[0]} {worst[1]}, {worst[2] * 1e12:+.2f} pA x "
+            f"{worst[3] * 1e-6:.0f} MOhm = {worst[4] * 1e3:+.2f} mV")
+        if ok or round_ == rounds - 1 or slope is None or point.balance is None:
+            return waves, {"drift_pct": drift_pct, "worst": worst, "ok": ok,
+                           "swing": got["swing"], "vout": got["vout"], "rounds": round_ + 1}
+        dv = float(np.clip(-VOUT_DAMPING * got["drift"] / slope, -VOUT_LIMIT * got["vout"],
+                           VOUT_LIMIT * got["vout"]))
+        moves = _moves(got, point.balance, point, point.corrections)
+        ratio = (got["vout"] + dv) / got["vout"]
+        moved = Point(got["vout"] + dv, got["swing"], _moved(got["nodes"], ratio, moves),
+                      point.settled, dict(point.figures))
+        moved.balance, moved.corrections = point.balance, point.corrections
+        point = moved

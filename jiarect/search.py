@@ -1,14 +1,19 @@
 """The search logic in d_cosim around the whole circuit, from presets at the start code."""
 import numpy as np
 
-from . import bench, operate, preset, spice
+from . import bench, preset, spice
 
 LEVEL = 0.9
 # A 40 ps step limit (27 points an RF cycle) with the truncation test relaxed (trtol 20): the
-# whole circuit then runs at the step limit, about 0.6 of the cost at the default trtol (0.6 us
-# from presets at tt: 42 s against 68 s). search_step holds one code for 2 us in these numerics
-# and prints VOUT's creep against the curvature of the match curve.
-NUMERICS = (".options reltol=1e-4 method=trap trtol=20", "40p")
+# whole circuit then runs at the step limit. ngspice lowers trtol to 1 in any deck that holds an
+# XSPICE 'A' device (the logic's bridges) unless xtrtol is set, which took the steps to about
+# 12 ps and the cost to four times that of the same deck with sources (0.3 us from presets at
+# tt, 8 cores idle: 80 s against 20 s); so xtrtol holds the search deck at the numerics that
+# search_step's hold (a deck with sources) runs in.
+NUMERICS = (".options reltol=1e-4 method=trap trtol=20", "40p", 20)
+# a code counts in the history once the drivers have held it this long: a step from 8 to 7
+# turns four bits at once and passes other codes for a nanosecond or two
+HOLD = 50e-9
 
 
 def vvp(wait, start):
@@ -26,37 +31,69 @@ Xlogic CK RSTN CMP D0 D1 D2 D3 l_done RST_S AZ STB search_cosim vth=0.9 vhigh=1.
 """
 
 
+def history(time, codes, rstn, hold=HOLD):
+    """Codes the drivers held, in order, from the reset's release on.
+
+    A code counts once it has lasted hold; codes before RSTN first rises are the drivers'
+    power-up state, not the logic's.
+    """
+    time, codes, rstn = (np.asarray(x) for x in (time, codes, rstn))
+    if not (len(time) == len(codes) == len(rstn)) or len(time) < 2:
+        raise spice.SimulationError("code history: records of unequal length or too short")
+    high = np.nonzero(rstn > LEVEL)[0]
+    if high.size == 0:
+        raise spice.SimulationError("code history: the reset is never released")
+    out = []
+    first = high[0]
+    start = first
+    for index in range(first + 1, len(time) + 1):
+        if index == len(time) or codes[index] != codes[start]:
+            end = time[index] if index < len(time) else time[-1]
+            if end - time[start] >= hold and (not out or out[-1] != int(codes[start])):
+                out.append(int(codes[start]))
+            start = index
+    if not out:
+        raise spice.SimulationError("code history: no code held after the reset's release")
+    return out
+
+
 def run(point, code, rload=100e3, wait=2, tmax=40e-6, name="search", l_scale=1.0, presets=None):
     """Run the search from reset; return the code history, the final code and done."""
     setup = bench.Setup(rload=rload, code=code, logic="cosim", logic_lines=logic_lines(wait, code),
                         l_scale=l_scale)
     entries = bench.rf_presets(point, code) | (presets or {})
-    vectors = "v(VOUT) v(D0) v(D1) v(D2) v(D3) v(l_done) v(STB) v(CMP)"
+    names = ["VOUT", "D0", "D1", "D2", "D3", "l_done", "STB", "CMP", "RSTN"]
+    vectors = " ".join(f"v({n})" for n in names)
     deck = f"""jiarect whole circuit: search from reset
 {bench.includes()}
 {bench.top(setup)}
+* done, delayed by about 100 ns: the run stops once the final code has been held a while
+Rdone l_done l_done_late 1k
+Cdone l_done_late 0 100p
 {preset.ic_line(entries)}
 {NUMERICS[0]}
 .save {vectors}
 .control
 set num_threads=1
-stop when v(l_done) > {LEVEL}
+set xtrtol={NUMERICS[2]}
+set wr_singlescale
+stop when v(l_done_late) > {LEVEL}
 tran 10n {tmax} 0 {NUMERICS[1]}
-linearize {vectors}
 wrdata {name}.dat {vectors}
 .endc
 .end
 """
-    spice.run(deck, name, timeout=4 * 3600)
-    waves = spice.read_wrdata(spice.workdir() / f"{name}.dat",
-                              ["vout", "d0", "d1", "d2", "d3", "done", "stb", "cmp"])
+    log = spice.run(deck, name, timeout=4 * 3600)
+    if f"Override trtol to {NUMERICS[2]}" not in log:
+        raise spice.SimulationError(f"{name}: ngspice did not take xtrtol={NUMERICS[2]}")
+    waves = spice.read_wrdata(spice.workdir() / f"{name}.dat", [n.lower() for n in names],
+                              single_scale=True)
+    time = waves["time"]
     bits = [(waves[f"d{b}"] > LEVEL).astype(int) for b in range(4)]
     codes = bits[0] + 2 * bits[1] + 4 * bits[2] + 8 * bits[3]
-    done = bool(waves["done"][-1] > LEVEL)
-    history = [int(codes[0])]
-    for value in codes[1:]:
-        if value != history[-1]:
-            history.append(int(value))
+    done_at = np.nonzero(waves["l_done"] > LEVEL)[0]
+    done = done_at.size > 0
     strobes = int(np.sum((waves["stb"][1:] > LEVEL) & (waves["stb"][:-1] <= LEVEL)))
-    return {"history": history, "final": int(codes[-1]), "done": done, "strobes": strobes,
-            "time": float(waves["time"][-1]), "waves": waves}
+    return {"history": history(time, codes, waves["rstn"]), "final": int(codes[-1]),
+            "done": done, "strobes": strobes,
+            "time": float(time[done_at[0]]) if done else float(time[-1]), "waves": waves}
