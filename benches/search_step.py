@@ -21,6 +21,7 @@ from jiarect import bench, measure, operate, search, spice  # noqa: E402
 RLOAD = 100e3
 DECISIONS = 1                   # one search step, as the row states
 SWEEP_RUN = 0.45e-6
+HOLD = 2e-6
 
 
 def sweep(point, rload):
@@ -75,12 +76,12 @@ def hold(point, code):
     creep (and what is left of the point's own drift).
     """
     setup = bench.Setup(rload=RLOAD, code=code)
-    waves = operate.simulate(setup, point, 2.2e-6, "hold", tstart=0.2e-6 - 2e-8,
+    waves = operate.simulate(setup, point, 0.2e-6 + HOLD, "hold", tstart=0.2e-6 - 2e-8,
                              numerics=search.NUMERICS, light=True)
     time = waves["time"]
     span = operate.WINDOW_CYCLES * spice.PERIOD
     first = measure.mean(time, waves["v(VOUT)"], 0.2e-6, 0.2e-6 + span)
-    last = measure.mean(time, waves["v(VOUT)"], 2.2e-6 - span, 2.2e-6)
+    last = measure.mean(time, waves["v(VOUT)"], 0.2e-6 + HOLD - span, 0.2e-6 + HOLD)
     return last - first
 
 
@@ -96,15 +97,22 @@ def main():
     print(f"best_code = {best}")
     print(f"curvature_mv = {a * 1e3:.4f}")
     creep = hold(start, 8)
+    # what is left of the point's own drift (its last round, RF path) would move VOUT as much
+    # in any numerics; the rest is the search numerics' creep
+    residual = start.figures["drift"] * (HOLD - operate.WINDOW_CYCLES * spice.PERIOD)
+    numeric = creep - residual
     print(f"hold_creep_mv = {creep * 1e3:.4f}")
-    print(f"creep_over_curvature = {abs(creep) / a if a > 0 else float('inf'):.3f}")
+    print(f"hold_point_drift_mv = {residual * 1e3:.4f}")
+    print(f"hold_numeric_creep_mv = {numeric * 1e3:.4f}")
+    print(f"creep_over_curvature = {abs(numeric) / a if a > 0 else float('inf'):.3f}")
     sys.stdout.flush()
     below, above = max(best - 3, 0), min(best + 3, 15)
     histories = {}
     for code, tag in ((below, "below"), (above, "above")):
         point = operate.find(bench.Setup(rload=RLOAD, code=code), name=f"op_{tag}", start=start)
-        # trial step, then the decisions; the wait is shortened to 2 clocks
-        tmax = (2 + 2 * (2 + DECISIONS)) * 1e-6 + 0.5e-6
+        # the wait (shortened to 2 clocks), the trial step, then the decisions, and 0.5 us for
+        # the reset's release
+        tmax = (2 + 2 * (1 + DECISIONS)) * 1e-6 + 0.5e-6
         histories[tag] = search.run(point, code, rload=RLOAD, wait=2, tmax=tmax,
                                     name=f"search_{tag}")["history"]
     print(f"from {below}: codes {histories['below']}; from {above}: codes {histories['above']}",

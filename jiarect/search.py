@@ -72,7 +72,7 @@ Rdone l_done l_done_late 1k
 Cdone l_done_late 0 100p
 {preset.ic_line(entries)}
 {NUMERICS[0]}
-.save {vectors}
+.save {vectors} v(l_done_late)
 .control
 set num_threads=1
 set xtrtol={NUMERICS[2]}

@@ -44,7 +44,31 @@ mid's diodes is one difference; the one-stage bench holds DCIN and DCOUT at DC).
 What the search now does is attempt 5 with a correction on g of gain 0.3 as well (see
 jiarect/operate.py, `_moves`); its figures are those of the benches that use it.
 
-## ss_cold and light loads (open)
+## Sixth attempt: VOUT on the secant, the balance re-centred
+
+Tightening the search to 0.1 % on VOUT's step and 5 mV on the bias nodes (so that the window
+would have room) showed two more faults. At tt, from code 8's point to code 7, VOUT swung
+slowly from 4.594 up to 4.696 and back to 4.645 V over twenty rounds without settling: the half
+Newton step on the ladder's slope was about six times too small, since over a round the bias
+nodes follow VOUT and the drift's slope against VOUT (the secant of the last two rounds, -75
+mV/us per V at tt) is about a third of the ladder's (-224); the steps shrank by a sixth a
+round. At ss_cold the balance was linearised at the guess's swing (0.65 V) while the chain ran
+at 0.73 to 0.76 V, so the targets were off by the swing's slope times 0.1 V. Larger gains on the
+gates' correction (0.6, 1.0 for 0.3) made the worst node grow at tt and ss_cold.
+
+Fix (jiarect/operate.py): from the second round VOUT steps on the secant of drift against VOUT,
+damped to 0.7, where the secant lies between an eighth and twice the ladder's slope; the stages
+are settled again at the chain's swing and step where those are more than 3 % and 8 % from the
+balance's centre (at most twice a search); the ss_cold guess is the chain's 4.5 V and 0.76 V.
+The search stops at 0.3 % and 7 mV, and the window, where its check fails, continues the same
+rounds on the whole circuit for at most three runs. Measured at code 7, 100 kOhm (this
+project's find and window, the settings above, schematic): tt found in 8 rounds (VOUT 4.644 V,
+worst 6.2 mV), window settled in its first run (VOUT 4.638 V, drift -0.013 %, stage 4's mid
+-21 pA x 378 MOhm = 8.0 mV); ss_cold found in 12 rounds after one re-centring (VOUT 4.441 V,
+worst 6.4 mV), window settled in its first run (VOUT 4.432 V, drift -0.026 %, stage 5's mid
+-3.5 pA x 2.36 GOhm = 8.3 mV).
+
+## Light loads (open); ss_cold as it was before the sixth attempt
 
 In the .ci/run of this landing the search converged at tt (100 kOhm, worst node 8.6 mV after six
 rounds) and at ff_hot, where the bias nodes are leaky (gate 29 MOhm, mid 37 MOhm in the
