@@ -4,6 +4,10 @@ import numpy as np
 from . import bench, preset, spice
 
 LEVEL = 0.9
+# the run stops once done has nearly finished its edge, when the code bits, which the logic
+# sets on the same clock edge, have finished theirs; an RC delay on done (1 kOhm, 100 pF) to
+# stop later made the step fail at the trial step's edge (timestep too small in the bridge)
+DONE_LEVEL = 1.7
 # A 40 ps step limit (27 points an RF cycle) with the truncation test relaxed (trtol 20): the
 # whole circuit then runs at the step limit. ngspice lowers trtol to 1 in any deck that holds an
 # XSPICE 'A' device (the logic's bridges) unless xtrtol is set, which took the steps to about
@@ -67,17 +71,14 @@ def run(point, code, rload=100e3, wait=2, tmax=40e-6, name="search", l_scale=1.0
     deck = f"""jiarect whole circuit: search from reset
 {bench.includes()}
 {bench.top(setup)}
-* done, delayed by about 100 ns: the run stops once the final code has been held a while
-Rdone l_done l_done_late 1k
-Cdone l_done_late 0 100p
 {preset.ic_line(entries)}
 {NUMERICS[0]}
-.save {vectors} v(l_done_late)
+.save {vectors}
 .control
 set num_threads=1
 set xtrtol={NUMERICS[2]}
 set wr_singlescale
-stop when v(l_done_late) > {LEVEL}
+stop when v(l_done) > {DONE_LEVEL}
 tran 10n {tmax} 0 {NUMERICS[1]}
 wrdata {name}.dat {vectors}
 .endc
@@ -94,6 +95,11 @@ wrdata {name}.dat {vectors}
     done_at = np.nonzero(waves["l_done"] > LEVEL)[0]
     done = done_at.size > 0
     strobes = int(np.sum((waves["stb"][1:] > LEVEL) & (waves["stb"][:-1] <= LEVEL)))
-    return {"history": history(time, codes, waves["rstn"]), "final": int(codes[-1]),
+    held = history(time, codes, waves["rstn"])
+    final = int(codes[-1])
+    if done and held[-1] != final:
+        # the final code is set with done and held only for done's edge before the stop
+        held.append(final)
+    return {"history": held, "final": final,
             "done": done, "strobes": strobes,
             "time": float(time[done_at[0]]) if done else float(time[-1]), "waves": waves}
