@@ -97,14 +97,13 @@ def main():
     print(f"best_code = {best}")
     print(f"curvature_mv = {a * 1e3:.4f}")
     creep = hold(start, 8)
-    # what is left of the point's own drift (its last round, RF path) would move VOUT as much
-    # in any numerics; the rest is the search numerics' creep
+    # the point's own drift in its last round (RF path, 0.4 us) for comparison: at tt it
+    # predicted the hold's change to 0.01 mV, at ss_cold and ff_hot it missed by 3.3 and 6.1 mV,
+    # so it is printed, not subtracted
     residual = start.figures["drift"] * (HOLD - operate.WINDOW_CYCLES * spice.PERIOD)
-    numeric = creep - residual
     print(f"hold_creep_mv = {creep * 1e3:.4f}")
     print(f"hold_point_drift_mv = {residual * 1e3:.4f}")
-    print(f"hold_numeric_creep_mv = {numeric * 1e3:.4f}")
-    print(f"creep_over_curvature = {abs(numeric) / a if a > 0 else float('inf'):.3f}")
+    print(f"creep_over_curvature = {abs(creep) / a if a > 0 else float('inf'):.3f}")
     sys.stdout.flush()
     below, above = max(best - 3, 0), min(best + 3, 15)
     histories = {}

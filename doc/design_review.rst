@@ -166,8 +166,10 @@ the bench or run that covers it, with its status.
      - CI slow enough to stop landing; benches started pools of their own.
      - high
      - No pool inside any bench; the operating point on the RF path at reltol 1e-4; the
-       comparator's mismatch samples at a 10 ns step limit; each bench's CPU time recorded.
-     - README bench times. Open while the CPU budget is passed (see the README).
+       comparator's mismatch samples at a 10 ns step limit; the search deck held at trtol 20
+       (ngspice lowered it to 1 for the logic's bridges, four times the cost; notes:
+       search-deck-trtol); each bench's CPU time recorded.
+     - README bench times, from the .ci/run. Status in signoff/pending (ci_budget).
    * - L10
      - The 1 MOhm operating point was never found, so light-load stress went untested.
      - high
@@ -183,8 +185,9 @@ the bench or run that covers it, with its status.
    * - V2
      - Transistor search decisions can sit inside the simulator's creep.
      - high
-     - ``search_step`` holds one code for 2 us in the search's own deck and numerics and prints
-       VOUT's change against the curvature (``creep_over_curvature``, to stay under 1/3).
+     - ``search_step`` holds the settled code-8 point for 2 us in the search's own numerics and
+       prints VOUT's change against the curvature (``creep_over_curvature``, to stay under 1/3),
+       and the change that the point's own last drift would give, for comparison.
      - ``search_step``; the tt decision of the earlier search in docs/notes/search-decision-creep.
    * - V3
      - A DC path for a stacked gate MIM can pull the gate off its balance.
@@ -198,7 +201,8 @@ the bench or run that covers it, with its status.
        stops short fails. Plain per-stage Newton steps, full in-chain Jacobians and
        Levenberg-Marquardt did not converge (notes: chain-operating-point); the search relaxes
        each stage toward the one-stage balance at its own step with a correction from the
-       chain's currents.
+       chain's currents, steps VOUT on the secant of its drift, re-centres the balance where
+       the chain has moved from it, and the window continues the rounds on the whole circuit.
      - ``startup``, ``stress``, ``search_step``. Built.
    * - V5
      - The search budget used a figure (neighbouring codes' difference) that can be zero.

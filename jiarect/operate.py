@@ -32,6 +32,9 @@ BIAS_SHIFT_V = 0.010
 VOUT_STEP_PCT = 0.3
 SEARCH_SHIFT_V = 0.007
 ROUNDS = 20
+# from another code's or load's settled point: in the .ci/run of 7b130ad every continuation
+# that settled did so within eight rounds, and those that did not wandered for all twenty
+CONTINUATION_ROUNDS = 12
 WINDOW_ROUNDS = 3          # whole-circuit rounds that the window may take to settle
 RUN = 0.4e-6
 SCALE = 0.02               # ladder scaling of the slope run
@@ -268,7 +271,7 @@ def balance(settled, name, log=None):
     return Balance(centre.step, centre.vpk, gap, mid)
 
 
-def find(setup, vout=None, vpk=0.6, name="op", rounds=ROUNDS, log=None, start=None, guess=None):
+def find(setup, vout=None, vpk=0.6, name="op", rounds=None, log=None, start=None, guess=None):
     """Operating point at this code and load from short runs of the RF path.
 
     start: a Point to continue from (another code or load), moved to vout where that is
@@ -276,6 +279,8 @@ def find(setup, vout=None, vpk=0.6, name="op", rounds=ROUNDS, log=None, start=No
     (variant -> Settled) where given.
     """
     log = log or _stderr
+    if rounds is None:
+        rounds = ROUNDS if start is None else CONTINUATION_ROUNDS
     if start is None:
         settled = settle_stages(vpk, vout / 10, f"{name}_st", guess=guess, log=log)
         point = Point(vout, vpk, preset.ladder(vout, settled), settled)

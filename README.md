@@ -34,42 +34,44 @@ comparing a sample of VOUT's change; the match is then left at the best code.
 ## Results
 
 All figures are from the schematic (no block is drawn yet), simulated in ngspice 45 on the
-sky130A models on 2026-12-23, in the .ci/run of this landing on a clean clone (8 cores), unless
+sky130A models, in the .ci/run of commit 7b130ad on a clean clone (8 cores, 2026-12-24), unless
 the row names another run. "op" figures are the whole circuit's settled operating point at code
 8 as the benches' own search finds it on the RF path (jiarect/operate.py); they are printed in
 the benches' logs, not as rows.
 
 | quantity | tt | ss_cold | ff_hot | run | limit |
 |---|---|---|---|---|---|
-| VOUT at 0 dBm, 100 kOhm, code 8 (op) | 4.64 V | not found | 4.63 V | stress, op100k | 3.162 V |
-| RF swing at RFIN, peak (op) | 0.741 V | | 0.710 V | stress, op100k | |
-| worst bias node of that point: current x resistance | +38 pA x 224 MOhm = 8.6 mV | 98 pA x 11 GOhm = 1.09 V after 14 rounds | 3.1 mV | stress, op100k | 10 mV |
-| whole circuit's own search from reset, code 8 (wait shortened to 2 clocks) | 8, 9, 8, 7, 6, 7: done at 7 | no figure (no op) | 8, 9, 8, 7, 6, 7: done at 7 | startup | |
-| window after the search at the final code: VOUT drift, worst bias node | -0.015 %; stage 1 g, 69 pA x 224 MOhm = 15.6 mV: not settled, no figure | | -0.010 %; 417 pA x 18.6 MOhm = 7.7 mV: settled | startup | 0.5 %, 10 mV |
-| VOUT, efficiency, reflection at 0 dBm, 100 kOhm, calibrated code | not printed | not printed | 4.618 V, 21.3 %, -9.84 dB | startup | 3.162 V, 10 %, -10 dB at tt |
-| best code of the RF path's sweep, curvature a over five codes | 6, 1.59 mV | no figure | 7, 1.03 mV | search_step | |
-| VOUT's change over a 2 us hold at the best code, search numerics | 0.59 mV (0.37 a) | | 0.81 mV (0.78 a) | search_step | a/3 |
+| VOUT at 0 dBm, 100 kOhm, code 8 (op) | 4.612 V | 4.352 V | 4.657 V | stress, op100k | 3.162 V |
+| RF swing at RFIN, peak (op) | 0.742 V | 0.761 V | 0.708 V | stress, op100k | |
+| worst bias node of that point: implied shift | 6.2 mV | 6.7 mV | 6.7 mV | stress, op100k | 7 mV (search), 10 mV (window) |
+| whole circuit's own search from reset, code 8 (wait shortened to 2 clocks) | 8, 9, 8, 7, 6, 7: done at 7 after 10.1 us | the same | the same | startup | |
+| window at the final code: runs, VOUT drift, worst bias node | 1; -0.012 %; stage 4 g, 31.7 pA x 224 MOhm = 7.1 mV | 2; +0.002 %; stage 5 mid, 4.2 pA x 2.36 GOhm = 9.96 mV | 1; -0.011 %; stage 1 g, 306 pA x 30 MOhm = 9.2 mV | startup | 0.5 %, 10 mV |
+| VOUT at 0 dBm, 100 kOhm, calibrated code | 4.617 V | 4.402 V | 4.638 V | startup | 3.162 V at tt |
+| efficiency | 21.32 % | 19.37 % | 21.51 % | startup | 10 % (20 % stretch at tt) |
+| input reflection | -9.991 dB | -10.50 dB | -9.95 dB | startup | -10 dB at tt: missed by 0.009 dB |
+| best code of the RF path's sweep, curvature a over five codes | 7, 1.89 mV | 5, 1.92 mV | 7, 0.95 mV | search_step | |
+| codes moved toward the best after the trial step, from 3 below / 3 above | 1 / 1 | 1 / 1 | no figure (code 4's point not found) | search_step | 1 / 1 |
+| VOUT's change over a 2 us hold of the settled code-8 point, search numerics | 0.92 mV (0.49 a) | 2.31 mV (1.20 a) | 1.60 mV (1.69 a) | search_step | a/3 |
 | gate gap DCOUT - gate, 0.74 V peak, 0.465 V step | 116 mV | 121 mV | 106 mV | onestage | shown |
 | gap change, gmin 1e-12 to 1e-15 | 1.2 mV | 3.0 mV | 1.1 mV | onestage | 10 mV |
 | gate and mid resistance to the stage output | 235 / 390 MOhm | 1.4 / 5.5 GOhm | 29 / 37 MOhm | onestage | |
 | slowest time constant of g and mid (5 tau settles) | 0.12 ms | 0.77 ms | 0.013 ms | onestage | 5 tau within 10 ms |
 | cold start to VOUT = 1.0 V, code 8 | 0.57 us | 0.76 us | 0.42 us | coldstart | 2 us |
 | the cold start with M5 left out (planted fault) | not caught: the row still passes | | | faults | must fail |
-| largest terminal pair, 1.8 V devices, 100 kOhm | 8.02 V | no figure (no op) | 7.97 V | stress (power_up: the comparator's bias chain) | 1.95 V |
-| the same in the RF path's states (bias 0 to 100 %, every code) and held at the widest code | 1.87 V (a bank inverter, the RF path's own 1.75 V rail); 1.80 V held | | 1.86 V; 1.98 V held (a driver's input from the bench's logic source at VDD) | stress | 1.95 V |
-| largest voltage across a MIM, 100 kOhm | 1.91 V | no figure | 1.98 V | stress | 5.0 V |
-| 1 MOhm operating point by continuation through 200 and 450 kOhm | not found (200 kOhm) | not found (100 kOhm) | not found (200 kOhm) | stress | settled |
+| largest terminal pair, 1.8 V devices, 100 kOhm | 8.02 V | 8.52 V | 7.97 V | stress (power_up: the comparator's bias chain) | 1.95 V |
+| largest voltage across a MIM, 100 kOhm | 1.92 V | 1.84 V | 1.98 V | stress | 5.0 V |
+| 1 MOhm operating point by continuation through 200 and 450 kOhm | not found (200 kOhm) | not found (200 kOhm: no one-stage balance) | not found (200 kOhm) | stress | settled |
 | comparator and sampler offset, 30 samples, mean +/- 3 sigma | -1.12 to +1.23 mV | | | comparator | +/-2 mV |
 | sampler, comparator and drivers during the search | 0.334 uW | | | power (analog share only) | 2 uW with the logic |
 | sampler node Y, VOUT 4.5 to 9 V with RST_S high | 1.39 V | 1.40 V | 1.34 V | sampler_stress | 1.95 V |
 | VDDI over VDD 1.62 to 1.98 V | 1.47 to 1.81 V | 1.44 to 1.81 V | 1.50 to 1.81 V | vddi | 1.30 to 1.90 V |
 | reset release after VDD passes 1.5 V | 1.40 us | 3.62 us | 0.71 us | por | 10 us |
 
-Blank cells were not run. Every row still open, with its reason, is in signoff/pending. The
-operating-point search converges at tt and ff_hot at 100 kOhm but not at ss_cold, where mid's
-resistance to its output is about 11 GOhm and the 10 mV criterion asks for under 1 pA, nor on
-the way to 1 MOhm (docs/notes/chain-operating-point.md); the benches that need that point print
-no figure there.
+Blank cells were not run. The onestage, coldstart, comparator, vddi and por figures read the
+same in the .ci/runs of f018a1a and 7b130ad. Every row still open, with its reason, is in signoff/pending. The operating-point search
+settles at 100 kOhm at every corner but not on the way to 1 MOhm, where the bias divider's
+resistance to its output reaches gigaohms (docs/notes/chain-operating-point.md); the benches
+that need that point print no figure there.
 
 The settled gate bias against the stage's step at each corner is in docs/gate_bias.png, and the
 cold start of every stage output and gate in docs/coldstart.png; both are drawn by docs/plots.py
@@ -98,17 +100,22 @@ Jacobian of the two currents gives each node's resistance to its stage output, a
 of each tie source gives the nodes' capacitances and so their time constant.
 
 The whole circuit's operating point at a code and load is found on the RF path alone in rounds of
-0.4 us runs (jiarect/operate.py): VOUT takes half a Newton step on its drift, and every stage's
-g and mid move toward the one-stage balance at the step and swing that the stage ran at, plus a
-per-stage correction that each round's device currents add to. The search fails unless VOUT's
-step falls under 0.3 % and every bias node's implied shift under 10 mV; it never returns an
-unsettled point. Why the plain Newton steps did not converge in the chain is in
-docs/notes/chain-operating-point.md.
+0.4 us runs (jiarect/operate.py): VOUT takes half a Newton step on its drift in the first round
+and, from the second, a damped step on the secant of drift against VOUT over the last two rounds
+(which holds the bias nodes' answer as well); every stage's g and mid move toward the one-stage
+balance at the step and swing that the stage ran at, plus a per-stage correction that each
+round's device currents add to; where the chain's swing or step has moved more than 3 % or 8 %
+from the balance's centre, the stages are settled again there. The search fails unless VOUT's
+step falls under 0.3 % and every bias node's implied shift under 7 mV; it never returns an
+unsettled point. Why the plain Newton steps did not converge in the chain, and what each later
+attempt changed, is in docs/notes/chain-operating-point.md.
 
 A figure is printed only from a settled window of the whole circuit. The window passes when VOUT
 drifts less than 0.5 % over its last 220 RF cycles and, on every bias node of the ten stages, the
 mean net device current over the last 100 cycles times the node's resistance to its stage output
-is under 10 mV. That resistance is the one-stage bench's: for g, 1 / |dI_g/dg - (dI_g/dmid)
+is under 10 mV; where a run fails that check, the point takes one more round of its search on the
+whole circuit and the window runs again, at most three runs, the last one judged. That resistance
+is the one-stage bench's: for g, 1 / |dI_g/dg - (dI_g/dmid)
 (dI_mid/dg) / (dI_mid/dmid)|, the pair's Jacobian with mid left free, since g reaches its output
 only through mid (and the same with the roles swapped for mid). For example, 40 pA into a gate of
 220 MOhm implies a shift of 8.8 mV. `startup` prints the worst node's current, resistance and
@@ -120,7 +127,7 @@ Two commands, from the project's root. The first runs the whole circuit's start-
 typical corner (the operating point at code 8, the search from reset with its wait shortened to
 2 clocks, the final code's operating point and a 0.5 us window of the whole circuit) and prints
 the final code, done, the search's length, the window's settling figures, then VOUT, efficiency
-and reflection if the window passes its check; the second installs NumPy and pytest and runs the
+and reflection if the window passes its check (about 17 minutes); the second installs NumPy and pytest and runs the
 tests (logic benches in Icarus and the measurement code's tests).
 
     make startup
@@ -134,26 +141,28 @@ everything that failed is on the pending list, signoff/pending, which says why f
 
 ## Bench times
 
-Minutes from each run folder's first to last file in the .ci/run of this landing, 8 cores, at
-most eight runs at once under signoff, so close to each run's CPU time (search_step was still
-running when this was written; its figure is the time so far):
+Minutes from each run folder's first to last file in the .ci/run of 7b130ad, 8 cores, at most
+eight runs at once under signoff, so close to each run's CPU time:
 
 | bench | tt | ss_cold | ff_hot | all runs |
 |---|---|---|---|---|
-| startup | 51.0 | 4.4 (stops: no op) | 49.1 | 104.5 |
-| search_step | over 75 | 4.0 (stops: no op) | over 75 | over 150 |
-| stress, 100 kOhm / 1 MOhm | 9.6 / 6.8 | 4.3 / 4.3 | 8.8 / 6.4 | 40.2 |
-| coldstart | 4.5 | 4.4 | 4.6 | 13.5 |
-| comparator, 30 samples | 5.7 | | | 5.7 |
-| onestage | 0.8 | 1.0 | 0.7 | 2.5 |
-| vddi, por, power, sampler_stress, cki, logic | | | | about 3 |
+| startup | 16.1 | 19.9 | 17.2 | 53.2 |
+| search_step | 25.7 | 30.7 | 16.3 (stops: code 4's point not found) | 72.7 |
+| stress, 100 kOhm / 1 MOhm | 9.6 / 9.8 | 12.2 / 4.6 | 11.4 / 11.8 | 59.4 |
+| coldstart | 4.7 | 4.7 | 4.4 | 13.8 |
+| comparator, 30 samples | 6.0 | | | 6.0 |
+| onestage | 0.9 | 1.0 | 0.8 | 2.7 |
+| vddi, por, power, sampler_stress, logic | | | | 3.2 |
+| planted fault (coldstart at each corner) | | | | 14.4 |
 
-In all, about 320 CPU-minutes, against the plan's 200, and the longest run about 80 minutes,
-against 30 (listed as ci_budget). The whole circuit with the logic in d_cosim costs 2 to 4
-CPU-minutes a simulated microsecond, so the searches dominate: startup's from reset (26 us at tt
-and ff_hot) and search_step's two from three codes below and above the best (8.5 us each). On a
-2-core machine this .ci/run would run past CI's 120-minute limit, so it would not land there. `make startup` takes about 50 minutes
-at tt, not the half hour it aims at.
+In all about 211 minutes for the rows and 14 for the planted fault, against the plan's 200, and
+the longest run 30.7 minutes, against 30 (listed as ci_budget). The .ci/run took 51 minutes of
+wall time. Since that run, a continuation of the operating-point search that has not settled
+stops after twelve rounds instead of twenty, which takes about 9 minutes from the runs that
+stopped (stress at 1 MOhm at tt and ff_hot, search_step at ff_hot). The whole circuit with the
+logic in d_cosim costs about 1 CPU-minute a simulated microsecond, now that its deck runs at
+trtol 20 (ngspice had lowered it to 1 for the logic's bridges: docs/notes/search-deck-trtol.md).
+`make startup` takes about 17 minutes at tt.
 
 ## Layout of the project
 

@@ -16,7 +16,12 @@ is 6, and 7 is only 0.4 mV below it, well inside the comparator's 1.2 mV 3-sigma
 search ending at 7 is within one code of the best.
 
 Fix: presets from the settled operating point (jiarect/operate.py), and search_step prints the
-curvature of VOUT over five codes (1.51 mV at tt) and VOUT's change over a 2 us hold in the
-search's own deck and numerics (0.60 mV at tt, 0.40 of the curvature, against the plan's 1/3).
-That hold starts from code 8's settled point at code 6, so it holds VOUT's own move toward code
-6's point as well as the numerics' creep; the two are not yet told apart (listed).
+curvature of VOUT over five codes and VOUT's change over a 2 us hold in the search's own
+numerics. The hold now holds the settled code-8 point at code 8, so it holds no move toward
+another code's point; it still holds what is left of the point's own drift. In the .ci/run of
+7b130ad (schematic): tt 0.92 mV against a curvature of 1.89 mV (0.49 a), ss_cold 2.31 mV (1.20 a),
+ff_hot 1.60 mV (1.69 a), all above the plan's a/3. The point's last drift, taken over 2 us,
+predicts 0.91 mV of the tt hold but misses ss_cold and ff_hot by 3.3 and 6.1 mV, so it does not
+tell the numerics' creep apart and is printed only for comparison (listed as search_creep). The
+search deck itself ran at trtol 1 until then (docs/notes/search-deck-trtol.md), so the tt
+decision above was taken in tighter numerics than the hold's.
