@@ -173,9 +173,11 @@ the bench or run that covers it, with its status.
    * - L10
      - The 1 MOhm operating point was never found, so light-load stress went untested.
      - high
-     - The search fails when unconverged; 1 MOhm is reached by continuation from 100 kOhm
-       through 200 and 450 kOhm.
-     - ``stress`` at 1 MOhm; status in signoff/pending.
+     - The search fails when unconverged; 1 MOhm is sought by continuation from 100 kOhm
+       through 200 and 450 kOhm. Three recorded attempts reach 170 kOhm at most: the bias
+       nodes' resistance doubles about every 1.3 times the load, toward 100 GOhm at 1 MOhm,
+       so the point needs a circuit change (notes: chain-operating-point).
+     - ``stress`` at 1 MOhm. Open (listed under mim_stress).
    * - V1
      - The CI budget did not add up.
      - high

@@ -68,6 +68,33 @@ worst 6.2 mV), window settled in its first run (VOUT 4.638 V, drift -0.013 %, st
 worst 6.4 mV), window settled in its first run (VOUT 4.432 V, drift -0.026 %, stage 5's mid
 -3.5 pA x 2.36 GOhm = 8.3 mV).
 
+## Light loads: three attempts, out of reach by this criterion
+
+The 1 MOhm point is needed for the light-load stress. Three attempts, each by continuation of the
+settled 100 kOhm point at code 8 (schematic):
+1. Through 200 and 450 kOhm with the fifth attempt's search (.ci/run of f018a1a): not found at
+   200 kOhm at tt or ff_hot; ss_cold had no 100 kOhm point then.
+2. The same load steps with the sixth attempt's search (.ci/run of 7b130ad): not found at 200
+   kOhm in twenty rounds, at tt with mid 29 pA x 2.6 GOhm = 74 mV and at ff_hot with a gate at
+   337 pA x 0.46 GOhm = 156 mV; at ss_cold the one-stage bench found no stable balance of g and
+   mid at 200 kOhm's step.
+3. Load steps of 1.3 (this project's find, tt, twelve rounds a step, run by hand outside CI):
+   130 kOhm found in 6 rounds (VOUT 5.106 V, worst mid 14 pA x 475 MOhm = 6.8 mV), 170 kOhm
+   in 11 (VOUT 5.470 V, worst gate 8 pA x 698 MOhm = 5.6 mV), 220 kOhm not found (VOUT 5.71 V,
+   a gate at 30 pA x 1.27 GOhm = 37 mV after twelve rounds).
+
+Analysis: the gap between a stage's output and its gate grows with the stage's step (0.41 V/V at
+tt), so the back-to-back diode-connected devices that bias the gate sink deeper into weak
+inversion as the load gets lighter, and the bias nodes' resistance to their output roughly
+doubles for every 1.3 times the load: 224 MOhm at 100 kOhm, 475 at 130, 698 at 170 and 1.3 to
+1.6 GOhm at 220 kOhm. Carried on to 1 MOhm that is about 100 GOhm, where a 7 mV criterion asks
+for under 0.1 pA, below the device-current measure's resolution (about 1.5 pA in the onestage
+bench), and where the nodes' own time constant (with about 0.5 pF on a gate) is tens of
+milliseconds: the gates are then held by their history, not by a balance. The light-load
+point is out of reach for the method; it needs a circuit change that keeps the gate's bias path
+conductive at a 0.5 to 0.9 V step (for the review's circuit repairs). Best figure: 170 kOhm,
+settled at tt. Listed under mim_stress and device_stress.
+
 ## Light loads (open); ss_cold as it was before the sixth attempt
 
 In the .ci/run of this landing the search converged at tt (100 kOhm, worst node 8.6 mV after six
