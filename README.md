@@ -119,7 +119,9 @@ is the one-stage bench's: for g, 1 / |dI_g/dg - (dI_g/dmid)
 (dI_mid/dg) / (dI_mid/dmid)|, the pair's Jacobian with mid left free, since g reaches its output
 only through mid (and the same with the roles swapped for mid). For example, 40 pA into a gate of
 220 MOhm implies a shift of 8.8 mV. `startup` prints the worst node's current, resistance and
-shift.
+shift. In the chain, a gate's own dI/dg was measured about six times smaller than the single
+stage's (its output follows it), so a node's shift in place can be larger than the one printed;
+an in-chain resistance would cost 21 tied runs of the RF path and is not measured.
 
 ## Set-up
 
