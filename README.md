@@ -159,7 +159,9 @@ eight runs at once under signoff, so close to each run's CPU time:
 
 In all about 211 minutes for the rows and 14 for the planted fault, against the plan's 200, and
 the longest run 30.7 minutes, against 30 (listed as ci_budget). The .ci/run took 51 minutes of
-wall time. Since that run, a continuation of the operating-point search that has not settled
+wall time; on a 2-core machine the same work would take about 115 minutes, close to CI's
+120-minute limit. The .ci/run of 3c5cae0 gave the same figures; it shared the machine with one
+more simulation for its first twenty minutes, and by the same count its runs took 244 minutes. Since that run, a continuation of the operating-point search that has not settled
 stops after twelve rounds instead of twenty, which takes about 9 minutes from the runs that
 stopped (stress at 1 MOhm at tt and ff_hot, search_step at ff_hot). The whole circuit with the
 logic in d_cosim costs about 1 CPU-minute a simulated microsecond, now that its deck runs at
