@@ -18,3 +18,10 @@ the run stops about 70 ns after done, through a 100 ns RC on the bench side of d
 final code is held long enough to count. Tests in tests/test_search.py: a search's record,
 codes before the release, passing codes, a glitch between equal codes, a reset never released
 and unequal records. search_step fails where a history holds no decided step after the trial.
+
+Two false starts on the way, both in startup at tt under signoff: a 1 kOhm, 100 pF delay on
+done, meant to stop the run once the final code had been held, failed first because the stop
+condition named a node the deck did not save (ngspice: no such node), and then because the step
+collapsed at the trial step's edge (timestep too small, in the logic's output bridge). The run
+now stops when done reaches 1.7 V, when the code bits set on the same edge have finished their
+own 1 ns edges, and takes the final code with done.
