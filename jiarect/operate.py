@@ -336,14 +336,20 @@ def find(setup, vout=None, vpk=0.6, name="op", rounds=None, log=None, start=None
                            "slope": slope})
             found.balance, found.corrections = centre, corrections
             return found
-        moves = _moves(base, centre, point, corrections)
-        ratio = (base["vout"] + dv) / base["vout"]
-        point = Point(base["vout"] + dv, base["swing"], _moved(base["nodes"], ratio, moves),
-                      point.settled)
+        point = _advance(base, dv, centre, point, corrections)
     raise spice.SimulationError(
         f"{name}: operating point not found in {rounds} rounds: VOUT {base['vout']:.4f} V, "
         f"its step {dv * 1e3:+.1f} mV; worst bias node stage {worst[0]} {worst[1]} "
         f"{worst[4] * 1e3:+.2f} mV")
+
+
+def _advance(base, dv, centre, point, corrections):
+    """The next round's point: VOUT moved by dv (clipped), the stages by their moves."""
+    dv = float(np.clip(dv, -VOUT_LIMIT * base["vout"], VOUT_LIMIT * base["vout"]))
+    moves = _moves(base, centre, point, corrections)
+    ratio = (base["vout"] + dv) / base["vout"]
+    return Point(base["vout"] + dv, base["swing"], _moved(base["nodes"], ratio, moves),
+                 point.settled)
 
 
 def _moves(base, centre, point, corrections):
@@ -401,11 +407,8 @@ def window(setup, point, name="window", tstop=0.5e-6, core=False, numerics=COARS
         if ok or round_ == rounds - 1 or slope is None or point.balance is None:
             return waves, {"drift_pct": drift_pct, "worst": worst, "ok": ok,
                            "swing": got["swing"], "vout": got["vout"], "rounds": round_ + 1}
-        dv = float(np.clip(-VOUT_DAMPING * got["drift"] / slope, -VOUT_LIMIT * got["vout"],
-                           VOUT_LIMIT * got["vout"]))
-        moves = _moves(got, point.balance, point, point.corrections)
-        ratio = (got["vout"] + dv) / got["vout"]
-        moved = Point(got["vout"] + dv, got["swing"], _moved(got["nodes"], ratio, moves),
-                      point.settled, dict(point.figures))
+        moved = _advance(got, -VOUT_DAMPING * got["drift"] / slope, point.balance, point,
+                         point.corrections)
+        moved.figures = dict(point.figures)
         moved.balance, moved.corrections = point.balance, point.corrections
         point = moved
