@@ -92,8 +92,12 @@ wrdata {name}.dat {vectors}
     time = waves["time"]
     bits = [(waves[f"d{b}"] > LEVEL).astype(int) for b in range(4)]
     codes = bits[0] + 2 * bits[1] + 4 * bits[2] + 8 * bits[3]
-    done_at = np.nonzero(waves["l_done"] > LEVEL)[0]
-    done = done_at.size > 0
+    # done as the run ended (it stops only once done has risen), and when it rose after the
+    # reset's release; the bridge holds done at half the rail before the logic has set it
+    done = bool(waves["l_done"][-1] > LEVEL)
+    done_at = np.nonzero((waves["l_done"] > LEVEL) & (waves["rstn"] > LEVEL))[0]
+    if done and done_at.size == 0:
+        raise spice.SimulationError(f"{name}: done is high but never rose after the reset's release")
     strobes = int(np.sum((waves["stb"][1:] > LEVEL) & (waves["stb"][:-1] <= LEVEL)))
     held = history(time, codes, waves["rstn"])
     final = int(codes[-1])
