@@ -27,7 +27,7 @@ vcmp cmp_src 0 pwl(0 0 19.7u 0 19.701u {vddi} 21.7u {vddi} 21.701u 0 27.7u 0 27.
 rcmp cmp_src cmpi 1k
 xcmpinv cmpi 0 0 vddi vddi cmp sky130_fd_sc_hd__inv_1
 
-xlogic ck rstn cmp l_code0 l_code1 l_code2 l_code3 l_done l_rst_s l_az l_stb search_cosim
+xlogic ck rstn cmp l_code0 l_code1 l_code2 l_code3 l_done l_rst_s l_az l_stb vddi search_cosim
 + vth={vddi/2} vhigh=1.8
 
 * drivers as in the analog top, each loaded by an estimated switch gate and wire

@@ -5,10 +5,16 @@ Runs at one load (SIGNOFF_RLOAD), at the reset code unless named. Whole circuit:
 - power_up: every node and the control rail at 0 V, the rail ramped to VDD over 1 us with the RF
   already on;
 - cold: the control rail at its operating point, the rectifier and VOUT at 0 V, the RF from zero;
-- the code of largest RF swing held from the settled operating point.
+- the code of largest RF swing held from the settled operating point;
+- at 100 kOhm, the load stepped to 1 MOhm 0.2 us after the settled start (the logic's lines
+  as after done: RST_S and AZ high, STB low), run 2.5 us on;
+- the RF faded out for 1 us and back (50 ns edges) from the settled point at the run's load.
 RF path alone (its devices only; the rest of the circuit does not see the gate bias or the code):
 - the gate bias preset at 0, 25, 50, 75 and 100 % of settled;
 - a short run at every code from the settled presets, for the swing.
+At L_ext + 20 % (the specification's inductance range; the swing grows with it), the point is
+settled again by continuation and the RF path runs at every code, the code of widest swing then
+held in the whole circuit: vpeak_lhigh_v and vmim_lhigh_v, a row of the project's own.
 The 1 MOhm point is reached from the 100 kOhm one through 200 and 450 kOhm, each settled.
 """
 import os
@@ -19,6 +25,11 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from jiarect import bench, measure, netlist, operate, preset, spice, stress  # noqa: E402
 
 START = 8
+L_HIGH = 1.2
+STEP_AT = 0.2e-6
+STEP_RUN = 2.7e-6
+FADE = (0.2e-6, 1.2e-6)
+FADE_RUN = 2.2e-6
 
 
 def run_state(setup, entries, tstop, name, pairs_18v, pairs_mim, core=False, uic=False,
@@ -101,13 +112,32 @@ def main():
                               *pairs["core"], core=True))
 
     # the code of largest swing held in the whole circuit from the settled presets
-    sweep = [r for r in runs if r["name"].startswith("code")]
-    code = int(max(sweep, key=lambda r: r["swing"])["name"][4:])
-    setup = bench.Setup(rload=rload, code=code)
-    runs.append(run_state(setup, operate.presets(setup, point, False), 0.6e-6,
-                          f"held_code{code}", *pairs["whole"], numerics=search_numerics()))
+    held = widest_held(rload, point, runs, "", pairs)
+    runs += held
 
-    for r in runs:
+    # events after done: the load steps to 1 MOhm, and the RF fades and returns
+    if rload < 1e6:
+        setup = bench.Setup(rload=1e6, code=START,
+                            extra=bench.load_step(STEP_AT, rload, 1e6))
+        runs.append(run_state(setup, operate.presets(setup, point, False), STEP_RUN,
+                              "load_step", *pairs["whole"], numerics=search_numerics()))
+    setup = bench.Setup(rload=rload, code=START, rf_fade=FADE)
+    runs.append(run_state(setup, operate.presets(setup, point, False), FADE_RUN, "rf_fade",
+                          *pairs["whole"], numerics=search_numerics()))
+
+    # L_ext + 20 %: the point again, the RF path at every code, the widest held
+    high = operate.find(bench.Setup(rload=rload, code=START, l_scale=L_HIGH), start=point,
+                        name="op_lhigh")
+    print(f"settled at L_ext x {L_HIGH}: VOUT {high.vout:.4f} V, swing {high.vpk:.4f} V",
+          file=sys.stderr)
+    lruns = []
+    for code in range(16):
+        setup = bench.Setup(rload=rload, code=code, l_scale=L_HIGH)
+        lruns.append(run_state(setup, operate.presets(setup, high, True), 0.25e-6,
+                               f"lhigh_code{code}", *pairs["core"], core=True))
+    lruns += widest_held(rload, high, lruns, "lhigh_", pairs, l_scale=L_HIGH)
+
+    for r in runs + lruns:
         volts, device, pair = r["device"]
         print(f"{r['name']}: {volts:.3f} V on {device} {pair}; MIM {r['mim'][0]:.3f} V; "
               f"swing {r['swing']:.3f} V", file=sys.stderr)
@@ -115,11 +145,25 @@ def main():
     mim = max(runs, key=lambda r: r["mim"][0])
     print(f"vpeak_v = {device['device'][0]:.4f}")
     print(f"vmim_v = {mim['mim'][0]:.4f}")
-    print(f"widest_code = {code}")
+    print(f"widest_code = {held[0]['name'].split('code')[-1]}")
     print(f"settled_vout_v = {point.vout:.4f}")
     print(f"settled_swing_v = {point.vpk:.4f}")
     print(f"settled_bias_shift_mv = {point.figures['worst'][4] * 1e3:.3f}")
+    device = max(lruns, key=lambda r: r["device"][0])
+    mim = max(lruns, key=lambda r: r["mim"][0])
+    print(f"vpeak_lhigh_v = {device['device'][0]:.4f}")
+    print(f"vmim_lhigh_v = {mim['mim'][0]:.4f}")
+    print(f"settled_swing_lhigh_v = {high.vpk:.4f}")
     return 0
+
+
+def widest_held(rload, point, sweep_runs, tag, pairs, l_scale=1.0):
+    """The code of largest swing in a per-code sweep, held 0.6 us in the whole circuit."""
+    sweep = [r for r in sweep_runs if r["name"].startswith(f"{tag}code")]
+    code = int(max(sweep, key=lambda r: r["swing"])["name"][len(tag) + 4:])
+    setup = bench.Setup(rload=rload, code=code, l_scale=l_scale)
+    return [run_state(setup, operate.presets(setup, point, False), 0.6e-6,
+                      f"{tag}held_code{code}", *pairs["whole"], numerics=search_numerics())]
 
 
 def search_numerics():

@@ -16,6 +16,7 @@ C_PAD = 150e-15
 R_RAIL = 100.0
 R_CLOCK = 1e3
 CLOCK_PERIOD = 1e-6 / (1 + 100e-6)
+FADE_EDGE = 50e-9
 
 
 # starting guesses of VOUT and RF peak swing at 0 dBm, 100 kOhm, code 8 (from earlier runs;
@@ -37,6 +38,7 @@ class Setup:
     vdd: float = field(default_factory=lambda: float(os.environ.get("SIGNOFF_VDD", "1.8")))
     rf_scale: float = 1.0           # source amplitude relative to 0 dBm
     rf_delay: float = 0.0
+    rf_fade: tuple = ()             # (t_down, t_up): the RF off from t_down, back from t_up, s
     vdd_ramp: float = 0.0           # control rail ramped from 0 over this time, s (0: DC)
     logic: str = "sources"          # 'sources': D, RST_S, AZ, STB from the bench; 'cosim': lines given
     logic_lines: str = ""
@@ -48,14 +50,41 @@ def rf_source(setup):
     l_ext = L_EXT * setup.l_scale
     r_loss = 2 * math.pi * spice.FREQ * l_ext / L_Q
     amp = SOURCE_PEAK * setup.rf_scale
+    if setup.rf_fade:
+        if setup.rf_delay:
+            raise ValueError("an RF fade starts with the carrier on: no rf_delay with it")
+        # the carrier's amplitude falls to zero over 50 ns from t_down and returns over 50 ns
+        # from t_up, as a tag passing out of and back into the field
+        down, up = setup.rf_fade
+        envelope = (f"pwl(time, 0, 1, {down:.4e}, 1, {down + FADE_EDGE:.4e}, 0, {up:.4e}, 0, "
+                    f"{up + FADE_EDGE:.4e}, 1)")
+        source = (f"Brf rfs 0 v = {amp:.6f} * {envelope} * "
+                  f"sin(2 * pi * {spice.FREQ} * (time - {setup.rf_delay}))")
+    else:
+        source = f"Vrf rfs 0 dc 0 sin(0 {amp:.6f} {spice.FREQ} {setup.rf_delay})"
     return f"""* 0 dBm from 50 Ohm, L_ext of Q 8, bond wire and pad
-Vrf rfs 0 dc 0 sin(0 {amp:.6f} {spice.FREQ} {setup.rf_delay})
+{source}
 Rsrc rfs port {SOURCE_R}
 Lext port lx {l_ext:.6e}
 Rext lx lb {r_loss:.4f}
 Lbond lb lp {L_BOND}
 Rbond lp RFIN {R_BOND}
 Cpad RFIN 0 {C_PAD}
+"""
+
+
+def load_step(at, rload_before, rload_after):
+    """Extra lines: the load steps from rload_before to rload_after (Setup.rload) at `at`.
+
+    A second resistor in parallel with Rload is switched off, so the load is rload_before up
+    to `at` and rload_after from 10 ns later.
+    """
+    parallel = 1 / (1 / rload_before - 1 / rload_after)
+    return f"""* load step at {at * 1e6:.2f} us: {rload_before:.4g} Ohm to {rload_after:.4g} Ohm
+Rstep VOUT vstep {parallel:.6g}
+Sstep vstep 0 lstep 0 stepsw
+Vlstep lstep 0 pwl(0 1 {at:.4e} 1 {at + 10e-9:.4e} 0)
+.model stepsw sw vt=0.5 vh=0 ron=0.01 roff=1e13
 """
 
 
@@ -71,18 +100,25 @@ Cck CKI 0 2p
 """
 
 
-def code_sources(code, vdd):
-    lines = ["* logic side of the drivers, held by the bench"]
+def code_sources(code):
+    """The logic side of the drivers, held by the bench at the logic's own rail.
+
+    The logic runs on VDDI, so a high line follows the top's VDDI node (at ff_hot a source at VDD
+    would put 1.98 V on the drivers' 1.8 V gates); it also follows VDDI up a rail ramp.
+    """
+    lines = ["* logic side of the drivers, held by the bench at VDDI's level"]
     for bit in range(4):
-        level = vdd if (code >> bit) & 1 else 0.0
-        lines.append(f"Vd{bit} ld{bit} 0 {level}\nRd{bit} ld{bit} D{bit} 1k")
-    lines.append(f"Vrs lrs 0 {vdd}\nRrs lrs RST_S 1k\nVaz laz 0 {vdd}\nRaz laz AZ 1k")
+        if (code >> bit) & 1:
+            lines.append(f"Ed{bit} ld{bit} 0 xtop.vddi 0 1\nRd{bit} ld{bit} D{bit} 1k")
+        else:
+            lines.append(f"Vd{bit} ld{bit} 0 0\nRd{bit} ld{bit} D{bit} 1k")
+    lines.append("Ers lrs 0 xtop.vddi 0 1\nRrs lrs RST_S 1k\nEaz laz 0 xtop.vddi 0 1\nRaz laz AZ 1k")
     lines.append("Vst lst 0 0\nRst lst STB 1k")
     return "\n".join(lines) + "\n"
 
 
 def top(setup):
-    logic = code_sources(setup.code, setup.vdd) if setup.logic == "sources" else setup.logic_lines
+    logic = code_sources(setup.code) if setup.logic == "sources" else setup.logic_lines
     return f"""{rf_source(setup)}
 {rails(setup)}
 {logic}

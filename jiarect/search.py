@@ -31,7 +31,7 @@ def logic_lines(wait, start):
     return f"""* search logic, wait shortened to {wait} clocks (every node is preset settled)
 .include {spice.ROOT}/benches/lib/search_cosim.spice
 .model search_logic d_cosim simulation="ivlng" sim_args=["{vvp(wait, start)}"]
-Xlogic CK RSTN CMP D0 D1 D2 D3 l_done RST_S AZ STB search_cosim vth=0.9 vhigh=1.8
+Xlogic CK RSTN CMP D0 D1 D2 D3 l_done RST_S AZ STB xtop.vddi search_cosim vth=0.9 vhigh=1.8
 """
 
 

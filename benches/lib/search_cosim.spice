@@ -4,7 +4,7 @@
 *   .model search_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/search_w16_s8.vvp"]
 * Outputs L_* are ideal levels and must reach the analog circuit only through kit standard cells.
 .subckt search_cosim CK RSTN CMP L_CODE0 L_CODE1 L_CODE2 L_CODE3 L_DONE L_RST_S L_AZ L_STB
-+ vth=0.9 vhigh=1.8 cload=5f
++ VDDI vth=0.9 vhigh=1.8 cload=5f
 
 * input pin and wire load
 cck CK 0 {cload}
@@ -21,8 +21,19 @@ alogic [d_clk d_rst_n d_cmp] [d_code3 d_code2 d_code1 d_code0 d_done d_rst_s d_a
 + search_logic
 
 aout [d_code0 d_code1 d_code2 d_code3 d_done d_rst_s d_az d_stb]
-+ [L_CODE0 L_CODE1 L_CODE2 L_CODE3 L_DONE L_RST_S L_AZ L_STB] search_out
++ [a_code0 a_code1 a_code2 a_code3 L_DONE a_rst_s a_az a_stb] search_out
 .model search_out dac_bridge out_low=0 out_high={vhigh} out_undef={vhigh/2}
 + t_rise=1n t_fall=1n
+
+* The logic runs on VDDI, so every line that reaches a standard cell stands at VDDI's level,
+* not at the bridge's fixed vhigh (at ff_hot VDD and a fixed level would be 1.98 V on 1.8 V
+* gates). L_DONE is the bench's own monitor and stays at vhigh.
+bcode0 L_CODE0 0 v = v(a_code0) / {vhigh} * v(VDDI)
+bcode1 L_CODE1 0 v = v(a_code1) / {vhigh} * v(VDDI)
+bcode2 L_CODE2 0 v = v(a_code2) / {vhigh} * v(VDDI)
+bcode3 L_CODE3 0 v = v(a_code3) / {vhigh} * v(VDDI)
+brsts L_RST_S 0 v = v(a_rst_s) / {vhigh} * v(VDDI)
+baz L_AZ 0 v = v(a_az) / {vhigh} * v(VDDI)
+bstb L_STB 0 v = v(a_stb) / {vhigh} * v(VDDI)
 
 .ends search_cosim
