@@ -1,12 +1,26 @@
 * dvout_sampler: samples the change of VOUT on node Y, and makes VREF
 .subckt dvout_sampler VOUT Y VREF RST_S VDDI VSS
 
-* series stack VOUT to Y: 1.2 pF each, 0.40 pF in all, a third of VOUT across each MIM
-XCS1 VOUT n1 sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
-XCS2 n1 n2 sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
-XCS3 n2 Y sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
+* series stack VOUT to Y: 1.2 pF each, 0.40 pF in all, a third of VOUT across each MIM. Each
+* MIM is turned so that its bottom plate (c1, metal3) sits one node nearer VOUT: on VOUT it costs
+* nothing, and on n1 and n2 it costs less gain than on Y (hand calculation of the divider:
+* 11.5 fF on Y, n2 or n1 takes 2.2, 1.6 or 0.9 % of the gain)
+XCS1 n1 VOUT sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
+XCS2 n2 n1 sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
+XCS3 Y n2 sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
 * C_Y: gain 0.79 with the comparator input and the switches on Y
 XCY Y VSS sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+
+* Estimated bottom-plate and wire loads, to go when the sampler is drawn. Magic extraction
+* defaults of sky130A, nominal. The bottom plate of a 24.35 um MIM is 24.63 um square (0.14 um
+* enclosure of capm) of metal3: 606.6 um2 at 12.37 aF/um2 = 7.5 fF plus 98.5 um at 40.99 aF/um =
+* 4.0 fF. XCY's bottom plate is on VSS
+CBP1 n1 VSS 11.5f
+CBP2 n2 VSS 11.5f
+* Y to the comparator's input beside the sampler: metal2, 0.5 um x 50 um, 25 um2 at 17.5 aF/um2 =
+* 0.4 fF plus 101 um at 37.76 aF/um = 3.8 fF. It stands here, not in the top, so that the
+* comparator's bench, which has no top, sees it too
+CYW Y VSS 4.25f
 
 * DC path for n1 and n2: twelve diode-connected thick-oxide pfets from VOUT to VSS, each in its
 * own n-well at its source, so the chain splits VOUT in thirds as the stack does. About 1 V and

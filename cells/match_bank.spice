@@ -1,6 +1,8 @@
 * match_bank: shunt arm of the L-match, fixed MIM plus four binary-weighted switched MIMs
 .subckt match_bank RFIN D0 D1 D2 D3 VDDI VSS
-* fixed part; with the off branches and the rectifier it sets the code-0 end of the span
+* fixed part; with the off branches and the rectifier it sets the code-0 end of the span.
+* Every MIM here has its top plate (c0) on RFIN: the bottom plate (c1, metal3) then sits on VSS
+* or on a switched plate, which VSS holds while the bit is on, and adds nothing to RFIN
 XCFIX RFIN VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 * bit branches: 66 fF unit (about 60 fF net step after the off residue), switch 8 um a unit for Q near 45
@@ -31,4 +33,25 @@ XV3 vh vh v3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1
 XV4 v3 v3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * holds vh against the charge that the pass devices return each cycle
 XCVH vh VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* Estimated wire and bottom-plate loads, to go when the bank is drawn. Floor plan: the five RFIN
+* MIMs in one column, each bit's switch beside its plate, the RFIN feed running past them from
+* the pad to the middle of the rectifier's bus. Magic extraction defaults of sky130A, nominal.
+
+* RFIN feed: metal4, 10 um x 60 um, 600 um2 at 8.42 aF/um2 = 5.1 fF plus 140 um at 36.68 aF/um =
+* 5.1 fF. 6 squares at 47 mOhm/sq is 0.28 Ohm end to end, under 0.5 Ohm: no series resistor
+CFEED RFIN VSS 10.2f
+
+* bit plates: the MIM's metal3 bottom plate, (w + 0.28 um)^2 with the 0.14 um enclosure of capm,
+* at 12.37 aF/um2 plus its edge at 40.99 aF/um, and a metal1 strap to the switch, 1 um x 10 um at
+* 25.78 aF/um2 plus 22 um at 40.57 aF/um = 1.2 fF. Shorted while the bit is on; while it is off
+* it adds to the switch's junction in series with the MIM
+* 5.6 um MIM: plate 1.39 fF, strap 1.15 fF
+CP0 p0 VSS 2.54f
+* 8 um MIM: plate 2.21 fF, strap 1.15 fF
+CP1 p1 VSS 3.36f
+* 11.4 um MIM: plate 3.60 fF, strap 1.15 fF
+CP2 p2 VSS 4.75f
+* 16.2 um MIM: plate 6.06 fF, strap 1.15 fF
+CP3 p3 VSS 7.21f
 .ends match_bank
