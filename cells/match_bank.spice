@@ -39,7 +39,8 @@ XCVH vh VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * the pad to the middle of the rectifier's bus. Magic extraction defaults of sky130A, nominal.
 
 * RFIN feed: metal4, 10 um x 60 um, 600 um2 at 8.42 aF/um2 = 5.1 fF plus 140 um at 36.68 aF/um =
-* 5.1 fF. 6 squares at 47 mOhm/sq is 0.28 Ohm end to end, under 0.5 Ohm: no series resistor
+* 5.1 fF. 6 squares at 47 mOhm/sq is 0.28 Ohm end to end, which the rectifier's whole current
+* passes (0.36 Ohm with its bus): under 0.5 Ohm, so no series resistor
 CFEED RFIN VSS 10.2f
 
 * bit plates: the MIM's metal3 bottom plate, (w + 0.28 um)^2 with the 0.14 um enclosure of capm,
