@@ -1,5 +1,6 @@
 coldstart: whole circuit from all nodes at 0 V, 0 dBm into 100 kOhm, code 8
 .include $ROOT/cells/sbg_rectifier.spice
+.include $ROOT/cells/output_hold.spice
 .include $ROOT/cells/jiarect_analog.spice
 
 * 0 dBm from 50 Ohm, L_ext of Q 8, bond wire and pad

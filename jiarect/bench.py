@@ -135,6 +135,7 @@ def includes():
     return (spice.header()
             + f".include {cells}\n"
             + f".include {spice.ROOT}/cells/sbg_rectifier.spice\n"
+            + f".include {spice.ROOT}/cells/output_hold.spice\n"
             + f".include {spice.ROOT}/cells/jiarect_analog.spice\n")
 
 
@@ -147,7 +148,7 @@ def rf_presets(point, code, vddi=1.75, gate_scale=1.0, prefix="xtop"):
     # co1 and co2 after the fourth and the eighth (thirds to 0.2 mV at 4.6 V, every corner)
     for index in range(1, 12):
         name = {4: "co1", 8: "co2"}.get(index, f"od{index}")
-        entries[f"{prefix}.{name}"] = vout * (12 - index) / 12
+        entries[f"{prefix}.xhold.{name}"] = vout * (12 - index) / 12
     for bit in range(4):
         entries[f"{prefix}.xbank.p{bit}"] = 0.0 if (code >> bit) & 1 else vddi / 2
     entries[f"{prefix}.xbank.vh"] = vddi / 2

@@ -26,9 +26,7 @@ def core_devices():
     devices = netlist.flatten(subckts, "match_bank", "xcore.xbank",
                               ["rfin", "cd0", "cd1", "cd2", "cd3", "vddi", "0"])
     devices += netlist.flatten(subckts, "sbg_rectifier", "xcore.xrect", ["rfin", "vout", "0"])
-    for name, nets in (("xco1", ["vout", "xcore.co1"]), ("xco2", ["xcore.co1", "xcore.co2"]),
-                       ("xco3", ["xcore.co2", "0"])):
-        devices.append((f"xcore.{name}", "sky130_fd_pr__cap_mim_m3_1", nets))
+    devices += netlist.flatten(subckts, "output_hold", "xcore.xhold", ["vout", "0"])
     return devices
 
 
