@@ -17,6 +17,7 @@ R_RAIL = 100.0
 R_CLOCK = 1e3
 CLOCK_PERIOD = 1e-6 / (1 + 100e-6)
 FADE_EDGE = 50e-9
+FADE_HOLD = 1.0           # s, far past any run
 
 
 # starting guesses of VOUT and RF peak swing at 0 dBm, 100 kOhm, code 8 (from earlier runs;
@@ -54,10 +55,11 @@ def rf_source(setup):
         if setup.rf_delay:
             raise ValueError("an RF fade starts with the carrier on: no rf_delay with it")
         # the carrier's amplitude falls to zero over 50 ns from t_down and returns over 50 ns
-        # from t_up, as a tag passing out of and back into the field
+        # from t_up, as a tag passing out of and back into the field. ngspice's pwl() carries
+        # its last segment's slope on past its last point, so a flat segment to FADE_HOLD ends it
         down, up = setup.rf_fade
         envelope = (f"pwl(time, 0, 1, {down:.4e}, 1, {down + FADE_EDGE:.4e}, 0, {up:.4e}, 0, "
-                    f"{up + FADE_EDGE:.4e}, 1)")
+                    f"{up + FADE_EDGE:.4e}, 1, {FADE_HOLD:.4e}, 1)")
         source = (f"Brf rfs 0 v = {amp:.6f} * {envelope} * "
                   f"sin(2 * pi * {spice.FREQ} * (time - {setup.rf_delay}))")
     else:

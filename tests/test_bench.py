@@ -19,7 +19,11 @@ def test_rf_fade_envelope_off_between_its_times():
     text = bench.rf_source(bench.Setup(rf_fade=(0.2e-6, 1.2e-6)))
     numbers = re.search(r"pwl\(time, ([^)]*)\)", text).group(1).split(",")
     points = [(float(numbers[i]), float(numbers[i + 1])) for i in range(0, len(numbers), 2)]
-    assert points == [(0.0, 1.0), (0.2e-6, 1.0), (0.25e-6, 0.0), (1.2e-6, 0.0), (1.25e-6, 1.0)]
+    assert points == [(0.0, 1.0), (0.2e-6, 1.0), (0.25e-6, 0.0), (1.2e-6, 0.0), (1.25e-6, 1.0),
+                      (bench.FADE_HOLD, 1.0)]
+    # ngspice extends pwl() past its last point on the last segment's slope: it must be flat
+    # and reach beyond any run
+    assert points[-1][1] == points[-2][1] and points[-1][0] >= 1e-3
     # the amplitude of 0 dBm from 50 Ohm: 0.632 V peak
     assert f"{bench.SOURCE_PEAK:.6f}" in text and bench.SOURCE_PEAK == pytest.approx(0.6325, abs=1e-4)
 
