@@ -18,7 +18,7 @@ def ladder(vout, settled):
     return nodes
 
 
-def rectifier(prefix, nodes, gate_scale=1.0, rfin_dc=0.0):
+def rectifier(prefix, nodes, gate_scale=1.0):
     """.ic entries for a ten-stage rectifier instance (prefix like 'xtop.xrect').
 
     gate_scale sets each gate at that fraction of its settled level above the stage's input.
@@ -34,7 +34,7 @@ def rectifier(prefix, nodes, gate_scale=1.0, rfin_dc=0.0):
         entries[f"{name}.xcore.mid"] = node["mid"]
         if k < 10:
             entries[f"{prefix}.s{k}"] = node["s"]
-        entries |= stage.stack_presets(name, VARIANT[k], node["n1"], gate, node["s"], rfin_dc)
+        entries |= stage.stack_presets(name, VARIANT[k], node["s"])
     return entries
 
 

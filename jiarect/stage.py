@@ -71,30 +71,106 @@ def node_terms(variant, prefix="x1"):
             bias.terminals(devices, f"{prefix}.xcore.mid"))
 
 
-def stack_presets(prefix, variant, n1, gate, out, rf_dc=0.0):
-    """Inner nodes of the stacked MIMs, split evenly (they have no DC path of their own)."""
-    entries = {}
-    if variant == "sbg_stage_s2":
-        entries[f"{prefix}.c1"] = (rf_dc + n1) / 2
-        entries[f"{prefix}.c2"] = (rf_dc + gate) / 2
-        entries[f"{prefix}.d1"] = out / 2
-    elif variant == "sbg_stage_s3":
-        entries[f"{prefix}.c1"] = rf_dc + (n1 - rf_dc) / 3
-        entries[f"{prefix}.c3"] = rf_dc + 2 * (n1 - rf_dc) / 3
-        entries[f"{prefix}.c2"] = rf_dc + (gate - rf_dc) / 3
-        entries[f"{prefix}.c4"] = rf_dc + 2 * (gate - rf_dc) / 3
-        entries[f"{prefix}.d1"] = 2 * out / 3
-        entries[f"{prefix}.d2"] = out / 3
-    elif variant != "sbg_stage":
+# DC paths of the stacked MIMs' inner nodes (cells/sbg_stage.spice): the hold chain's segments,
+# each (node above, its inner nodes from the top, node below), and each coupling node's feed,
+# (hold tap, middle node of its pseudo-resistor)
+SEGMENTS = {
+    "sbg_stage_s2": [("dcout", ("k1", "k2", "k3"), "d1"), ("d1", ("k4", "k5", "k6"), "vss")],
+    "sbg_stage_s3": [("dcout", ("k1", "k2", "k3"), "d1"), ("d1", ("k4", "k5", "k6"), "d2"),
+                     ("d2", ("k7", "k8", "k9"), "vss")],
+}
+FEEDS = {
+    "sbg_stage_s2": {"c1": ("d1", "p1"), "c2": ("d1", "p2")},
+    "sbg_stage_s3": {"c1": ("d2", "p1"), "c2": ("d2", "p2"), "c3": ("d1", "p3"),
+                     "c4": ("d1", "p4")},
+}
+SEGMENT_SPAN = (0.0, 6.0, 0.005)   # segment voltages tabulated, V (VOUT 13 V gives 5.2 V)
+
+
+def segment_devices():
+    """Device lines of one hold-chain segment, its ends renamed top and 0."""
+    top, inner, bottom = SEGMENTS["sbg_stage_s2"][0]
+    ports, body = netlist.read_subckts(spice.ROOT / "cells" / "sbg_stage.spice")["sbg_stage_s2"]
+    names = {top: "top", bottom: "0", **{n: n for n in inner}}
+    lines = []
+    for words in body:
+        args = [w for w in words[1:] if "=" not in w]
+        if bias.MOS.match(args[-1]) and set(args[:-1]) <= set(names):
+            lines.append(" ".join([words[0]] + [names.get(w, w) for w in words[1:]]))
+    if len(lines) != len(inner) + 1:
+        raise spice.SimulationError(f"hold-chain segment: {len(lines)} devices between {top} "
+                                    f"and {bottom}, expected {len(inner) + 1}")
+    return lines
+
+
+@lru_cache(maxsize=None)
+def _segment_table(header):
+    low, high, step = SEGMENT_SPAN
+    inner = SEGMENTS["sbg_stage_s2"][0][1]
+    vectors = [f"v({n})" for n in inner]
+    deck = f"""one segment of the hold chain: its inner nodes against its voltage
+{header}
+Vtop top 0 0
+{chr(10).join(segment_devices())}
+.control
+set num_threads=1
+dc Vtop {low} {high} {step}
+wrdata segment.dat {' '.join(vectors)}
+.endc
+.end
+"""
+    spice.run(deck, "segment")
+    waves = spice.read_wrdata(spice.workdir() / "segment.dat", vectors)
+    return waves["time"], np.column_stack([waves[v] for v in vectors])
+
+
+def segment_split(volts, table=None):
+    """Inner nodes of one hold-chain segment above its lower end, at `volts` across it.
+
+    The four devices share their segment's n-well, so the body effect makes the split uneven
+    and dependent on the current: it is read from a DC sweep of the segment at the corner.
+    """
+    sweep, nodes = _segment_table(spice.header()) if table is None else table
+    if not sweep[0] <= volts <= sweep[-1]:
+        raise spice.SimulationError(f"hold-chain segment at {volts:.3f} V, outside the table's "
+                                    f"{sweep[0]:.1f} to {sweep[-1]:.1f} V")
+    return [float(np.interp(volts, sweep, nodes[:, j])) for j in range(nodes.shape[1])]
+
+
+def stack_presets(prefix, variant, out, table=None):
+    """DC of every node that the stacked variants add, at the split their paths set.
+
+    Equal segments put the hold taps at equal fractions of DCOUT; each coupling node and the
+    middle node of its pseudo-resistor sit at their tap, since the path carries no DC.
+    """
+    if variant == "sbg_stage":
+        return {}
+    if variant not in SEGMENTS:
         raise spice.SimulationError(f"unknown stage variant {variant}")
+    segments = SEGMENTS[variant]
+    share = out / len(segments)
+    level = {"dcout": out, "vss": 0.0}
+    for index, (_, _, bottom) in enumerate(segments[:-1]):
+        level[bottom] = out - (index + 1) * share
+    entries = {}
+    for top, inner, bottom in segments:
+        if bottom != "vss":
+            entries[f"{prefix}.{bottom}"] = level[bottom]
+        for node, value in zip(inner, segment_split(share, table)):
+            entries[f"{prefix}.{node}"] = level[bottom] + value
+    for node, (tap, middle) in FEEDS[variant].items():
+        entries[f"{prefix}.{node}"] = level[tap]
+        entries[f"{prefix}.{middle}"] = level[tap]
     return entries
 
 
-def _deck(name, vpk, step, vin, dnw, gmin, gate, mid, n1, variant, vectors):
+def _deck(name, vpk, step, vin, dnw, gmin, gate, mid, n1, variant, vectors, uic=True, middle=0.0):
     start = RUN - (CYCLES + 2) * spice.PERIOD
     ties = f"Vtg tg 0 {gate}\nRtg tg x1.g {TIE_GATE}\nVtm tm 0 {mid}\nRtm tm x1.xcore.mid {TIE_MID}\n"
     ic = {"x1.g": gate, "x1.n1": n1, "x1.xcore.mid": mid}
-    ic |= stack_presets("x1", variant, n1, gate, vin + step)
+    middles = {f"x1.{m}" for _, m in FEEDS.get(variant, {}).values()}
+    ic |= {node: value + (middle if node in middles else 0.0)
+           for node, value in stack_presets("x1", variant, vin + step).items()}
     return f"""one self-biased-gate stage at a fixed swing and step
 {spice.header()}
 Vrf rfs 0 dc 0 sin(0 {vpk} {spice.FREQ})
@@ -108,20 +184,31 @@ X1 rf din dout dnw 0 {variant}
 .save {' '.join(vectors)}
 .control
 set num_threads=1
-tran 10p {RUN} {start:.6e} {NUMERICS[1]} uic
+tran 10p {RUN} {start:.6e} {NUMERICS[1]}{' uic' if uic else ''}
 wrdata {name}.dat {' '.join(vectors)}
 .endc
 .end
 """
 
 
-def probe(name, vpk, step, gate, mid, n1, vin=0.0, dnw=None, gmin=1e-12, variant="sbg_stage"):
-    """Node means and device currents into g and mid over the run's last 100 cycles."""
+def probe(name, vpk, step, gate, mid, n1, vin=0.0, dnw=None, gmin=1e-12, variant="sbg_stage",
+          uic=True, middle=0.0):
+    """Node means and device currents into g and mid over the run's last 100 cycles.
+
+    For a stacked variant also the mean and the device current of every node its DC paths add
+    (got["stack"], node -> (V, A)). uic=False starts from an operating point with the presets
+    held, which a stage far above ground needs: under uic the wells' diodes start at 0 V.
+    middle moves the presets of the pseudo-resistors' middle nodes.
+    """
     dnw = vin + step if dnw is None else dnw
     g_terms, m_terms = node_terms(variant)
-    vectors = ["v(x1.g)", "v(x1.xcore.mid)", "v(x1.n1)", "i(Vout)", "i(Vdnw)"]
+    vectors = ["v(x1.g)", "v(x1.xcore.mid)", "v(x1.n1)", "v(rf)", "i(Vout)", "i(Vdnw)"]
     vectors += [v for v in bias.vectors(g_terms) + bias.vectors(m_terms) if v not in vectors]
-    spice.run(_deck(name, vpk, step, vin, dnw, gmin, gate, mid, n1, variant, vectors), name)
+    stack = stack_terms(variant)
+    for node, terms in stack.items():
+        vectors += [v for v in [f"v({node})"] + bias.vectors(terms) if v not in vectors]
+    spice.run(_deck(name, vpk, step, vin, dnw, gmin, gate, mid, n1, variant, vectors, uic, middle),
+              name)
     waves = spice.read_wrdata(spice.workdir() / f"{name}.dat", vectors)
     time = waves["time"]
     end = time[-1]
@@ -131,7 +218,178 @@ def probe(name, vpk, step, gate, mid, n1, vin=0.0, dnw=None, gmin=1e-12, variant
                             ("iout", "i(Vout)"), ("idnw", "i(Vdnw)"))}
     got["ig"] = bias.node_current(time, waves, g_terms, start, end)
     got["imid"] = bias.node_current(time, waves, m_terms, start, end)
+    got["rf"] = measure.mean(time, waves["v(rf)"], start, end)
+    got["stack"] = {node: (measure.mean(time, waves[f"v({node})"], start, end),
+                           device_current(time, waves, terms, start, end))
+                    for node, terms in stack.items()}
     return got
+
+
+def stack_terms(variant, prefix="x1"):
+    """MOS terminals on every node that a stacked variant's DC paths add (node -> terminals)."""
+    devices = [d for d in _devices(variant) if not d[0].startswith("x1.xcore.")]
+    nodes = sorted({net for _, model, nets in devices if bias.MOS.match(model) for net in nets
+                    if net.startswith("x1.")})
+    return {node.replace("x1.", f"{prefix}.", 1):
+            [(path.replace("x1.", f"{prefix}.", 1), model, letter)
+             for path, model, letter in bias.terminals(devices, node)]
+            for node in nodes}
+
+
+def device_current(time, waves, terms, start, end):
+    """Mean current into a node from n- and p-channel devices alike.
+
+    ngspice gives a p-channel device's id, ibd and ibs with the opposite sign to an n-channel
+    one (an operating point of a pfet_g5v0d10v5 against its sources shows it), so the p-channel
+    terminals' sum is turned over.
+    """
+    total = 0.0
+    for channel, sign in (("nfet", 1.0), ("pfet", -1.0)):
+        some = [term for term in terms if channel in term[1].lower()]
+        if some:
+            total += sign * bias.node_current(time, waves, some, start, end)
+    return total
+
+
+def node_resistances(variant, vin, step, dnw, gate, mid, gmin, name):
+    """DC resistance of every node that the variant's paths add, to the fixed nodes (tf).
+
+    Taken with the RF off, where the paths conduct least, so it is the larger of the two.
+    """
+    nodes = list(stack_terms(variant))
+    sources = "\n".join(f"Itf{index} 0 {node} 0" for index, node in enumerate(nodes))
+    runs = "\n".join(f"tf v({node}) Itf{index}\nlet rtf{index} = transfer_function\n"
+                      f"print rtf{index}" for index, node in enumerate(nodes))
+    deck = f"""one self-biased-gate stage: resistance of the stacks' inner nodes
+{spice.header()}
+Rrf rf 0 5
+Vin din 0 {vin}
+Vout dout 0 {vin + step}
+Vdnw dnw 0 {dnw}
+X1 rf din dout dnw 0 {variant}
+Vtg tg 0 {gate}
+Rtg tg x1.g {TIE_GATE}
+Vtm tm 0 {mid}
+Rtm tm x1.xcore.mid {TIE_MID}
+{sources}
+.options gmin={gmin}
+.control
+set num_threads=1
+set numdgt=12
+{runs}
+.endc
+.end
+"""
+    got = spice.printed(spice.run(deck, f"{name}_tf"), [f"rtf{i}" for i in range(len(nodes))])
+    return {node: got[f"rtf{index}"] for index, node in enumerate(nodes)}
+
+
+def stack_report(settled, vin, dnw, gmin, name, delta=0.03):
+    """Largest DC across one MIM and each inner node's implied shift, at a settled point.
+
+    The middle node of a pseudo-resistor holds a few femtofarads and starts from its tap, while
+    its swing's charge balance sits some tens of millivolts away; it settles long before the
+    coupling node it feeds can move. So each coupling node's current is read with its middle
+    node at balance, found from a second probe with the middle nodes moved by delta. Returns
+    the largest MIM DC (V) and its MIM, each other node's implied shift (V) and how far each
+    middle node's balance lies from its preset (V).
+    """
+    out = vin + settled.step
+    gate, mid, n1 = vin + settled.gate, vin + settled.mid, vin + settled.n1
+    # n1 preset at its settled mean, so the coupling nodes start at their own split
+    base, moved = (probe(f"{name}_{tag}", settled.vpk, settled.step, gate, mid, n1, vin, dnw, gmin,
+                         settled.variant, uic=False, middle=offset)
+                   for tag, offset in (("stack", 0.0), ("middle", delta)))
+    level = {"rf": base["rf"], "din": vin, "dout": out, "0": 0.0, "x1.n1": base["n1"],
+             "x1.g": base["g"]} | {node: v for node, (v, _) in base["stack"].items()}
+    widest = widest_mim(settled.variant, level)
+    # middle nodes at balance (as a fraction of delta), each node's current read there; a tap
+    # takes the mean balance of the middle nodes it feeds
+    balance, taps = {}, {}
+    for node, (tap, middle) in FEEDS[settled.variant].items():
+        i0, i1 = base["stack"][f"x1.{middle}"][1], moved["stack"][f"x1.{middle}"][1]
+        if i1 == i0:
+            raise spice.SimulationError(f"{name}: {middle} does not respond to its preset")
+        balance[node] = balance[middle] = -i0 / (i1 - i0)
+        taps.setdefault(tap, []).append(balance[middle])
+    balance |= {tap: float(np.mean(parts)) for tap, parts in taps.items()}
+    ohms = node_resistances(settled.variant, vin, settled.step, dnw, gate, mid, gmin, name)
+    middles = {middle for _, middle in FEEDS[settled.variant].values()}
+    shifts = {}
+    for node, r in ohms.items():
+        local = node.split(".")[-1]
+        if local not in middles:
+            i0, i1 = base["stack"][node][1], moved["stack"][node][1]
+            shifts[node] = (i0 + (i1 - i0) * balance.get(local, 0.0)) * r
+    offsets = {f"x1.{m}": balance[m] * delta for m in middles}
+    return {"mim_v": widest[0], "mim": widest[1], "shifts": shifts, "middle_offsets": offsets}
+
+
+def widest_mim(variant, level):
+    """Largest DC across one MIM of a stage instance x1, and that MIM's name.
+
+    level: node voltage of every net a MIM of the variant touches, named as _devices names them
+    (rf, din, dout, 0 and x1.<node>). A missing net fails.
+    """
+    widest = None
+    for path, model, nets in _devices(variant):
+        if not netlist.MIM.match(model):
+            continue
+        missing = [net for net in nets if net not in level]
+        if missing:
+            raise spice.SimulationError(f"{variant}: no voltage for {', '.join(missing)}")
+        across = abs(level[nets[0]] - level[nets[1]])
+        if widest is None or across > widest[0]:
+            widest = (across, path.split(".")[-1])
+    if widest is None:
+        raise spice.SimulationError(f"{variant}: no MIM")
+    return widest
+
+
+def hold_chains(stages, name):
+    """The stacked stages' chain current and the largest DC across any of their MIMs.
+
+    stages: (variant, DCIN, DCOUT) of each stage, simulated together at an operating point with
+    the RF off and the outputs held by sources, so g and n1 sit where their leakage puts them.
+    Returns (total chain current in A, largest MIM DC in V, index into stages, MIM name).
+    """
+    lines, names, probes = [], [], {}
+    for index, (variant, low, high) in enumerate(stages):
+        lines.append(f"Vl{index} l{index} 0 {low}\nVh{index} h{index} 0 {high}\n"
+                     f"Vw{index} w{index} 0 {stages[-1][2]}\nX{index} rf l{index} h{index} "
+                     f"w{index} 0 {variant}")
+        top = SEGMENTS[variant][0][1][0]
+        device = next(path for path, model, nets in _devices(variant)
+                      if bias.MOS.match(model) and f"x1.{top}" in nets and "dout" in nets)
+        path = device.replace("x1.", f"x{index}.", 1)
+        names.append((f"ichain{index}", bias.vector(path, "sky130_fd_pr__pfet_g5v0d10v5", "id")))
+        nets = {net for _, model, terms in _devices(variant) if netlist.MIM.match(model)
+                for net in terms if net.startswith("x1.")}
+        for net in sorted(nets):
+            probes[(index, net)] = (f"v{index}_{net[3:]}", f"v(x{index}.{net[3:]})")
+    pairs = names + list(probes.values())
+    deck = f"""stacked stages' hold chains at an operating point
+{spice.header()}
+Rrf rf 0 5
+{chr(10).join(lines)}
+.control
+set num_threads=1
+op
+{chr(10).join(f"let {key} = {expr}" for key, expr in pairs)}
+set numdgt=12
+{chr(10).join(f"print {key}" for key, _ in pairs)}
+.endc
+.end
+"""
+    got = spice.printed(spice.run(deck, name), [key for key, _ in pairs])
+    widest = (-1.0, -1, "")
+    for index, (variant, low, high) in enumerate(stages):
+        level = {"rf": 0.0, "din": low, "dout": high, "0": 0.0}
+        level |= {net: got[key] for (at, net), (key, _) in probes.items() if at == index}
+        across, mim = widest_mim(variant, level)
+        if across > widest[0]:
+            widest = (across, index, mim)
+    return (sum(abs(got[key]) for key, _ in names),) + widest
 
 
 def newton_step(jacobian, currents):
@@ -155,7 +413,7 @@ def implied_shifts(jacobian, currents):
 
 
 def settle(vpk, step, vin=0.0, dnw=None, gmin=1e-12, guess=None, name="stage", tau=False,
-           variant="sbg_stage"):
+           variant="sbg_stage", uic=True):
     """Settled g and mid of one stage at this swing and step, relative to DCIN.
 
     guess: (g, mid) relative to DCIN. Fails unless each node's implied shift falls under
@@ -169,7 +427,8 @@ def settle(vpk, step, vin=0.0, dnw=None, gmin=1e-12, guess=None, name="stage", t
     def at(point, tag):
         nonlocal count, n1
         count += 1
-        got = probe(f"{name}_{tag}", vpk, step, point[0], point[1], n1, vin, dnw, gmin, variant)
+        got = probe(f"{name}_{tag}", vpk, step, point[0], point[1], n1, vin, dnw, gmin, variant,
+                    uic)
         n1 = got["n1"]
         return np.array([got["g"], got["mid"]]), np.array([got["ig"], got["imid"]]), got
 
@@ -223,7 +482,7 @@ def capacitances(settled, vin, dnw, gmin, name, delta=0.01):
     g, mid = vin + settled.gate, vin + settled.mid
     t_gate, t_mid, t_end = 0.2e-6, 0.8e-6, 1.0e-6
     ic = {"x1.g": g, "x1.n1": vin + settled.n1, "x1.xcore.mid": mid}
-    ic |= stack_presets("x1", settled.variant, vin + settled.n1, g, out)
+    ic |= stack_presets("x1", settled.variant, out)
     vectors = ["v(x1.g)", "v(x1.xcore.mid)", "i(Vtg)", "i(Vtm)"]
     deck = f"""one self-biased-gate stage: bias-node capacitance
 {spice.header()}
