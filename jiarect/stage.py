@@ -164,12 +164,12 @@ def stack_presets(prefix, variant, out, table=None):
     return entries
 
 
-def _deck(name, vpk, step, vin, dnw, gmin, gate, mid, n1, variant, vectors, uic=True, middle=0.0):
+def _deck(name, vpk, step, vin, dnw, gmin, gate, mid, n1, variant, vectors, uic=True, moved=None):
     start = RUN - (CYCLES + 2) * spice.PERIOD
     ties = f"Vtg tg 0 {gate}\nRtg tg x1.g {TIE_GATE}\nVtm tm 0 {mid}\nRtm tm x1.xcore.mid {TIE_MID}\n"
     ic = {"x1.g": gate, "x1.n1": n1, "x1.xcore.mid": mid}
-    middles = {f"x1.{m}" for _, m in FEEDS.get(variant, {}).values()}
-    ic |= {node: value + (middle if node in middles else 0.0)
+    moved = moved or {}
+    ic |= {node: value + moved.get(node.split(".")[-1], 0.0)
            for node, value in stack_presets("x1", variant, vin + step).items()}
     return f"""one self-biased-gate stage at a fixed swing and step
 {spice.header()}
@@ -192,13 +192,13 @@ wrdata {name}.dat {' '.join(vectors)}
 
 
 def probe(name, vpk, step, gate, mid, n1, vin=0.0, dnw=None, gmin=1e-12, variant="sbg_stage",
-          uic=True, middle=0.0):
+          uic=True, moved=None):
     """Node means and device currents into g and mid over the run's last 100 cycles.
 
     For a stacked variant also the mean and the device current of every node its DC paths add
     (got["stack"], node -> (V, A)). uic=False starts from an operating point with the presets
     held, which a stage far above ground needs: under uic the wells' diodes start at 0 V.
-    middle moves the presets of the pseudo-resistors' middle nodes.
+    moved: offsets (V) of the presets of some added nodes, by local name (c1, p1, ...).
     """
     dnw = vin + step if dnw is None else dnw
     g_terms, m_terms = node_terms(variant)
@@ -207,7 +207,7 @@ def probe(name, vpk, step, gate, mid, n1, vin=0.0, dnw=None, gmin=1e-12, variant
     stack = stack_terms(variant)
     for node, terms in stack.items():
         vectors += [v for v in [f"v({node})"] + bias.vectors(terms) if v not in vectors]
-    spice.run(_deck(name, vpk, step, vin, dnw, gmin, gate, mid, n1, variant, vectors, uic, middle),
+    spice.run(_deck(name, vpk, step, vin, dnw, gmin, gate, mid, n1, variant, vectors, uic, moved),
               name)
     waves = spice.read_wrdata(spice.workdir() / f"{name}.dat", vectors)
     time = waves["time"]
@@ -284,44 +284,74 @@ set numdgt=12
     return {node: got[f"rtf{index}"] for index, node in enumerate(nodes)}
 
 
-def stack_report(settled, vin, dnw, gmin, name, delta=0.03):
-    """Largest DC across one MIM and each inner node's implied shift, at a settled point.
+def feed_balance(base, middle, coupling, delta_middle, delta_coupling):
+    """Moves of a coupling node and of its pseudo-resistor's middle node that null both currents.
 
-    The middle node of a pseudo-resistor holds a few femtofarads and starts from its tap, while
-    its swing's charge balance sits some tens of millivolts away; it settles long before the
-    coupling node it feeds can move. So each coupling node's current is read with its middle
-    node at balance, found from a second probe with the middle nodes moved by delta. Returns
-    the largest MIM DC (V) and its MIM, each other node's implied shift (V) and how far each
-    middle node's balance lies from its preset (V).
+    base, middle, coupling: (current into the coupling node, into the middle node), A, at the
+    presets, with the middle node moved by delta_middle and with the coupling node moved by
+    delta_coupling. The Newton step on that Jacobian is the coupling node's implied shift at the
+    operating point (its current with the middle node balanced, times its resistance with the
+    middle node free), and the middle node's offset from its preset.
     """
+    base = np.asarray(base, dtype=float)
+    jacobian = np.column_stack([(np.asarray(coupling, dtype=float) - base) / delta_coupling,
+                                (np.asarray(middle, dtype=float) - base) / delta_middle])
+    if jacobian[0, 0] >= 0 or jacobian[1, 1] >= 0 or np.linalg.det(jacobian) <= 0:
+        raise spice.SimulationError("a coupling node and its middle node are not a stable balance")
+    return newton_step(jacobian, base)
+
+
+def stack_report(settled, vin, dnw, gmin, name, delta_middle=0.03, delta_coupling=0.01):
+    """Largest DC across one MIM and each added node's implied shift, at a settled point.
+
+    Three probes: at the presets, with the pseudo-resistors' middle nodes moved, and with the
+    coupling nodes moved. With the RF on, a pseudo-resistor conducts on the swing's peaks, so a
+    coupling node's resistance is read there, from the Jacobian of it and its middle node
+    (feed_balance). The hold chains' nodes carry no swing: their shift is their current, with the
+    feeds at balance, times their resistance with the RF off (node_resistances), which is the
+    larger. Returns the largest MIM DC (V) and its MIM, each node's implied shift (V) and each
+    middle node's offset from its preset (V).
+    """
+    variant = settled.variant
     out = vin + settled.step
     gate, mid, n1 = vin + settled.gate, vin + settled.mid, vin + settled.n1
+    feeds = FEEDS[variant]
+    moves = {"stack": {}, "middle": {m: delta_middle for _, m in feeds.values()},
+             "coupling": {c: delta_coupling for c in feeds}}
     # n1 preset at its settled mean, so the coupling nodes start at their own split
-    base, moved = (probe(f"{name}_{tag}", settled.vpk, settled.step, gate, mid, n1, vin, dnw, gmin,
-                         settled.variant, uic=False, middle=offset)
-                   for tag, offset in (("stack", 0.0), ("middle", delta)))
+    got = {tag: probe(f"{name}_{tag}", settled.vpk, settled.step, gate, mid, n1, vin, dnw, gmin,
+                      variant, uic=False, moved=offsets)
+           for tag, offsets in moves.items()}
+    base = got["stack"]
     level = {"rf": base["rf"], "din": vin, "dout": out, "0": 0.0, "x1.n1": base["n1"],
              "x1.g": base["g"]} | {node: v for node, (v, _) in base["stack"].items()}
-    widest = widest_mim(settled.variant, level)
-    # middle nodes at balance (as a fraction of delta), each node's current read there; a tap
-    # takes the mean balance of the middle nodes it feeds
-    balance, taps = {}, {}
-    for node, (tap, middle) in FEEDS[settled.variant].items():
-        i0, i1 = base["stack"][f"x1.{middle}"][1], moved["stack"][f"x1.{middle}"][1]
-        if i1 == i0:
-            raise spice.SimulationError(f"{name}: {middle} does not respond to its preset")
-        balance[node] = balance[middle] = -i0 / (i1 - i0)
-        taps.setdefault(tap, []).append(balance[middle])
-    balance |= {tap: float(np.mean(parts)) for tap, parts in taps.items()}
-    ohms = node_resistances(settled.variant, vin, settled.step, dnw, gate, mid, gmin, name)
-    middles = {middle for _, middle in FEEDS[settled.variant].values()}
-    shifts = {}
+    widest = widest_mim(variant, level)
+
+    def current(tag, node):
+        return got[tag]["stack"][f"x1.{node}"][1]
+
+    shifts, offsets, steps = {}, {}, {"middle": [], "coupling": []}
+    for node, (_, middle) in feeds.items():
+        pair = {tag: (current(tag, node), current(tag, middle)) for tag in moves}
+        try:
+            step_c, step_m = feed_balance(pair["stack"], pair["middle"], pair["coupling"],
+                                          delta_middle, delta_coupling)
+        except spice.SimulationError as error:
+            raise spice.SimulationError(f"{name}: {node}: {error}") from error
+        shifts[f"x1.{node}"] = step_c
+        offsets[f"x1.{middle}"] = step_m
+        steps["coupling"].append(step_c / delta_coupling)
+        steps["middle"].append(step_m / delta_middle)
+    # every other node read where the feeds balance, on the mean of their moves
+    share = {tag: float(np.mean(parts)) for tag, parts in steps.items()}
+    ohms = node_resistances(variant, vin, settled.step, dnw, gate, mid, gmin, name)
     for node, r in ohms.items():
         local = node.split(".")[-1]
-        if local not in middles:
-            i0, i1 = base["stack"][node][1], moved["stack"][node][1]
-            shifts[node] = (i0 + (i1 - i0) * balance.get(local, 0.0)) * r
-    offsets = {f"x1.{m}": balance[m] * delta for m in middles}
+        if local in feeds or node in offsets:
+            continue
+        i0 = base["stack"][node][1]
+        balanced = i0 + sum((got[tag]["stack"][node][1] - i0) * share[tag] for tag in share)
+        shifts[node] = balanced * r
     return {"mim_v": widest[0], "mim": widest[1], "shifts": shifts, "middle_offsets": offsets}
 
 

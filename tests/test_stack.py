@@ -156,3 +156,31 @@ def test_widest_mim_without_a_node_fails():
     del level["x1.c1"]
     with pytest.raises(spice.SimulationError, match="x1.c1"):
         stage.widest_mim("sbg_stage_s2", level)
+
+
+# a coupling node and its middle node brought to balance
+
+def linear_feed(jacobian, target, delta_middle=0.03, delta_coupling=0.01):
+    jacobian = np.asarray(jacobian)
+    base = -jacobian @ np.asarray(target)
+    return (base, base + jacobian[:, 1] * delta_middle, base + jacobian[:, 0] * delta_coupling)
+
+
+def test_feed_balance_finds_the_known_moves():
+    # pS: the coupling node 4 mV low of its balance, the middle 2 mV high
+    base, middle, coupling = linear_feed([[-2e-12, 1e-12], [1e-12, -3e-12]], [4e-3, -2e-3])
+    step = stage.feed_balance(base, middle, coupling, 0.03, 0.01)
+    assert step == pytest.approx([4e-3, -2e-3], rel=1e-9)
+
+
+def test_feed_balance_uses_the_steps_it_is_given():
+    base, middle, coupling = linear_feed([[-2e-12, 1e-12], [1e-12, -3e-12]], [4e-3, -2e-3],
+                                         delta_middle=0.01, delta_coupling=0.03)
+    step = stage.feed_balance(base, middle, coupling, 0.01, 0.03)
+    assert step == pytest.approx([4e-3, -2e-3], rel=1e-9)
+
+
+def test_feed_balance_fails_where_nothing_holds_the_nodes():
+    base, middle, coupling = linear_feed([[2e-12, 1e-12], [1e-12, -3e-12]], [4e-3, -2e-3])
+    with pytest.raises(spice.SimulationError, match="stable"):
+        stage.feed_balance(base, middle, coupling, 0.03, 0.01)
