@@ -46,7 +46,7 @@ Xcore n1 g DCIN DCOUT DNW sbg_core
 
 * DC paths of the stacks' inner nodes. The hold stack is split by a chain of diode-connected
 * thick-oxide pfets, four a segment in one n-well at the segment's top: the body effect of the
-* lower three lets four devices hold 4.8 V at 0.3 nA (tt), where four in wells of their own would
+* lower three lets four devices hold 4.8 V at 0.25 nA (tt), where four in wells of their own would
 * pass about 30 nA. Equal segments split DCOUT equally, whatever the split inside a segment.
 * At VOUT 4.6 V (100 kOhm) the chains only leak, and no MIM can pass 5 V there.
 * Each coupling stack's inner node carries nearly the whole RF swing, so it is fed from its hold
