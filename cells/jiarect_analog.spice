@@ -4,14 +4,13 @@
 Xbank RFIN bd0 bd1 bd2 bd3 VDDI VSS match_bank
 Xrect RFIN VOUT VSS sbg_rectifier
 
-* output hold, 20 pF; three 60 pF MIMs in series keep each below 5 V at 1 MOhm
-XCO1 VOUT co1 sky130_fd_pr__cap_mim_m3_2 w=173 l=173
-XCO2 co1 co2 sky130_fd_pr__cap_mim_m3_1 w=173 l=173
-XCO3 co2 VSS sky130_fd_pr__cap_mim_m3_2 w=173 l=173
+* output hold, 20 pF (C_OUT) with its stack's DC path
+Xhold VOUT VSS output_hold
 
 * rails
 Xvddi VDD VDDI VSS vddi
 Xpor VDD VDDI VSS RSTN por
+* rail decaps, bottom plates (c1) on VSS: no load to add
 XCDD VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCDI VDDI VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 

@@ -123,9 +123,7 @@ def core_body(setup, vddi=1.75):
 .subckt jiarect_rf_core RFIN VOUT VDDI VSS d0 d1 d2 d3
 Xbank RFIN d0 d1 d2 d3 VDDI VSS match_bank
 Xrect RFIN VOUT VSS sbg_rectifier
-XCO1 VOUT co1 sky130_fd_pr__cap_mim_m3_2 w=173 l=173
-XCO2 co1 co2 sky130_fd_pr__cap_mim_m3_1 w=173 l=173
-XCO3 co2 VSS sky130_fd_pr__cap_mim_m3_2 w=173 l=173
+Xhold VOUT VSS output_hold
 .ends jiarect_rf_core
 {bench.rf_source(setup)}
 Vddi vddis 0 {vddi}
