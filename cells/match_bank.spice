@@ -1,9 +1,11 @@
-* match_bank: shunt arm of the L-match, fixed MIM plus four binary-weighted switched MIMs
+* match_bank: shunt arm of the L-match, four binary-weighted switched MIMs
 .subckt match_bank RFIN D0 D1 D2 D3 VDDI VSS
-* fixed part; with the off branches and the rectifier it sets the code-0 end of the span.
-* Every MIM here has its top plate (c0) on RFIN: the bottom plate (c1, metal3) then sits on VSS
-* or on a switched plate, which VSS holds while the bit is on, and adds nothing to RFIN
-XCFIX RFIN VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+* No fixed MIM: the rectifier's stage plates and the RF bus (estimated loads) and the off branches
+* set the code-0 end of the span. A fixed 8.5 um MIM (about 150 fF) stood here until those loads
+* were put in; they moved the best match from code 7 to code 5 (AC sweep of the RF path at tt
+* with the rectifier as 250 Ohm, hand deck), and without it the best match is at code 7 again.
+* Every MIM here has its top plate (c0) on RFIN: the bottom plate (c1, metal3) then sits on a
+* switched plate, which VSS holds while the bit is on, and adds nothing to RFIN
 
 * bit branches: 66 fF unit (about 60 fF net step after the off residue), switch 8 um a unit for Q near 45
 XC0 RFIN p0 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
