@@ -17,47 +17,44 @@ XSWDR YR AZE VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 XCA Y XA sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCB YR XB sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
-* bias, 15 nA: 36 pfets of L 20 in series with their gates at VSS, so the current follows
-* (VDDI - Vth)^2 rather than an exponential; the chain's nodes never move
-XL1 cb1 VSS VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL2 cb2 VSS cb1 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL3 cb3 VSS cb2 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL4 cb4 VSS cb3 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL5 cb5 VSS cb4 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL6 cb6 VSS cb5 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL7 cb7 VSS cb6 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL8 cb8 VSS cb7 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL9 cb9 VSS cb8 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL10 cb10 VSS cb9 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL11 cb11 VSS cb10 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL12 cb12 VSS cb11 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL13 cb13 VSS cb12 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL14 cb14 VSS cb13 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL15 cb15 VSS cb14 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL16 cb16 VSS cb15 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL17 cb17 VSS cb16 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL18 cb18 VSS cb17 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL19 cb19 VSS cb18 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL20 cb20 VSS cb19 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL21 cb21 VSS cb20 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL22 cb22 VSS cb21 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL23 cb23 VSS cb22 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL24 cb24 VSS cb23 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL25 cb25 VSS cb24 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL26 cb26 VSS cb25 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL27 cb27 VSS cb26 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL28 cb28 VSS cb27 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL29 cb29 VSS cb28 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL30 cb30 VSS cb29 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL31 cb31 VSS cb30 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL32 cb32 VSS cb31 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL33 cb33 VSS cb32 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL34 cb34 VSS cb33 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL35 cb35 VSS cb34 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XL36 VBN VSS cb35 VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* diode twice the loads' length: 30 nA per side
-XBN1 VBN VBN BN1 VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBN2 BN1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bias: self-biased reference, 6 to 7 nA a branch, 12 to 14 nA into XBN1, 23 to 29 nA a side in
+* XLA and XLB over the corners and VDDI 1.44 to 1.9 V (comparator_bias bench, schematic). The
+* current follows the specific current of XBG1/XBG2 rather than a threshold.
+* self-cascode: thick oxide needs less gate capacitance than thin for the same current, so the
+* nodes settle within microseconds; L 20 is the longest bin, and a single device a side leaves
+* no inner node of a series stack to float at power-up
+XBG1 BX BG VDDI VDDI sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBG2 BG BG BX VDDI sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* weak-inversion pair at 1:8: about 90 mV from VDDI to BX
+XBP BP BP VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBX BM BP BX VDDI sky130_fd_pr__pfet_01v8 w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1:1:1 mirror
+XBNC BM BM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBNA BG BM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBNB BP BM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* output, two copies of XBP
+XBO VBN BP VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* load diode at the loads' length and the narrowest width: the loads carry 1.9 to 2.1 times its
+* current over the corners. A series pair in its place had its inner node thrown to 4.5 V as the
+* start-up lifted VBN (quasi-static channel charge), so it is one device
+XBN1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* start-up
+* While the reference is off, BS follows VDDI through XKC and pulls BP and BG down, which drives
+* every diode node past its operating point. BS is released once VBN and BM are both up, and the
+* nodes fall back from the side where their diodes conduct hard, so no node waits on a few nA.
+* Running, BS sits at VSS. On a slow rail the kick leaks away before it is needed (BS under 0.4 V
+* on a 10 ms ramp), and the reference starts by itself: near zero current XBG1 drops almost
+* nothing, so the 1:8 pair's loop gain is above one and the off state is unstable.
+* XKA at L 4 keeps the start-up current in the loads to a few uA (4.1 uA peak at ff_hot)
+XKA BP BS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XKG BG BS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XKR1 BS VBN BSM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XKR2 BSM BM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* XKL lifts BS by leakage while the reference is off
+XKL BS VDDI VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* about 17 fF of gate against about 4 fF from BS to VSS
+XKC VDDI BS VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * preamplifier side A: pfet common source, OA tied to XA while AZE is high
 XPA OA XA VDDI VDDI sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
