@@ -82,9 +82,21 @@ At ss_cold the whole comparator draws 221 nA, of which 140 nA is the two delay c
 XAZD2 (70 nA each, through their first n-channel and last high-threshold p-channel devices). This
 is the kit cell's own model at ss, which needs ng_nomodcheck to run at all. It is left alone here.
 
+## The whole circuit's stress
+
+The stress bench was run once at each corner with the new reference (`signoff sim`, branch bias,
+schematic). At 100 kOhm the power_up state's largest terminal pair is now 1.826 V (tt), 1.640 V
+(ss_cold) and 1.983 V (ff_hot), against 8.02, 8.52 and 7.97 V with the chain, and no comparator
+device is the worst in any state. The bench's largest figure is 1.876 V at tt and 1.893 V at
+ss_cold (a bank switch's driver at codes 1 to 3), which meets the 1.95 V row. At ff_hot it is
+1.983 V, which does not. That pair is the code buffer XB3, from its input D3 to an inner node, in the
+power_up and cold states. The buffer runs on VDDI, while the stress bench drives D3 from the
+corner's 1.98 V rail, so the miss comes from the bench's logic level (design review, L6), not from
+the comparator. The chain's larger figure had hidden it. The 1 MOhm runs stopped, as before, where
+the operating point at 200 kOhm is not found, so they give no figure. Each corner took about 10
+minutes of wall time for both loads.
+
 ## Not run
 
-The stress bench, where the chain's failure was found, was not rerun with the new reference, so
-the device_stress row's figures above are still those of the chain. The crossings and a mismatch
-run of the reference alone were not run either. The comparator's 30 samples all carry their own
-draw of the reference's devices, and their offsets stay within the row.
+The crossings and a mismatch run of the reference alone were not run. The comparator's 30 samples
+all carry their own draw of the reference's devices, and their offsets stay within the row.
