@@ -25,15 +25,17 @@ aout [d_code0 d_code1 d_code2 d_code3 d_done d_rst_s d_az d_stb]
 .model search_out dac_bridge out_low=0 out_high={vhigh} out_undef={vhigh/2}
 + t_rise=1n t_fall=1n
 
-* The logic runs on VDDI, so every line that reaches a standard cell stands at VDDI's level,
-* not at the bridge's fixed vhigh (at ff_hot VDD and a fixed level would be 1.98 V on 1.8 V
-* gates). L_DONE is the bench's own monitor and stays at vhigh.
-bcode0 L_CODE0 0 v = v(a_code0) / {vhigh} * v(VDDI)
-bcode1 L_CODE1 0 v = v(a_code1) / {vhigh} * v(VDDI)
-bcode2 L_CODE2 0 v = v(a_code2) / {vhigh} * v(VDDI)
-bcode3 L_CODE3 0 v = v(a_code3) / {vhigh} * v(VDDI)
-brsts L_RST_S 0 v = v(a_rst_s) / {vhigh} * v(VDDI)
-baz L_AZ 0 v = v(a_az) / {vhigh} * v(VDDI)
-bstb L_STB 0 v = v(a_stb) / {vhigh} * v(VDDI)
+* The logic runs on VDDI, so every line that reaches the analog top stands at VDDI's level, not
+* at the bridge's fixed vhigh (at ff_hot VDD and a fixed level would be 1.98 V on 1.8 V gates):
+* each passes a kit buffer on VDDI, as the logic's own output cells would. L_DONE is the bench's
+* own monitor and stays at vhigh. (Lines scaled by v(VDDI) in B-sources stopped a whole-circuit
+* search at tt on "timestep too small" at the first strobe.)
+xcode0 a_code0 0 0 VDDI VDDI L_CODE0 sky130_fd_sc_hd__buf_1
+xcode1 a_code1 0 0 VDDI VDDI L_CODE1 sky130_fd_sc_hd__buf_1
+xcode2 a_code2 0 0 VDDI VDDI L_CODE2 sky130_fd_sc_hd__buf_1
+xcode3 a_code3 0 0 VDDI VDDI L_CODE3 sky130_fd_sc_hd__buf_1
+xrsts a_rst_s 0 0 VDDI VDDI L_RST_S sky130_fd_sc_hd__buf_1
+xaz a_az 0 0 VDDI VDDI L_AZ sky130_fd_sc_hd__buf_1
+xstb a_stb 0 0 VDDI VDDI L_STB sky130_fd_sc_hd__buf_1
 
 .ends search_cosim

@@ -20,15 +20,16 @@ comparing a sample of VOUT's change; the match is then left at the best code.
 
 | block | file | what it is |
 |---|---|---|
-| `sbg_stage` | cells/sbg_stage.spice | one Dickson stage: clamp M2, pump M1 with its gate AC-coupled to RF and DC-biased from the stage output through back-to-back diode-connected devices; single or stacked coupling MIMs |
-| `sbg_rectifier` | cells/sbg_rectifier.spice | ten stages, deep n-well at VOUT |
-| `match_bank` | cells/match_bank.spice | shunt arm of the L-match: fixed MIM and four binary-weighted switched MIMs |
+| `sbg_stage` | cells/sbg_stage.spice | one Dickson stage: clamp M2, pump M1 with its gate AC-coupled to RF and DC-biased from the stage output through back-to-back diode-connected devices; single or stacked coupling MIMs, each stacked inner node with a DC path from the stage's hold-stack taps |
+| `sbg_rectifier` | cells/sbg_rectifier.spice | ten stages, deep n-well at VOUT, the RF bus's estimated load |
+| `match_bank` | cells/match_bank.spice | shunt arm of the L-match: four binary-weighted switched MIMs |
+| `output_hold` | cells/output_hold.spice | C_OUT, 20 pF as three MIMs in series, and a diode chain that sets their split |
 | `dvout_sampler` | cells/dvout_sampler.spice | series MIM stack from VOUT to Y, reset to VREF |
-| `comparator` | cells/comparator.spice | auto-zeroed preamplifier, StrongARM latch, SR latch |
+| `comparator` | cells/comparator.spice | auto-zeroed preamplifier on a self-biased current reference with its own start-up, StrongARM latch, SR latch |
 | `vddi` | cells/vddi.spice | loop-free native follower for the internal 1.8 V rail |
 | `por` | cells/por.spice | thick-oxide power-on reset |
 | `cki_buffer` | cells/cki_buffer.spice | thick-oxide clock input stage |
-| `jiarect_analog` | cells/jiarect_analog.spice | the analog top: the blocks above, C_OUT, decaps, kit-cell drivers |
+| `jiarect_analog` | cells/jiarect_analog.spice | the analog top: the blocks above, decaps, kit-cell drivers |
 | `jiarect_search` | rtl/jiarect_search.sv | start-up search of the bank code |
 
 ## Results
@@ -178,5 +179,5 @@ trtol 20 (ngspice had lowered it to 1 for the logic's bridges: docs/notes/search
 | jiarect/ | measurement code: presets, settled bias search, power, reflection, device stress |
 | tests/ | pytest tests of the measurement code (inputs in tests/cases/), RTL benches in tests/rtl/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
-| docs/ | the review table, design notes (docs/notes/) and plots, drawn by docs/plots.py |
-| doc/ | the design review |
+| docs/ | design notes (docs/notes/) and plots, drawn by docs/plots.py |
+| doc/ | the design review table |
