@@ -28,7 +28,7 @@ XDW2 DCIN DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=90e-12 perim=40e-
 * plate = capm + 0.2 um a side, 12.37 aF/um2 and 40.99 aF/um from the kit's Magic extraction
 * rules); they go when the block is drawn. A metal4 plate over an m3_1 is shielded and gets none.
 * CW* are the n-wells of the pseudo-resistors' outer devices on the coupling stacks' inner nodes,
-* which follow RF: about 4 um2 of well (0.42 x 1 um device, 0.33 um enclosure, its tap) at the
+* which follow RF: about 12 um2 of well (0.42 x 8 um device, 0.33 um enclosure, its tap) at the
 * kit's 91.6 aF/um2 well-to-substrate junction, taken at 0 V. Its leakage (4.2 aA/um2) is left out.
 
 * stages 1 to 4: n1 and DCOUT stay below 5 V at 1 MOhm, so single MIMs
@@ -52,9 +52,9 @@ Xcore n1 g DCIN DCOUT DNW sbg_core
 * Each coupling stack's inner node carries nearly the whole RF swing, so it is fed from its hold
 * tap through a symmetric pseudo-resistor (two diode-connected thick pfets back to back, each in
 * its own well at its outer node): the same on either side, so it draws no mean current from a
-* swing whose two halves are alike, and its middle node sees half the swing. L 1 um: the gate of
-* an L 8 um pair put about 20 fF on RF a stage (AC at 915 MHz, tt); at 0.7 V peak each device
-* still conducts only in weak inversion.
+* swing whose two halves are alike, and its middle node sees half the swing. L 8 um: an L 1 um
+* pair, 5 to 9 fF less on RF a stage, fed enough of the swing's unlike halves into the lower hold
+* tap of stage 10 to move it 16 mV at ff_hot (onestage).
 
 * stages 5 to 8: up to 10 V DC at 1 MOhm, two MIMs in series (m3_1 under m3_2), each twice the area
 .subckt sbg_stage_s2 RF DCIN DCOUT DNW VSS
@@ -77,13 +77,13 @@ XK6 k5 k5 k4 d1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.
 XK7 k6 k6 k5 d1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XK8 VSS VSS k6 d1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * c1 and c2 from d1
-XP1 p1 p1 d1 d1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XP2 p1 p1 c1 c1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XP3 p2 p2 d1 d1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XP4 p2 p2 c2 c2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP1 p1 p1 d1 d1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP2 p1 p1 c1 c1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP3 p2 p2 d1 d1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP4 p2 p2 c2 c2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * estimated n-well loads of XP2 and XP4, whose wells carry the RF on c1 and c2
-CW1 c1 VSS 0.37f
-CW2 c2 VSS 0.37f
+CW1 c1 VSS 1.1f
+CW2 c2 VSS 1.1f
 Xcore n1 g DCIN DCOUT DNW sbg_core
 .ends sbg_stage_s2
 
@@ -121,18 +121,18 @@ XK10 k8 k8 k7 d2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1
 XK11 k9 k9 k8 d2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XK12 VSS VSS k9 d2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * c1 and c2 from d2, c3 and c4 from d1
-XP1 p1 p1 d2 d2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XP2 p1 p1 c1 c1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XP3 p2 p2 d2 d2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XP4 p2 p2 c2 c2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XP5 p3 p3 d1 d1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XP6 p3 p3 c3 c3 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XP7 p4 p4 d1 d1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XP8 p4 p4 c4 c4 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP1 p1 p1 d2 d2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP2 p1 p1 c1 c1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP3 p2 p2 d2 d2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP4 p2 p2 c2 c2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP5 p3 p3 d1 d1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP6 p3 p3 c3 c3 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP7 p4 p4 d1 d1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP8 p4 p4 c4 c4 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * estimated n-well loads of XP2, XP4, XP6 and XP8
-CW1 c1 VSS 0.37f
-CW2 c2 VSS 0.37f
-CW3 c3 VSS 0.37f
-CW4 c4 VSS 0.37f
+CW1 c1 VSS 1.1f
+CW2 c2 VSS 1.1f
+CW3 c3 VSS 1.1f
+CW4 c4 VSS 1.1f
 Xcore n1 g DCIN DCOUT DNW sbg_core
 .ends sbg_stage_s3

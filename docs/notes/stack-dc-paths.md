@@ -18,7 +18,7 @@ they split DCOUT equally, whatever the split inside a segment.
 
 Each inner node of a coupling stack is fed from a hold tap at the same fraction of DCOUT (d1 in
 the two-MIM stage; d2 for the lower and d1 for the upper nodes in the three-MIM stage) through a
-pseudo-resistor: two diode-connected thick pfets (L 1 um) back to back, each in its own well at
+pseudo-resistor: two diode-connected thick pfets (L 8 um) back to back, each in its own well at
 its outer node. The coupling node carries nearly the whole RF swing (0.72 of 0.74 V peak at tt),
 and the pseudo-resistor is the same seen from either end, so two alike halves of the swing draw
 no mean current through it. Nothing of the paths touches g or node 1.
@@ -37,7 +37,7 @@ corner, each coupling node and the middle of its pseudo-resistor at its tap.
 Each MIM is turned so that its bottom plate, which faces the substrate, sits on RF, VSS or DCOUT
 where it can, and never on g or node 1. The kit's MIM model has no bottom-plate capacitance, so
 estimated loads (CB*) stand in for them until the block is drawn. The pseudo-resistors' wells on
-the coupling nodes add about 0.37 fF each (CW*).
+the coupling nodes add about 1.1 fF each (CW*).
 
 | stages | on RF | on inner nodes that follow RF | a stage |
 |---|---|---|---|
@@ -98,14 +98,16 @@ taken as the larger and so the safer one. At ff_hot that failed the bench: c1 of
 tt), and the node's resistance falls to 0.14 TOhm. The shift is now read on the operating point's
 own Jacobian, as above, and ff_hot reads 3.6 mV.
 
-## Shorter pseudo-resistors
+## Shorter pseudo-resistors: tried and taken back
 
-The first cut used L 8 um pseudo-resistors with 1.1 fF of well each. An AC analysis of one
-stage at 915 MHz (tt, RF at 0 V DC, DCIN 3.7 V, DCOUT 4.16 V, deep n-well 4.6 V; hand deck, the
-kit's models) read the capacitance into RF as 90.9 fF for sbg_stage_s2 and 130.9 fF for
-sbg_stage_s3 with them, 86.3 and 122.0 fF with L 1 um devices and 0.37 fF wells, against 48.1 fF
-for either variant before any path or load (sbg_stage: 64.0 fF before, 76.1 fF with its plates).
-onestage at tt with L 1 um (schematic, 2.1 min): largest added-node shift 0.93 mV (stage 8) and
--1.70 mV (stage 10), middle nodes 46 mV from their presets, MIM DC 1.86 V at the ladder's top and
-4.80 V at VOUT 12 V. The tables above are from the L 8 um cut; ss_cold and ff_hot were not run
-again with L 1 um.
+An AC analysis of one stage at 915 MHz (tt, RF at 0 V DC, DCIN 3.7 V, DCOUT 4.16 V, deep n-well
+4.6 V; hand deck, the kit's models) read the capacitance into RF as 90.9 fF for sbg_stage_s2 and
+130.9 fF for sbg_stage_s3 with the L 8 um pseudo-resistors, and 86.3 and 122.0 fF with L 1 um
+devices and their smaller wells (0.37 fF), against 48.1 fF for either variant before any path or
+load (sbg_stage: 64.0 fF before, 76.1 fF with its plates). With L 1 um, onestage passed at tt
+(largest added-node shift 0.93 mV at stage 8, -1.70 mV at stage 10) but failed at ff_hot: stage
+10's lower hold tap d2 would move -16.1 mV. The shorter devices pass eight times the current for
+the same voltage, and the two halves of c1's and c2's swing are not alike (node 1 is clamped at
+its troughs, g clipped at its peaks), so the feeds' net current into d2 grew past what the hold
+chain's resistance allows. The 36 fF that L 1 um would save on RFIN, about half a code, is not
+worth it: the pseudo-resistors are back at L 8 um.
