@@ -8,13 +8,14 @@ LEVEL = 0.9
 # sets on the same clock edge, have finished theirs; an RC delay on done (1 kOhm, 100 pF) to
 # stop later made the step fail at the trial step's edge (timestep too small in the bridge)
 DONE_LEVEL = 1.7
-# A 40 ps step limit (27 points an RF cycle) with the truncation test relaxed (trtol 20): the
-# whole circuit then runs at the step limit. ngspice lowers trtol to 1 in any deck that holds an
-# XSPICE 'A' device (the logic's bridges) unless xtrtol is set, which took the steps to about
-# 12 ps and the cost to four times that of the same deck with sources (0.3 us from presets at
-# tt, 8 cores idle: 80 s against 20 s); so xtrtol holds the search deck at the numerics that
-# search_step's hold (a deck with sources) runs in.
-NUMERICS = (".options reltol=1e-4 method=trap trtol=20", "40p", 20)
+# A 40 ps step limit (27 points an RF cycle) with ngspice's own truncation test (trtol 7).
+# ngspice lowers trtol to 1 in any deck that holds an XSPICE 'A' device (the logic's bridges)
+# unless xtrtol is set, which took the steps to about 12 ps and the cost to four times that of
+# the same deck with sources (0.3 us from presets at tt, 8 cores idle: 80 s against 20 s); so
+# xtrtol holds the search deck at the numerics that search_step's hold (a deck with sources) runs
+# in. A relaxed test (trtol 20) ran faster but stopped the whole circuit with the stacked MIMs'
+# DC paths at the logic's first clock edge (timestep too small in the bridge), at tt.
+NUMERICS = (".options reltol=1e-4 method=trap trtol=7", "40p", 7)
 # a code counts in the history once the drivers have held it this long: a step from 8 to 7
 # turns four bits at once and passes other codes for a nanosecond or two
 HOLD = 50e-9

@@ -15,3 +15,16 @@ Fix (jiarect/search.py): `set xtrtol=20`, and the run fails unless ngspice's log
 override. The search deck now runs in the numerics that search_step's hold (a deck with sources)
 runs in: 0.3 us from presets at tt took 20 s against 80 s, and the search from reset at tt
 took 10 minutes under signoff.
+
+## Later: trtol 20 stopped the search at the first clock edge
+
+With the stacked MIMs' DC paths, the estimated wire loads and the new comparator bias in the
+whole circuit, the search from reset at tt (startup, schematic) stopped at the logic's first
+clock edges (2.108 us, or 3.108 us with other variants of the bridge) with "timestep too small;
+trouble with node a.xlogic.aout#branch_1_0". The same stop came with the earlier comparator,
+the earlier sampler, the earlier bank, the earlier output hold or the earlier bridge (hand runs
+of the saved deck to 3.3 us, one block swapped back at a time), so no single block caused it. The
+same deck ran past both edges with trtol 7 (ngspice's default) or with method=gear at trtol 20,
+at the same speed. The search numerics are now trtol 7 and xtrtol 7, for the search, for
+search_step's hold and for stress's whole-circuit states alike; trapezoidal integration stays,
+since gear damps the match's resonance.
