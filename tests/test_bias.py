@@ -1,11 +1,11 @@
 """Net current into a bias node from its devices' own currents, on known answers."""
 import os
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import printed_op
 
 from jiarect import bias, stage
 from jiarect.measure import MeasurementError
@@ -127,14 +127,7 @@ print {' '.join(names)} i(Vd) i(Vs)
 .endc
 .end
 """
-    (tmp_path / "kcl.sp").write_text(deck)
-    log = subprocess.run(["ngspice", "-b", "kcl.sp"], cwd=tmp_path, capture_output=True,
-                         text=True, timeout=300).stdout
-    got = {}
-    for line in log.splitlines():
-        key, _, value = line.partition(" = ")
-        if value and key.strip()[:2] in ("@m", "i("):
-            got[key.strip().lower()] = float(value)
+    got = printed_op(tmp_path, "kcl", deck)
     values = [got[name.lower()] for name in names]
     # the source delivers into the node what the device draws at that terminal
     assert bias.into_device("d", *values) == pytest.approx(-got["i(vd)"], rel=1e-4, abs=1e-16)

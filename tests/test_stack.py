@@ -1,11 +1,11 @@
 """DC paths of the stacked stages: presets, node currents of p-channel devices, MIM DC."""
 import os
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import printed_op
 
 from jiarect import bias, spice, stage
 
@@ -114,14 +114,7 @@ print {' '.join(names)} i(Vd)
 .endc
 .end
 """
-    (tmp_path / "pfet.sp").write_text(deck)
-    log = subprocess.run(["ngspice", "-b", "pfet.sp"], cwd=tmp_path, capture_output=True,
-                         text=True, timeout=300).stdout
-    got = {}
-    for line in log.splitlines():
-        key, _, value = line.partition(" = ")
-        if value and key.strip()[:2] in ("@m", "i("):
-            got[key.strip().lower()] = float(value)
+    got = printed_op(tmp_path, "pfet", deck)
     waves = {name: np.full(3, got[name.lower()]) for name in names}
     time = np.array([0.0, 1e-9, 2e-9])
     into_node = stage.device_current(time, waves, [("xp", PFET, "d")], 0.0, 2e-9)
