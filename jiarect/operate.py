@@ -33,8 +33,10 @@ VOUT_STEP_PCT = 0.3
 SEARCH_SHIFT_V = 0.007
 ROUNDS = 20
 # from another code's or load's settled point: in the .ci/run of 7b130ad every continuation
-# that settled did so within eight rounds, and those that did not wandered for all twenty
-CONTINUATION_ROUNDS = 12
+# that settled did so within eight rounds, and those that did not wandered for all twenty. With
+# the stacked MIMs' paths and the RF input's loads, the point at code 0 (startup, tt) closed in
+# on its gates by about 0.6 mV a round and stood at 8.0 mV after twelve: sixteen rounds
+CONTINUATION_ROUNDS = 16
 WINDOW_ROUNDS = 3          # whole-circuit rounds that the window may take to settle
 RUN = 0.4e-6
 SCALE = 0.02               # ladder scaling of the slope run
