@@ -17,3 +17,19 @@ not follow.
 
 Fix: the bank's fixed MIM (8.5 um, about 150 fF) is gone. The same AC analysis puts the best
 match at code 7 again. The estimated loads stay until the blocks are drawn.
+
+## Not enough: the whole circuit's search ends at code 0
+
+Without the fixed MIM, the whole circuit's search from reset at tt (startup, schematic, search
+numerics at trtol 7) walked 8, 9, 8, 7, 6, 5, 4, 3, 2, 1, 0 and ended at code 0 after 22.1 us,
+every decision "better". The operating point at code 0 settled VOUT near 4.70 V (its bias nodes
+still 8.0 mV from balance after twelve rounds), against 4.46 V at code 8. So the best VOUT lies
+at code 0 or below it, not at code 7 as the AC analysis with a 250 Ohm stand-in put it: the small
+signal analysis at a DC point does not hold the rectifier's large-signal input capacitance with
+the new loads. In the stress bench's code sweep (0.25 us from the code-8 presets, tt) the widest
+RF swing was at code 4, against code 7 in the same sweep before the loads; the two disagree, and
+the search's hold creep (listed as search_creep) may have pushed its late steps down.
+
+Not fixed here. The bank's span and L_ext have to be centred again on the loaded RF input with
+the whole circuit's own sweep (search_step) at every corner, which comes with the corners and the
+search budget; the rows that this moves stand in signoff/pending with their figures.
