@@ -111,7 +111,8 @@ item stands in signoff/pending with its figure and reason.
        checks it); a thick-oxide clamp at Y for when VDDI is absent; the whole circuit's load
        step and RF fade after done in ``stress``.
      - ``sampler_stress`` (row sampler_node); ``stress`` states load_step and rf_fade
-     - built; see the stress figures in the README
+     - built: at tt, 100 kOhm the load step read 1.767 V and the RF fade 1.727 V at worst on a
+       1.8 V device (``stress``, schematic); 1 MOhm not reached (see L10)
    * - C2
      - With a low-Q match adjacent codes differ by less than the comparator offset, and RFIN
        capacitance had no budget.
@@ -133,7 +134,8 @@ item stands in signoff/pending with its figure and reason.
      - high
      - ``stress`` at L_ext + 20 % as a project row at both loads.
      - ``stress`` (rows stress_inductance, mim_stress_inductance)
-     - built; 1 MOhm not reached (see L10)
+     - built: 1.874 V and 1.93 V at tt, 100 kOhm (``stress``, schematic); 1 MOhm not reached
+       (see L10; listed)
    * - C5
      - At 1 MOhm VOUT does not settle within the 2 us hold, so the search can stop two codes
        off.
@@ -162,22 +164,30 @@ item stands in signoff/pending with its figure and reason.
      - The comparator's bias chain swings far below ground at power-up.
      - high
      - A compact bias reference with a start-up path, its start-up shown at every corner.
-     - ``stress`` power_up; ``comparator_bias``
-     - see the README and signoff/pending (device_stress)
+     - ``stress`` power_up; ``comparator_bias`` (1 us, 100 us and 10 ms VDDI ramps, steps to
+       1.44 and 1.81 V)
+     - built: a self-biased reference with its own start-up (notes: comparator-bias); its rows
+       met at tt, ss_cold and ff_hot (``comparator_bias``, hand runs under signoff before the
+       .ci/run); power_up at tt read 1.825 V, against 8.02 V with the chain (``stress``, tt,
+       100 kOhm, schematic)
    * - L4
      - The schematics carry no wire loads.
      - medium
      - Estimated wire and bottom-plate loads in the schematics, each with its basis; they go when
        the block is drawn.
      - every RF bench
-     - see the README
+     - built (notes: wire-loads); the loads moved the best code below the bank's span, which is
+       not centred again yet (notes: rfin-loads-match; listed)
    * - L5
      - Series MIM stacks float.
      - high
      - A DC path for every inner node, fed from the same stage's hold-stack taps (never ending on
        g or node 1); C_OUT's inner nodes from a diode chain as the sampler's.
      - ``onestage`` (stacked variants), ``stress`` ``vmim_v``
-     - see the README
+     - built (notes: stack-dc-paths, output-stack-dc-path): every added node's implied shift at
+       most 3.9 mV and every MIM under 4.8 V at VOUT 12 V at tt, ss_cold and ff_hot
+       (``onestage``); ``vmim_v`` 2.40 V at tt, 100 kOhm (``stress``, the load step); 1 MOhm not
+       reached (see L10)
    * - L6
      - Bench logic drives at VDD.
      - medium
@@ -232,7 +242,7 @@ item stands in signoff/pending with its figure and reason.
      - high
      - Paths from the hold taps only; the stacked variants settled in ``onestage``.
      - ``onestage`` on each variant
-     - see L5
+     - built; see L5
    * - V4
      - Per-stage Newton steps in the chain converge only at the chain's loop gain.
      - high

@@ -90,6 +90,18 @@ step and 0.74 V peak swing) with a time constant near 0.5 ms. M5, from node 1, i
 lower leg. So the gate follows the output closely at low power and holds back at high power,
 before the pump conducts in reverse.
 
+Stages 5 to 10 put two or three MIMs in series wherever a capacitor's DC can pass 5 V at the
+light load. Every inner node of those stacks has a DC path: each hold stack is split by a chain of
+diode-connected thick-oxide devices, four a segment in one n-well, and each inner node of a
+coupling stack is fed from the hold tap at the same fraction of DCOUT through a symmetric
+pseudo-resistor (two diode-connected thick devices back to back), so nothing draws current from g
+or node 1 (docs/notes/stack-dc-paths.md). C_OUT (output_hold) and the sampler's stack have the
+same kind of chain. The comparator's preamplifier runs on a self-biased current reference (a 1:8
+p-channel pair against two long thick-oxide devices) with a start-up path that lets go once the
+reference conducts (docs/notes/comparator-bias.md). The schematics carry estimated wire and
+bottom-plate loads, each with its basis beside it, until the blocks are drawn
+(docs/notes/wire-loads.md).
+
 The benches never wait for milliseconds of bias settling. A bias node is settled when the
 currents of the devices on it add up to zero over whole RF cycles: for every MOS terminal on the
 node the channel current (ngspice's `id` times the sign of `vds`) and the junction currents
