@@ -39,7 +39,7 @@ item stands in signoff/pending with its figure and reason.
      - high
      - A start-up device per stage; the gate's junction to the DCIN well also lifts the gate.
      - ``coldstart`` (``t_1v_us``); the planted fault that removes the device
-     - met: 0.57, 0.76 and 0.42 us at tt, ss_cold and ff_hot (.ci/run of 7b130ad); the fault is
+     - met: 0.65, 0.91 and 0.46 us at tt, ss_cold and ff_hot (.ci/run of 32f7856); the fault is
        a listed miss, since the cold start does not depend on the device
    * - R4
      - No gate tunnelling in the models, so the bias divider has no lower leg and its level
@@ -55,14 +55,15 @@ item stands in signoff/pending with its figure and reason.
      - high
      - Sample the change of VOUT; auto-zeroed preamplifier; offset bound 2 mV referred to dVOUT.
      - ``comparator`` (30 mismatch samples), ``search_step``
-     - met: offset -1.12 to +1.24 mV (``comparator``)
+     - met: offset -1.34 to +1.44 mV (``comparator``, .ci/run of 32f7856)
    * - R6
      - The search starts before the bias settles.
      - high
      - Counted wait of 16384 clocks; benches preset every node settled and say when they shorten
        the wait.
      - ``startup``
-     - built: the window after the search settles at every corner (.ci/run of 7b130ad)
+     - built; the window settled at ff_hot (.ci/run of 32f7856), not at tt, where the search
+       ended at code 0 and its point did not settle, nor at ss_cold (listed under match_centre)
    * - R7
      - Light load or unsettled bias lifts the swing past the device rating.
      - high

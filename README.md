@@ -34,49 +34,56 @@ comparing a sample of VOUT's change; the match is then left at the best code.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), simulated in ngspice 45 on the
-sky130A models, in the .ci/run of commit 7b130ad on a clean clone (8 cores, 2026-12-24), unless
-the row names another run. "op" figures are the whole circuit's settled operating point at code
-8 as the benches' own search finds it on the RF path (jiarect/operate.py); they are printed in
-the benches' logs, not as rows.
+All figures are from the schematic with estimated wire and bottom-plate loads (no block is drawn
+yet), simulated in ngspice 45 on the sky130A models, in the .ci/run of commit 32f7856 on a clean
+clone (8 cores, 2026-12-24), unless the row names another run. "op" figures are the whole
+circuit's settled operating point at code 8 as the benches' own search finds it on the RF path
+(jiarect/operate.py); they are printed in the benches' logs, not as rows.
+
+The RF input's estimated loads (the RF bus, the stacked stages' bottom plates and DC paths) moved
+the best code to the bottom of the bank's span: the RF path's sweep puts it at code 3 at tt and
+ff_hot, the whole circuit's search ends at code 0 or 1, and at ss_cold the code-8 point is not
+found at all. Removing the bank's fixed MIM was not enough; the span is not centred again yet
+(docs/notes/rfin-loads-match.md, listed as match_centre). The startup figures at tt and the
+ss_cold column of every whole-circuit bench are missing for that reason.
 
 | quantity | tt | ss_cold | ff_hot | run | limit |
 |---|---|---|---|---|---|
-| VOUT at 0 dBm, 100 kOhm, code 8 (op) | 4.612 V | 4.352 V | 4.657 V | stress, op100k | 3.162 V |
-| RF swing at RFIN, peak (op) | 0.742 V | 0.761 V | 0.708 V | stress, op100k | |
-| worst bias node of that point: implied shift | 6.2 mV | 6.7 mV | 6.7 mV | stress, op100k | 7 mV (search), 10 mV (window) |
-| whole circuit's own search from reset, code 8 (wait shortened to 2 clocks) | 8, 9, 8, 7, 6, 7: done at 7 after 10.1 us | the same | the same | startup | |
-| window at the final code: runs, VOUT drift, worst bias node | 1; -0.012 %; stage 4 g, 31.7 pA x 224 MOhm = 7.1 mV | 2; +0.002 %; stage 5 mid, 4.2 pA x 2.36 GOhm = 9.96 mV | 1; -0.011 %; stage 1 g, 306 pA x 30 MOhm = 9.2 mV | startup | 0.5 %, 10 mV |
-| VOUT at 0 dBm, 100 kOhm, calibrated code | 4.617 V | 4.402 V | 4.638 V | startup | 3.162 V at tt |
-| efficiency | 21.32 % | 19.37 % | 21.51 % | startup | 10 % (20 % stretch at tt) |
-| input reflection | -9.991 dB | -10.50 dB | -9.95 dB | startup | -10 dB at tt: missed by 0.009 dB |
-| best code of the RF path's sweep, curvature a over five codes | 7, 1.89 mV | 5, 1.92 mV | 7, 0.95 mV | search_step | |
-| codes moved toward the best after the trial step, from 3 below / 3 above | 1 / 1 | 1 / 1 | no figure (code 4's point not found) | search_step | 1 / 1 |
-| VOUT's change over a 2 us hold of the settled code-8 point, search numerics | 0.92 mV (0.49 a) | 2.31 mV (1.20 a) | 1.60 mV (1.69 a) | search_step | a/3 |
-| gate gap DCOUT - gate, 0.74 V peak, 0.465 V step | 116 mV | 121 mV | 106 mV | onestage | shown |
+| VOUT at 0 dBm, 100 kOhm, code 8 (op) | 4.461 V | not found in 20 rounds | | stress, op100k | 3.162 V |
+| whole circuit's own search from reset, code 8 (wait shortened to 2 clocks) | 8, 9, 8, 7, ..., 1, 0: done at 0 after 22.1 us | no start point | 8, 9, 8, 7, ..., 1, 0, 1: done at 1 after 22.1 us | startup | |
+| window at the final code: runs, VOUT drift, worst bias node | no figure: code 0's point stood 8.4 mV from balance after 16 rounds | | 1; -0.013 %; stage 1 g, 195 pA x 30 MOhm = 5.8 mV | startup | 0.5 %, 10 mV |
+| VOUT at 0 dBm, 100 kOhm, calibrated code | (4.687 V, unsettled) | | 4.632 V | startup | 3.162 V at tt |
+| efficiency | | | 21.46 % | startup | 10 % (20 % stretch at tt) |
+| input reflection | | | -8.83 dB | startup | -10 dB at tt |
+| best code of the RF path's sweep, curvature a over five codes | 3, 1.43 mV | | 3, 1.00 mV | search_step | |
+| VOUT's change over a 2 us hold of the settled code-8 point, search numerics | -2.22 mV (1.56 a) | | (1.03 a) | search_step | a/3 |
+| codes moved toward the best after the trial step | no figure: code 0's point not found | | the same | search_step | 1 / 1 |
+| gate gap DCOUT - gate, 0.74 V peak, 0.465 V step | 115.6 mV | 121.1 mV | 106.4 mV | onestage | shown |
 | gap change, gmin 1e-12 to 1e-15 | 1.2 mV | 3.0 mV | 1.1 mV | onestage | 10 mV |
-| gate and mid resistance to the stage output | 235 / 390 MOhm | 1.4 / 5.5 GOhm | 29 / 37 MOhm | onestage | |
-| slowest time constant of g and mid (5 tau settles) | 0.12 ms | 0.77 ms | 0.013 ms | onestage | 5 tau within 10 ms |
-| cold start to VOUT = 1.0 V, code 8 | 0.57 us | 0.76 us | 0.42 us | coldstart | 2 us |
+| gate and mid resistance to the stage output | 235 / 389 MOhm | 1.4 / 5.5 GOhm | 29 / 37 MOhm | onestage | |
+| stacked stages: largest added-node shift, stage 8 / stage 10 | 0.86 / 0.96 mV | 0.28 / 0.35 mV | -3.62 / -3.89 mV | onestage | 10 mV |
+| largest DC across one stage MIM at VOUT 12 V | 4.80 V | 4.80 V | 4.80 V | onestage | 5.0 V |
+| cold start to VOUT = 1.0 V, code 8 | 0.65 us | 0.91 us | 0.46 us | coldstart | 2 us |
 | the cold start with M5 left out (planted fault) | not caught: the row still passes | | | faults | must fail |
-| largest terminal pair, 1.8 V devices, 100 kOhm | 8.02 V | 8.52 V | 7.97 V | stress (power_up: the comparator's bias chain) | 1.95 V |
-| largest voltage across a MIM, 100 kOhm | 1.92 V | 1.84 V | 1.98 V | stress | 5.0 V |
-| 1 MOhm operating point by continuation through 200 and 450 kOhm | not found (200 kOhm) | not found (200 kOhm: no one-stage balance) | not found (200 kOhm) | stress | settled |
-| comparator and sampler offset, 30 samples, mean +/- 3 sigma | -1.12 to +1.23 mV | | | comparator | +/-2 mV |
-| sampler, comparator and drivers during the search | 0.334 uW | | | power (analog share only) | 2 uW with the logic |
-| sampler node Y, VOUT 4.5 to 9 V with RST_S high | 1.39 V | 1.40 V | 1.34 V | sampler_stress | 1.95 V |
-| VDDI over VDD 1.62 to 1.98 V | 1.47 to 1.81 V | 1.44 to 1.81 V | 1.50 to 1.81 V | vddi | 1.30 to 1.90 V |
-| reset release after VDD passes 1.5 V | 1.40 us | 3.62 us | 0.71 us | por | 10 us |
+| largest terminal pair, 1.8 V devices, 100 kOhm, every state (power_up, load step, RF fade included) | 1.872 V | no point | 1.929 V | stress | 1.95 V |
+| the same at L_ext + 20 % | 1.873 V | no point | 1.855 V | stress | 1.95 V |
+| largest voltage across a MIM, 100 kOhm / at L_ext + 20 % | 2.40 / 1.98 V | no point | 2.35 / 1.98 V | stress | 5.0 V |
+| 1 MOhm operating point by continuation through 200 and 450 kOhm | not found (200 kOhm) | no start point | not found (200 kOhm) | stress | settled |
+| comparator bias: load current a side over VDDI and ramps | 24.7 to 28.5 nA | 23.3 to 27.2 nA | 23.2 to 27.3 nA | comparator_bias | 15 to 45 nA |
+| comparator bias: within 10 % after a 1 us VDDI ramp; largest pair | 5.08 us; 1.81 V | 6.06 us; 1.81 V | 5.31 us; 1.90 V | comparator_bias | 10 us; 1.95 V |
+| comparator and sampler offset, 30 samples, 3 sigma | -1.34 to +1.44 mV | | | comparator | +/-2 mV |
+| sampler node Y, VOUT 4.5 to 9 V with RST_S high | | 1.39 V (worst) | | sampler_stress | 1.95 V |
+| VDDI over VDD 1.62 to 1.98 V, highest; quiescent current | 1.813 V; | 1.442 V lowest; | 71.4 nA (worst) | vddi | 1.30 to 1.90 V; 200 nA |
+| reset release after VDD passes 1.5 V | | 3.62 us (worst) | | por | 10 us |
 
-Blank cells were not run. The onestage, coldstart, comparator, vddi and por figures read the
-same in the .ci/runs of f018a1a and 7b130ad. Every row still open, with its reason, is in signoff/pending. The operating-point search
-settles at 100 kOhm at every corner but not on the way to 1 MOhm, where the bias divider's
-resistance to its output reaches gigaohms (docs/notes/chain-operating-point.md); the benches
-that need that point print no figure there.
+Blank cells were not run or print no figure there. Every row still open, with its reason, is in
+signoff/pending. Before the RF input's loads (.ci/run of 7b130ad) the search ended at code 7 at
+every corner, with VOUT 4.617, 4.402 and 4.638 V, efficiency 21.3, 19.4 and 21.5 % and reflection
+-9.99 dB at tt.
 
 The settled gate bias against the stage's step at each corner is in docs/gate_bias.png, and the
 cold start of every stage output and gate in docs/coldstart.png; both are drawn by docs/plots.py
-from the runs named in their titles.
+from the runs named in their titles (before the loads).
 
 ## How it works
 
@@ -142,7 +149,7 @@ Two commands, from the project's root. The first runs the whole circuit's start-
 typical corner (the operating point at code 8, the search from reset with its wait shortened to
 2 clocks, the final code's operating point and a 0.5 us window of the whole circuit) and prints
 the final code, done, the search's length, the window's settling figures, then VOUT, efficiency
-and reflection if the window passes its check (about 17 minutes); the second installs NumPy and pytest and runs the
+and reflection if the window passes its check (about 73 minutes in the last run); the second installs NumPy and pytest and runs the
 tests (logic benches in Icarus and the measurement code's tests).
 
     make startup
@@ -156,30 +163,26 @@ everything that failed is on the pending list, signoff/pending, which says why f
 
 ## Bench times
 
-Minutes from each run folder's first to last file in the .ci/run of 7b130ad, 8 cores, at most
+Minutes from each run folder's first to last file in the .ci/run of 32f7856, 8 cores, at most
 eight runs at once under signoff, so close to each run's CPU time:
 
 | bench | tt | ss_cold | ff_hot | all runs |
 |---|---|---|---|---|
-| startup | 16.1 | 19.9 | 17.2 | 53.2 |
-| search_step | 25.7 | 30.7 | 16.3 (stops: code 4's point not found) | 72.7 |
-| stress, 100 kOhm / 1 MOhm | 9.6 / 9.8 | 12.2 / 4.6 | 11.4 / 11.8 | 59.4 |
-| coldstart | 4.7 | 4.7 | 4.4 | 13.8 |
-| comparator, 30 samples | 6.0 | | | 6.0 |
-| onestage | 0.9 | 1.0 | 0.8 | 2.7 |
-| vddi, por, power, sampler_stress, logic | | | | 3.2 |
-| planted fault (coldstart at each corner) | | | | 14.4 |
+| startup | 72.6 | 14.0 (stops: no code-8 point) | 75.3 | 161.9 |
+| search_step | 30.7 (stops: code 0's point) | 12.7 (stops) | 31.4 (stops) | 74.8 |
+| stress, 100 kOhm / 1 MOhm | 42.2 / 20.8 | 13.7 / 13.8 (stop) | 44.1 / 21.1 | 155.7 |
+| coldstart | 6.7 | 6.1 | 6.4 | 19.2 |
+| comparator, 30 samples | 5.0 | | | 5.0 |
+| onestage | 1.7 | 1.8 | 1.8 | 5.3 |
+| comparator_bias, vddi, por, power, sampler_stress, logic | | | | 5.0 |
 
-In all about 211 minutes for the rows and 14 for the planted fault, against the plan's 200, and
-the longest run 30.7 minutes, against 30 (listed as ci_budget). The .ci/run took 51 minutes of
-wall time; on a 2-core machine the same work would take about 115 minutes, close to CI's
-120-minute limit. The .ci/run of 3c5cae0 gave the same figures; it shared the machine with one
-more simulation for its first twenty minutes, and by the same count its runs took 244 minutes. Since that run, a continuation of the operating-point search that has not settled
-stops after twelve rounds instead of twenty, which takes about 9 minutes from the runs that
-stopped (stress at 1 MOhm at tt and ff_hot, search_step at ff_hot). The whole circuit with the
-logic in d_cosim costs about 1 CPU-minute a simulated microsecond, now that its deck runs at
-trtol 20 (ngspice had lowered it to 1 for the logic's bridges: docs/notes/search-deck-trtol.md).
-`make startup` takes about 17 minutes at tt.
+In all about 427 minutes, against the plan's 200, and the longest run 75 minutes, against 30
+(listed as ci_budget). The .ci/run took 82 minutes of wall time; a 2-core machine would need more
+than CI's 120 minutes. The searches from reset walked ten codes in 22 us at about 1.8 CPU-minutes
+a simulated microsecond: the search numerics moved from trtol 20 to 7, since trtol 20 stopped the
+whole circuit at the logic's first clock edge (docs/notes/search-deck-trtol.md). A centred bank
+shortens the searches and ends the continuations that now run sixteen rounds and fail.
+`make startup` took about 73 minutes at tt in this run.
 
 ## Layout of the project
 
