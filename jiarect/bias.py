@@ -10,6 +10,9 @@ ngspice's BSIM4 reports `id` in the device's conducting direction (positive whic
 and source is higher), so the channel current into the drain terminal is id x sign(vds).
 `ibd` and `ibs` are the bulk-drain and bulk-source junction currents, positive from bulk into
 drain or source. These models have no gate current, so a gate terminal carries no DC.
+A p-channel device reports id, ibd and ibs with the opposite sign to an n-channel one (an
+operating point of a pfet_g5v0d10v5 against its sources shows it), so its terminal currents
+are turned over.
 """
 import re
 
@@ -19,6 +22,7 @@ from . import measure
 
 PARAMS = ("id", "vds", "ibd", "ibs")
 MOS = re.compile(r"^sky130_fd_pr__[np]fet_", re.I)
+PFET = re.compile(r"^sky130_fd_pr__pfet_", re.I)
 # devices that carry no DC into a node
 NO_DC = re.compile(r"^sky130_fd_pr__cap_mim_m3_[12]$", re.I)
 
@@ -87,5 +91,6 @@ def node_current(time, waves, terms, start, end):
             values = [np.asarray(waves[vector(path, model, p)]) for p in PARAMS]
         except KeyError as exc:
             raise measure.MeasurementError(f"no waveform for {exc.args[0]}") from exc
-        total -= into_device(letter, *values)
+        polarity = -1.0 if PFET.match(model) else 1.0
+        total -= polarity * into_device(letter, *values)
     return measure.mean(time, total, start, end)

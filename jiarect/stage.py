@@ -220,7 +220,7 @@ def probe(name, vpk, step, gate, mid, n1, vin=0.0, dnw=None, gmin=1e-12, variant
     got["imid"] = bias.node_current(time, waves, m_terms, start, end)
     got["rf"] = measure.mean(time, waves["v(rf)"], start, end)
     got["stack"] = {node: (measure.mean(time, waves[f"v({node})"], start, end),
-                           device_current(time, waves, terms, start, end))
+                           bias.node_current(time, waves, terms, start, end))
                     for node, terms in stack.items()}
     return got
 
@@ -234,21 +234,6 @@ def stack_terms(variant, prefix="x1"):
             [(path.replace("x1.", f"{prefix}.", 1), model, letter)
              for path, model, letter in bias.terminals(devices, node)]
             for node in nodes}
-
-
-def device_current(time, waves, terms, start, end):
-    """Mean current into a node from n- and p-channel devices alike.
-
-    ngspice gives a p-channel device's id, ibd and ibs with the opposite sign to an n-channel
-    one (an operating point of a pfet_g5v0d10v5 against its sources shows it), so the p-channel
-    terminals' sum is turned over.
-    """
-    total = 0.0
-    for channel, sign in (("nfet", 1.0), ("pfet", -1.0)):
-        some = [term for term in terms if channel in term[1].lower()]
-        if some:
-            total += sign * bias.node_current(time, waves, some, start, end)
-    return total
 
 
 def node_resistances(variant, vin, step, dnw, gate, mid, gmin, name):

@@ -81,16 +81,16 @@ def test_pfet_current_is_turned_over():
     waves = waves_for("x1.xp1", PFET, -3e-12 * flat, -0.4 * flat, 0 * flat, 0 * flat)
     waves |= waves_for("x1.xm", NFET, 1e-12 * flat, 0.3 * flat, 0 * flat, 0 * flat)
     terms = [("x1.xp1", PFET, "d"), ("x1.xp1", PFET, "g")]
-    got = stage.device_current(time, waves, terms, time[0], time[-1])
+    got = bias.node_current(time, waves, terms, time[0], time[-1])
     assert got == pytest.approx(3e-12, rel=1e-6)
-    got = stage.device_current(time, waves, terms + [("x1.xm", NFET, "d")], time[0], time[-1])
+    got = bias.node_current(time, waves, terms + [("x1.xm", NFET, "d")], time[0], time[-1])
     assert got == pytest.approx(2e-12, rel=1e-6)
 
 
 def test_node_current_without_its_vectors_fails():
     time = np.linspace(0, 10 / FREQ, 101)
     with pytest.raises(Exception, match="no waveform"):
-        stage.device_current(time, {}, [("x1.xp1", PFET, "d")], time[0], time[-1])
+        bias.node_current(time, {}, [("x1.xp1", PFET, "d")], time[0], time[-1])
 
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -98,7 +98,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined
 
 def test_pfet_sign_against_its_source(tmp_path):
     # a diode-connected thick-oxide pfet from 3 V down to 1.8 V: the drain's source must take
-    # in what device_current says leaves the drain's node
+    # in what node_current says leaves the drain's node
     if shutil.which("ngspice") is None or not KIT.is_file():
         pytest.fail("ngspice and the sky130A models are needed")
     names = [bias.vector("xp", PFET, p) for p in bias.PARAMS]
@@ -117,7 +117,7 @@ print {' '.join(names)} i(Vd)
     got = printed_op(tmp_path, "pfet", deck)
     waves = {name: np.full(3, got[name.lower()]) for name in names}
     time = np.array([0.0, 1e-9, 2e-9])
-    into_node = stage.device_current(time, waves, [("xp", PFET, "d")], 0.0, 2e-9)
+    into_node = bias.node_current(time, waves, [("xp", PFET, "d")], 0.0, 2e-9)
     assert abs(got["i(vd)"]) > 1e-9
     # Vd's own current is positive into its + terminal, which is what the node passes to it
     assert into_node == pytest.approx(got["i(vd)"], rel=1e-4)
