@@ -42,6 +42,14 @@ RUN = 0.4e-6
 SCALE = 0.02               # ladder scaling of the slope run
 RELAX = 0.65               # share of the way to the one-stage balance a round
 CORRECTION = np.array([0.3, 0.5])   # gain of the correction on g and on mid a round
+# gain of the shared correction on the stages' mean Newton step, on g and on mid, a round. The
+# gates' currents have a common part that the chain answers: VOUT and every stage's output move
+# with the gates, so a stage's own correction is mostly undone. From code 8 to code 0 at tt
+# (search_step, .ci/run of 32f7856) the gates' mean current fell only from -34 to -16 pA over
+# ten rounds, a tenth a round, while their spread about the mean and the mids' mean (within
+# +/-3 pA) closed; the common part alone takes a larger gain
+COMMON_CORRECTION = np.array([1.0, 0.0])
+STALL = (0.75, 1.05)       # a round's ratio of the common part to the one before, as stalled
 VOUT_DAMPING = 0.5
 # from the second round on, VOUT's step is taken on the secant of drift against VOUT over the
 # last two rounds, which holds the bias nodes' answer as well: at tt it was about a third of the
@@ -68,7 +76,8 @@ class Point:
     settled: dict                    # variant -> stage.Settled
     figures: dict = field(default_factory=dict)
     balance: object = None           # the one-stage balance the search used
-    corrections: dict = field(default_factory=dict)   # stage -> (g, mid) correction, V
+    # stage -> (g, mid) correction, V; "common": the stages' mean Newton steps, last three rounds
+    corrections: dict = field(default_factory=dict)
 
 
 def bias_terms(prefix):
@@ -290,6 +299,7 @@ def find(setup, vout=None, vpk=0.6, name="op", rounds=None, log=None, start=None
         ratio = 1.0 if vout is None else vout / start.vout
         point = Point(start.vout * ratio, start.vpk, _moved(start.nodes, ratio), start.settled)
         centre, corrections = start.balance, dict(start.corrections)
+        corrections.pop("common", None)     # a stall is judged afresh at the new code or load
         if abs(ratio - 1) > 0.1:
             # another load: the stages and their balance afresh at the new step
             point.settled = settle_stages(point.vpk, point.vout / 10, f"{name}_st",
@@ -364,16 +374,39 @@ def _moves(base, centre, point, corrections):
     mid's diodes, the first stage's input at ground), so each node's own Newton step from its
     devices' current, through its own diagonal of the one-stage Jacobian, is added each round
     to a per-stage correction of the balance, with a small gain on g (CORRECTION), whose
-    larger gains were seen to grow from round to round.
+    larger gains were seen to grow from round to round. The gates' mean Newton step over the
+    ten stages is added to every stage's correction as well (COMMON_CORRECTION), in rounds
+    where that mean has stalled (STALL): the chain answers a common move of the
+    gates by moving VOUT and every output with them, so the stages' own corrections close a
+    common error only slowly.
     """
     moves = {}
+    own = {k: np.clip(-np.asarray(base["currents"][k])
+                      / np.diag(point.settled[preset.VARIANT[k]].jacobian), -0.03, 0.03)
+           for k in preset.STAGES}
+    common = np.mean([own[k] for k in preset.STAGES], axis=0)
+    # the shared correction only where the common part has stalled: the same sign over the last
+    # three rounds, each a ratio of STALL to the one before. The first rounds from a preset or
+    # another code swing through zero (at tt from code 8 to code 0 the gates' mean went +141,
+    # +19, -22 pA), and where the common part swings with VOUT (ff_hot; 200 kOhm) a shared
+    # correction was seen to drive the swing: at ff_hot from code 8 to code 0 the gates' mean
+    # went -299, -228, -49, +98, +438 pA with it taken on the sign alone
+    history = corrections.get("common", [])[-2:] + [common]
+    corrections["common"] = history
+    shared = np.zeros(2)
+    if len(history) == 3:
+        older, last, now = history
+        with np.errstate(divide="ignore", invalid="ignore"):
+            first, second = last / older, now / last
+        stalled = ((first >= STALL[0]) & (first <= STALL[1])
+                   & (second >= STALL[0]) & (second <= STALL[1]))
+        shared = np.where(stalled, common, 0.0)
     for k in preset.STAGES:
         node = base["nodes"][k]
         vin = base["nodes"][k - 1]["s"] if k > 1 else 0.0
         gap, mid = centre.at(node["s"] - vin, base["swing"])
-        jac = point.settled[preset.VARIANT[k]].jacobian
-        own = -np.asarray(base["currents"][k]) / np.diag(jac)
-        corrections[k] = corrections.get(k, np.zeros(2)) + CORRECTION * np.clip(own, -0.03, 0.03)
+        corrections[k] = (corrections.get(k, np.zeros(2)) + CORRECTION * own[k]
+                          + COMMON_CORRECTION * shared)
         target = np.array([node["s"] - gap, node["s"] + mid]) + corrections[k]
         move = RELAX * (target - np.array([node["g"], node["mid"]]))
         moves[k] = tuple(np.clip(move, -NODE_LIMIT, NODE_LIMIT))

@@ -33,3 +33,27 @@ the search's hold creep (listed as search_creep) may have pushed its late steps 
 Not fixed here. The bank's span and L_ext have to be centred again on the loaded RF input with
 the whole circuit's own sweep (search_step) at every corner, which comes with the corners and the
 search budget; the rows that this moves stand in signoff/pending with their figures.
+
+## Why L_ext and the span cannot move the best code up
+
+A second look, by analysis of a run already made: the fundamental phasors of the port's voltage
+and current over the last whole cycles of the code-8 point's last round (search_step, tt, the
+.ci/run of 32f7856, schematic, 0.24 us of RF path), with L_ext (Q 8), the bond wire and its
+resistance taken off, give the admittance into RFIN that the pad, the bank at code 8 and the
+loaded rectifier make together: 2.09 mS (478 Ohm) in parallel with 1.64 pF, at 0.78 V peak.
+Holding that admittance and moving only the shunt capacitance, the power into it is largest
+305 fF below code 8, five LSBs of 60 fF: code 3, where the sweep also put it, with 5.7 % more
+power than at code 8 (2.8 % of VOUT). The sweep's VOUTs between codes are about a third of
+these steady ratios (code 3 against 8: +1.0 % in 0.2 us against +2.8 % settled), as a sweep
+of short runs makes them.
+
+L_ext moves the best capacitance by only about 40 fF a nH near 14.5 nH (a 478 Ohm load asks for
+about 22 nH and 1.05 pF for a full match): 12 nH puts it 202 fF below code 8 (code 4.6) and
+costs 7 % of the power at the best; 8 nH puts it at code 6.5 and costs 22 %. A smaller LSB
+moves the best code up but divides the curvature a by the square of the ratio. The code-0 end
+of the span (about 1.16 pF: the pad's 150 fF, the RF bus and feed, 91 fF, the stages' bottom
+plates on RF, 187 fF, the off branches and the rectifier's own input) lies only 180 fF below
+the best. So the span is not centred by L_ext or the LSB without losing efficiency or the
+search's resolution; it takes less fixed capacitance on RFIN (the rectifier's input, drawn) or
+a rectifier that loads the match at a lower resistance. Until then the search walks down five
+codes from the mid-scale reset code 8 (the specification's start), within its sixteen steps.
