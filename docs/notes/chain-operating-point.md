@@ -109,3 +109,27 @@ runs. At 200 kOhm (on the way to 1 MOhm) the search did not settle at tt or ff_h
 gates of the middle stages went nanoamps off their balance. Both stay open: the bias divider's
 mid is the node to make less resistive at cold (a circuit change for the review's repairs),
 and the light-load point needs the search to hold at a larger step.
+
+## Seventh attempt: a shared correction on the gates' stalled common part
+
+With the stacked MIMs' paths and the RF input's loads, the continuation from code 8 to code 0
+at tt (search_step, .ci/run of 32f7856, schematic) did not settle in sixteen rounds. Read from
+its runs' device currents (a hand script over the saved rounds), the gates' mean current over
+the ten stages fell only from -34 to -16 pA over ten rounds, about a tenth a round, while their
+spread about the mean and the mids' mean (within +/-3 pA) closed: the common part that the issue
+of the chain above (VOUT and every output move with the gates) leaves to the stages' own small
+corrections.
+
+Fix (jiarect/operate.py, `_moves`): the gates' mean Newton step is added to every stage's
+correction with gain 1.0 in rounds where it has stalled (the same sign over three rounds, each
+0.75 to 1.05 of the one before); a continuation judges the stall afresh. Taken on the sign
+alone (two rounds of the same sign), it settled tt's code 0 in 10 rounds but made ff_hot's
+code-0 continuation swing wider (the gates' mean -299, -228, -49, +98, +438 pA) and 200 kOhm at
+tt end 32.9 mV off after sixteen rounds (13.7 mV before), both swinging with VOUT, so the stall
+rule. Measured with the stall rule (hand driver of this project's find, the .ci/run of 32f7856's
+netlists, schematic, 100 kOhm): tt code 8 found in 8 rounds (VOUT 4.403 V), code 0 from it in 11
+(VOUT 4.655 V, worst mid 6.0 mV); ff_hot code 8 in 7 rounds (VOUT 4.550 V), and code 0 from it
+still swings with VOUT (28.98 mV after eleven rounds), as before. ss_cold's code-8 point swings
+VOUT by +/-0.2 V over about eight rounds (the gates at 2 to 4 GOhm lag each VOUT step): not found
+in twenty rounds with the sign rule (VOUT 3.935 V, a gate 65.7 mV off); the stall rule was not
+run there. Still open.
