@@ -250,9 +250,12 @@ item stands in signoff/pending with its figure and reason.
      - VOUT and the bias nodes moved together; each stage relaxed toward its one-stage balance
        with a correction from the chain's currents; VOUT stepped on the secant of its drift; the
        balance re-centred; the window continues the rounds on the whole circuit; a search that
-       stops short fails (notes: chain-operating-point).
-     - ``startup``, ``stress``, ``search_step``
-     - built
+       stops short fails; the gates' mean Newton step is added to every stage's correction
+       where it has stalled over three rounds, the shared correction for the common mode
+       (notes: chain-operating-point).
+     - ``startup``, ``stress``, ``search_step``; tests/test_operate_moves.py
+     - built; open at ss_cold (VOUT swings with the gates' lag) and at 200 kOhm and ff_hot's
+       code 0 (the common part swings with VOUT)
    * - V5
      - The search budget used a figure (neighbouring codes' difference) that can be zero.
      - medium

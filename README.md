@@ -124,7 +124,9 @@ The whole circuit's operating point at a code and load is found on the RF path a
 and, from the second, a damped step on the secant of drift against VOUT over the last two rounds
 (which holds the bias nodes' answer as well); every stage's g and mid move toward the one-stage
 balance at the step and swing that the stage ran at, plus a per-stage correction that each
-round's device currents add to; where the chain's swing or step has moved more than 3 % or 8 %
+round's device currents add to, and the ten gates' mean Newton step added to every stage's
+correction where that mean has stalled (the same sign over three rounds, each 0.75 to 1.05 of the
+one before: the chain moves VOUT and every output with a common move of the gates); where the chain's swing or step has moved more than 3 % or 8 %
 from the balance's centre, the stages are settled again there. The search fails unless VOUT's
 step falls under 0.3 % and every bias node's implied shift under 7 mV; it never returns an
 unsettled point. Why the plain Newton steps did not converge in the chain, and what each later
