@@ -36,28 +36,32 @@ comparing a sample of VOUT's change; the match is then left at the best code.
 
 All figures are from the schematic with estimated wire and bottom-plate loads (no block is drawn
 yet), simulated in ngspice 45 on the sky130A models, in the .ci/run of commit 32f7856 on a clean
-clone (8 cores, 2026-12-24), unless the row names another run. "op" figures are the whole
+clone (8 cores, 2026-12-24), unless the row names another run; the tt column of the startup and
+search_step rows is from the .ci/run of be39cbe, which added the shared correction on the gates'
+stalled common part to the operating-point search. "op" figures are the whole
 circuit's settled operating point at code 8 as the benches' own search finds it on the RF path
 (jiarect/operate.py); they are printed in the benches' logs, not as rows.
 
 The RF input's estimated loads (the RF bus, the stacked stages' bottom plates and DC paths) moved
 the best code to the bottom of the bank's span: the RF path's sweep puts it at code 3 at tt and
 ff_hot, the whole circuit's search ends at code 0 or 1, and at ss_cold the code-8 point is not
-found at all. Removing the bank's fixed MIM was not enough; the span is not centred again yet
-(docs/notes/rfin-loads-match.md, listed as match_centre). The startup figures at tt and the
-ss_cold column of every whole-circuit bench are missing for that reason.
+found at all. Removing the bank's fixed MIM was not enough, and an analysis of the code-8
+window's port phasors shows that L_ext and the span cannot centre it without losing efficiency
+or the search's resolution: the RF input's fixed capacitance has to fall (notes: rfin-loads-match,
+listed as match_centre). The ss_cold column of every whole-circuit bench is missing: its code-8
+point is not found (VOUT swings with the gates' lag).
 
 | quantity | tt | ss_cold | ff_hot | run | limit |
 |---|---|---|---|---|---|
 | VOUT at 0 dBm, 100 kOhm, code 8 (op) | 4.461 V | not found in 20 rounds | | stress, op100k | 3.162 V |
 | whole circuit's own search from reset, code 8 (wait shortened to 2 clocks) | 8, 9, 8, 7, ..., 1, 0: done at 0 after 22.1 us | no start point | 8, 9, 8, 7, ..., 1, 0, 1: done at 1 after 22.1 us | startup | |
-| window at the final code: runs, VOUT drift, worst bias node | no figure: code 0's point stood 8.4 mV from balance after 16 rounds | | 1; -0.013 %; stage 1 g, 195 pA x 30 MOhm = 5.8 mV | startup | 0.5 %, 10 mV |
-| VOUT at 0 dBm, 100 kOhm, calibrated code | (4.687 V, unsettled) | | 4.632 V | startup | 3.162 V at tt |
-| efficiency | | | 21.46 % | startup | 10 % (20 % stretch at tt) |
-| input reflection | | | -8.83 dB | startup | -10 dB at tt |
-| best code of the RF path's sweep, curvature a over five codes | 3, 1.43 mV | | 3, 1.00 mV | search_step | |
-| VOUT's change over a 2 us hold of the settled code-8 point, search numerics | -2.22 mV (1.56 a) | | (1.03 a) | search_step | a/3 |
-| codes moved toward the best after the trial step | no figure: code 0's point not found | | the same | search_step | 1 / 1 |
+| window at the final code: runs, VOUT drift, worst bias node | -0.0074 %; stage 3 mid, -20.6 pA x 378 MOhm = 7.8 mV (be39cbe) | | 1; -0.013 %; stage 1 g, 195 pA x 30 MOhm = 5.8 mV | startup | 0.5 %, 10 mV |
+| VOUT at 0 dBm, 100 kOhm, calibrated code | 4.648 V at code 0 (be39cbe) | | 4.632 V | startup | 3.162 V at tt |
+| efficiency | 21.61 % (be39cbe) | | 21.46 % | startup | 10 % (20 % stretch at tt) |
+| input reflection | -7.48 dB (be39cbe) | | -8.83 dB | startup | -10 dB at tt |
+| best code of the RF path's sweep, curvature a over five codes | 3, 1.41 mV (be39cbe) | | 3, 1.00 mV | search_step | |
+| VOUT's change over a 2 us hold of the settled code-8 point, search numerics | -2.17 mV (1.54 a, be39cbe) | | (1.03 a) | search_step | a/3 |
+| codes moved toward the best after the trial step | 1 / 1: from 0: 0, 1, 2, 3; from 6: 6, 7, 6, 5 (be39cbe) | | no figure: code 0's point not found | search_step | 1 / 1 |
 | gate gap DCOUT - gate, 0.74 V peak, 0.465 V step | 115.6 mV | 121.1 mV | 106.4 mV | onestage | shown |
 | gap change, gmin 1e-12 to 1e-15 | 1.2 mV | 3.0 mV | 1.1 mV | onestage | 10 mV |
 | gate and mid resistance to the stage output | 235 / 389 MOhm | 1.4 / 5.5 GOhm | 29 / 37 MOhm | onestage | |
@@ -164,6 +168,10 @@ corner. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF O
 everything that failed is on the pending list, signoff/pending, which says why for each row.
 
 ## Bench times
+
+In the .ci/run of be39cbe (8 cores) the sign-off's rows took 6091 s of wall time and the whole
+.ci/run about 110 minutes; startup at ff_hot was stopped at its 90-minute limit in its last
+operating point. The per-run table below is from the earlier run.
 
 Minutes from each run folder's first to last file in the .ci/run of 32f7856, 8 cores, at most
 eight runs at once under signoff, so close to each run's CPU time:
