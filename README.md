@@ -55,7 +55,7 @@ point is not found (VOUT swings with the gates' lag).
 |---|---|---|---|---|---|
 | VOUT at 0 dBm, 100 kOhm, code 8 (op) | 4.461 V | not found in 20 rounds | | stress, op100k | 3.162 V |
 | whole circuit's own search from reset, code 8 (wait shortened to 2 clocks) | 8, 9, 8, 7, ..., 1, 0: done at 0 after 22.1 us | no start point | 8, 9, 8, 7, ..., 1, 0, 1: done at 1 after 22.1 us | startup | |
-| window at the final code: runs, VOUT drift, worst bias node | -0.0074 %; stage 3 mid, -20.6 pA x 378 MOhm = 7.8 mV (be39cbe) | | 1; -0.013 %; stage 1 g, 195 pA x 30 MOhm = 5.8 mV | startup | 0.5 %, 10 mV |
+| window at the final code: runs, VOUT drift, worst bias node | 1; -0.0074 %; stage 2 mid, -20.6 pA x 377 MOhm = 7.8 mV (be39cbe) | | 1; -0.013 %; stage 1 g, 195 pA x 30 MOhm = 5.8 mV | startup | 0.5 %, 10 mV |
 | VOUT at 0 dBm, 100 kOhm, calibrated code | 4.648 V at code 0 (be39cbe) | | 4.632 V | startup | 3.162 V at tt |
 | efficiency | 21.61 % (be39cbe) | | 21.46 % | startup | 10 % (20 % stretch at tt) |
 | input reflection | -7.48 dB (be39cbe) | | -8.83 dB | startup | -10 dB at tt |
@@ -130,8 +130,9 @@ and, from the second, a damped step on the secant of drift against VOUT over the
 balance at the step and swing that the stage ran at, plus a per-stage correction that each
 round's device currents add to, and the ten gates' mean Newton step added to every stage's
 correction where that mean has stalled (the same sign over three rounds, each 0.75 to 1.05 of the
-one before: the chain moves VOUT and every output with a common move of the gates); where the chain's swing or step has moved more than 3 % or 8 %
-from the balance's centre, the stages are settled again there. The search fails unless VOUT's
+one before: the chain moves VOUT and every output with a common move of the gates); where the
+chain's swing or step has moved more than 3 % or 8 % from the balance's centre, the stages are
+settled again there. The search fails unless VOUT's
 step falls under 0.3 % and every bias node's implied shift under 7 mV; it never returns an
 unsettled point. Why the plain Newton steps did not converge in the chain, and what each later
 attempt changed, is in docs/notes/chain-operating-point.md.
