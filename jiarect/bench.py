@@ -20,10 +20,13 @@ FADE_EDGE = 50e-9
 FADE_HOLD = 1.0           # s, far past any run
 
 
-# starting guesses of VOUT and RF peak swing at 0 dBm, 100 kOhm, code 8 (from earlier runs;
-# ss_cold from the rounds of the search that did not converge there); the operating-point
-# search moves from here
-GUESS = {"tt": (4.62, 0.74), "ss_cold": (4.5, 0.76), "ff_hot": (4.32, 0.75)}
+# starting guesses of VOUT and RF peak swing at 0 dBm, 100 kOhm, code 8; the operating-point
+# search moves from here. tt and ff_hot are the settled points of the rounds of `signoff sim`
+# startup runs (schematic, 4.408 V and 4.555 V), ss_cold lies between the VOUTs that the rounds
+# there swung through. From (4.5, 0.76) the point at ss_cold was not found in twenty rounds (VOUT
+# swung +/-0.2 V with the gates lagging); from (4.08, 0.752) it was, in twelve (4.002 V), and tt
+# and ff_hot took 7 and 8 rounds (notes: chain-operating-point)
+GUESS = {"tt": (4.41, 0.742), "ss_cold": (4.08, 0.752), "ff_hot": (4.55, 0.712)}
 
 
 def guess():

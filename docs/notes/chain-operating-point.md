@@ -133,3 +133,33 @@ still swings with VOUT (28.98 mV after eleven rounds), as before. ss_cold's code
 VOUT by +/-0.2 V over about eight rounds (the gates at 2 to 4 GOhm lag each VOUT step): not found
 in twenty rounds with the sign rule (VOUT 3.935 V, a gate 65.7 mV off); the stall rule was not
 run there. Still open.
+
+## Eighth to tenth attempts: ss_cold's code-8 point (all not kept)
+
+Runs: a hand driver of this project's `find` at ss_cold, code 8, 100 kOhm, on the netlists of a
+`signoff sim` of startup at ss_cold (schematic), twenty rounds each; the unchanged search stopped
+after twenty rounds at VOUT 4.128 V with a gate 23.2 mV off.
+
+- Eighth, gates first: VOUT's step limited to 4 % x (20 mV / the worst implied shift), at least
+  an eighth of it, and the secant used only once the worst shift is under 20 mV. VOUT stopped
+  swinging (4.05 V at round 3, 4.007 V at round 6), but the gates did not close: the worst shift
+  stayed between 30 and 60 mV for sixteen rounds, and VOUT then walked up to 4.145 V with them.
+- Ninth, halving on overshoot: every later VOUT step halved each time the drift changed sign.
+  VOUT held near 4.08 to 4.10 V from round 8, the gates 35 to 45 mV off after sixteen rounds.
+- Tenth, the chain's cumulative step: each stage's gate correction made the sum of its own and
+  every earlier stage's Newton step (and, in a second run, the mids' too). Worse at both
+  corners: ss_cold swung VOUT between 3.88 and 4.29 V with a gate up to 139 mV off, and tt,
+  whose code-8 point the unchanged search finds in eight rounds, swung between 4.33 and 4.61 V
+  for nineteen rounds.
+
+What the rounds show (device currents of every stage read from the eighth attempt's saved runs
+with a hand script): the gates' error travels down the chain one stage a round. Stage 1's gate
+read +22 pA in round 3, stage 2's +18 pA in round 4, stage 3's +19.5 pA in round 5, and so on to
+stage 9 in round 13, at about the same size at each hop, each mid answering with the opposite
+sign a round later; behind the front every gate is left with the same sign, growing along the
+chain (-2.4 pA at stage 1 to -21.8 pA at stage 9 in round 17), while VOUT follows. So a stage's
+correction puts a like error on the next stage (through their shared output node) about as
+large as the one it removes, at 2 to 4 GOhm, and the stage-by-stage rounds cannot close it. The
+tenth attempt assumed that coupling exact (an inverse along the chain) and overshot. What is
+left to try is the chain's own Jacobian of the gates (ten tied runs of the RF path, about seven
+minutes) once, used for the rounds after it. Still open.
