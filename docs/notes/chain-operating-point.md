@@ -163,3 +163,16 @@ large as the one it removes, at 2 to 4 GOhm, and the stage-by-stage rounds canno
 tenth attempt assumed that coupling exact (an inverse along the chain) and overshot. What is
 left to try is the chain's own Jacobian of the gates (ten tied runs of the RF path, about seven
 minutes) once, used for the rounds after it. Still open.
+
+## ss_cold's point from a closer start (kept)
+
+The rounds above started from VOUT 4.5 V and a 0.76 V swing, an early guess, while the chain's
+point at ss_cold lies near 4.0 V: the first rounds' VOUT steps of 150 to 180 mV, taken while the
+gates were still far off, started the swing. Started from 4.08 V and 0.752 V (between the VOUTs
+the rounds swung through) with the search itself unchanged, the same hand driver found the
+code-8 point in twelve rounds (VOUT 4.002 V, worst bias node stage 6 g, 4.5 mV); tt from
+4.41 V found it in seven (VOUT 4.390 V, drift +0.17 mV/us) and ff_hot from 4.55 V in eight
+(4.513 V). Under `signoff sim` of startup (schematic), the search at code 3 from the same
+guesses settled in ten rounds at ss_cold (4.537 V) and eight at ff_hot (4.648 V). Cause: a
+start far from the point; fix: the guesses in jiarect/bench.py from settled runs. The gates'
+travelling error is still there and can start again from a far start (another code or load).
