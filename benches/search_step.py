@@ -109,9 +109,11 @@ def main():
     histories = {}
     for code, tag in ((below, "below"), (above, "above")):
         point = operate.find(bench.Setup(rload=RLOAD, code=code), name=f"op_{tag}", start=start)
-        # the wait (shortened to 2 clocks), the trial step, then the decisions, and 0.5 us for
-        # the reset's release
-        tmax = (2 + 2 * (1 + DECISIONS)) * 1e-6 + 0.5e-6
+        # the wait (shortened to 2 clocks), then one 2 us hold a decision, and 0.5 us for the
+        # code to count as held: the trial step is set at the wait's end and the first decided
+        # move at the trial's (2.11 and 4.11 us at every corner in the .ci/run of 80fb120, whose
+        # 6.5 us runs went on to the next move, at 6.11 us, which the row does not count)
+        tmax = (2 + 2 * DECISIONS) * 1e-6 + 0.5e-6
         histories[tag] = search.run(point, code, rload=RLOAD, wait=2, tmax=tmax,
                                     name=f"search_{tag}")["history"]
     print(f"from {below}: codes {histories['below']}; from {above}: codes {histories['above']}",

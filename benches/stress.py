@@ -26,6 +26,11 @@ from jiarect import bench, measure, netlist, operate, preset, spice, stress  # n
 
 START = 8
 L_HIGH = 1.2
+# rounds a load step's continuation may take: in the .ci/runs of 32f7856, be39cbe and 80fb120
+# the step to 200 kOhm never settled in sixteen (tt 15.7 mV and ff_hot 60 mV off after sixteen
+# in 80fb120; notes: chain-operating-point), while each such 1 MOhm run held a core for about
+# 21 minutes ahead of the sign-off's later runs; eight keep the attempt and cut about 7 of them
+LOAD_STEP_ROUNDS = 8
 STEP_AT = 0.2e-6
 STEP_RUN = 2.7e-6
 FADE = (0.2e-6, 1.2e-6)
@@ -73,7 +78,8 @@ def operating_point(rload):
         # VOUT grows with the load, though less than at constant efficiency (root of the ratio)
         vout = point.vout * (step_load / previous) ** 0.4
         point = operate.find(bench.Setup(rload=step_load, code=START), vout=vout,
-                             name=f"op{int(step_load / 1e3)}k", start=point)
+                             name=f"op{int(step_load / 1e3)}k", start=point,
+                             rounds=LOAD_STEP_ROUNDS)
         previous = step_load
     return point
 

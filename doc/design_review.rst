@@ -62,8 +62,9 @@ item stands in signoff/pending with its figure and reason.
      - Counted wait of 16384 clocks; benches preset every node settled and say when they shorten
        the wait.
      - ``startup``
-     - built; the window settled at ff_hot (.ci/run of 32f7856), not at tt, where the search
-       ended at code 0 and its point did not settle, nor at ss_cold (listed under match_centre)
+     - built; the window at the final code settled at tt, ss_cold and ff_hot (.ci/run of
+       80fb120: efficiency 21.69, 20.35 and 21.30 %); the search ends at code 0 at tt and
+       ss_cold, at the bottom of the span (listed under match_centre)
    * - R7
      - Light load or unsettled bias lifts the swing past the device rating.
      - high
@@ -228,7 +229,8 @@ item stands in signoff/pending with its figure and reason.
      - The CI budget did not add up.
      - high
      - Budget in CPU-minutes (at most 200 in all, 30 for the longest); the startup search from
-       reset at every corner.
+       reset at tt, from code 3 (near search_step's sweep best) at ss_cold and ff_hot;
+       search_step's searches stop 0.5 us after the first decided move.
      - README bench times, from signoff's logs
      - open (listed under ci_budget)
    * - V2
@@ -237,7 +239,8 @@ item stands in signoff/pending with its figure and reason.
      - ``search_step`` holds the settled code-8 point for 2 us in the search's own numerics and
        prints VOUT's change against the curvature (to stay under 1/3).
      - ``search_step`` (``creep_over_curvature``)
-     - open (listed under search_creep)
+     - open (listed under search_creep): 1.62, 6.51 and 0.70 a at tt, ss_cold and ff_hot
+       (.ci/run of 80fb120), not the point's own drift
    * - V3
      - A DC path for a stacked gate MIM can pull the gate off its balance.
      - high
@@ -254,8 +257,9 @@ item stands in signoff/pending with its figure and reason.
        where it has stalled over three rounds, the shared correction for the common mode
        (notes: chain-operating-point).
      - ``startup``, ``stress``, ``search_step``; tests/test_operate_moves.py
-     - built; open at ss_cold (VOUT swings with the gates' lag) and at 200 kOhm and ff_hot's
-       code 0 (the common part swings with VOUT)
+     - built; settled at every corner at 100 kOhm in the .ci/run of 80fb120 (ss_cold from a
+       start near its point); open at 200 kOhm, where the gates' error travels down the chain a
+       stage a round (notes: chain-operating-point)
    * - V5
      - The search budget used a figure (neighbouring codes' difference) that can be zero.
      - medium

@@ -35,33 +35,33 @@ comparing a sample of VOUT's change; the match is then left at the best code.
 ## Results
 
 All figures are from the schematic with estimated wire and bottom-plate loads (no block is drawn
-yet), simulated in ngspice 45 on the sky130A models, in the .ci/run of commit 32f7856 on a clean
-clone (8 cores, 2026-12-24), unless the row names another run; the tt column of the startup and
-search_step rows is from the .ci/run of be39cbe, which added the shared correction on the gates'
-stalled common part to the operating-point search. "op" figures are the whole
+yet), simulated in ngspice 45 on the sky130A models, in the .ci/run of commit 80fb120 on a clean
+clone (8 cores, 2026-12-24), unless the row names another run. "op" figures are the whole
 circuit's settled operating point at code 8 as the benches' own search finds it on the RF path
 (jiarect/operate.py); they are printed in the benches' logs, not as rows.
 
-The RF input's estimated loads (the RF bus, the stacked stages' bottom plates and DC paths) moved
-the best code to the bottom of the bank's span: the RF path's sweep puts it at code 3 at tt and
-ff_hot, the whole circuit's search ends at code 0 or 1, and at ss_cold the code-8 point is not
-found at all. Removing the bank's fixed MIM was not enough, and an analysis of the code-8
+The whole circuit now settles and prints its figures at every corner. At tt its own search runs
+from reset (code 8); at ss_cold and ff_hot it starts at code 3, near the best of search_step's
+sweep, to keep CI's time (`startup` says so and prints start_code). ss_cold's code-8 point is
+found since the operating-point search starts from a guess near it (notes:
+chain-operating-point). The RF input's estimated loads (the RF bus, the stacked stages' bottom
+plates and DC paths) moved the best code to the bottom of the bank's span: the RF path's sweep
+puts it at code 2 or 3, and the search from reset at tt ends at code 0. An analysis of the code-8
 window's port phasors shows that L_ext and the span cannot centre it without losing efficiency
 or the search's resolution: the RF input's fixed capacitance has to fall (notes: rfin-loads-match,
-listed as match_centre). The ss_cold column of every whole-circuit bench is missing: its code-8
-point is not found (VOUT swings with the gates' lag).
+listed as match_centre); reflection at tt stays above its limit.
 
 | quantity | tt | ss_cold | ff_hot | run | limit |
 |---|---|---|---|---|---|
-| VOUT at 0 dBm, 100 kOhm, code 8 (op) | 4.461 V | not found in 20 rounds | | stress, op100k | 3.162 V |
-| whole circuit's own search from reset, code 8 (wait shortened to 2 clocks) | 8, 9, 8, 7, ..., 1, 0: done at 0 after 22.1 us | no start point | 8, 9, 8, 7, ..., 1, 0, 1: done at 1 after 22.1 us | startup | |
-| window at the final code: runs, VOUT drift, worst bias node | 1; -0.0074 %; stage 2 mid, -20.6 pA x 377 MOhm = 7.8 mV (be39cbe) | | 1; -0.013 %; stage 1 g, 195 pA x 30 MOhm = 5.8 mV | startup | 0.5 %, 10 mV |
-| VOUT at 0 dBm, 100 kOhm, calibrated code | 4.648 V at code 0 (be39cbe) | | 4.632 V | startup | 3.162 V at tt |
-| efficiency | 21.61 % (be39cbe) | | 21.46 % | startup | 10 % (20 % stretch at tt) |
-| input reflection | -7.48 dB (be39cbe) | | -8.83 dB | startup | -10 dB at tt |
-| best code of the RF path's sweep, curvature a over five codes | 3, 1.41 mV (be39cbe) | | 3, 1.00 mV | search_step | |
-| VOUT's change over a 2 us hold of the settled code-8 point, search numerics | -2.17 mV (1.54 a, be39cbe) | | (1.03 a) | search_step | a/3 |
-| codes moved toward the best after the trial step | 1 / 1: from 0: 0, 1, 2, 3; from 6: 6, 7, 6, 5 (be39cbe) | | no figure: code 0's point not found | search_step | 1 / 1 |
+| VOUT at 0 dBm, 100 kOhm, code 8 (op) | 4.390 V | 4.002 V | 4.513 V | search_step, op8 | 3.162 V |
+| whole circuit's own search (wait shortened to 2 clocks) | from reset, code 8: 8, 9, 8, 7, ..., 1, 0: done at 0 after 22.1 us | from code 3: 3, 4, 3, 2, 1, 0: done at 0 after 12.1 us | from code 3: 3, 4, 5, 6, 5: done at 5 after 8.1 us | startup | |
+| window at the final code: runs, VOUT drift, worst bias node | 1; -0.0094 %; stage 9 mid, -16.7 pA x 403 MOhm = 6.7 mV | 1; -0.0057 %; stage 10 mid, -3.16 pA x 2279 MOhm = 7.2 mV | 1; -0.0078 %; stage 1 g, 270 pA x 31 MOhm = 8.4 mV | startup | 0.5 %, 10 mV |
+| VOUT at 0 dBm, 100 kOhm, calibrated code | 4.657 V at code 0 | 4.511 V at code 0 | 4.616 V at code 5 | startup | 3.162 V at tt |
+| efficiency | 21.69 % | 20.35 % | 21.30 % | startup | 10 % (20 % stretch at tt) |
+| input reflection | -7.55 dB | -7.09 dB | -11.93 dB | startup | -10 dB at tt |
+| best code of the RF path's sweep, curvature a over five codes | 3, 1.46 mV | 2, 1.47 mV | 3, 1.00 mV | search_step | |
+| VOUT's change over a 2 us hold of the settled code-8 point, search numerics | -2.37 mV (1.62 a) | -9.56 mV (6.51 a) | -0.70 mV (0.70 a) | search_step | a/3 |
+| codes moved toward the best after the trial step, from three below / three above | 1 / 1: 0, 1, 2, 3; 6, 7, 6, 5 | 1 / 1: 0, 1, 2, 3; 5, 6, 5, 4 | 1 / -1: 0, 1, 2, 3; 6, 7, 8, 7 | search_step | 1 / 1 |
 | gate gap DCOUT - gate, 0.74 V peak, 0.465 V step | 115.6 mV | 121.1 mV | 106.4 mV | onestage | shown |
 | gap change, gmin 1e-12 to 1e-15 | 1.2 mV | 3.0 mV | 1.1 mV | onestage | 10 mV |
 | gate and mid resistance to the stage output | 235 / 389 MOhm | 1.4 / 5.5 GOhm | 29 / 37 MOhm | onestage | |
@@ -69,10 +69,10 @@ point is not found (VOUT swings with the gates' lag).
 | largest DC across one stage MIM at VOUT 12 V | 4.80 V | 4.80 V | 4.80 V | onestage | 5.0 V |
 | cold start to VOUT = 1.0 V, code 8 | 0.65 us | 0.91 us | 0.46 us | coldstart | 2 us |
 | the cold start with M5 left out (planted fault) | not caught: the row still passes | | | faults | must fail |
-| largest terminal pair, 1.8 V devices, 100 kOhm, every state (power_up, load step, RF fade included) | 1.872 V | no point | 1.929 V | stress | 1.95 V |
-| the same at L_ext + 20 % | 1.873 V | no point | 1.855 V | stress | 1.95 V |
-| largest voltage across a MIM, 100 kOhm / at L_ext + 20 % | 2.40 / 1.98 V | no point | 2.35 / 1.98 V | stress | 5.0 V |
-| 1 MOhm operating point by continuation through 200 and 450 kOhm | not found (200 kOhm) | no start point | not found (200 kOhm) | stress | settled |
+| largest terminal pair, 1.8 V devices, 100 kOhm, every state (power_up, load step, RF fade included) | 1.872 V | 1.889 V | 1.929 V | stress | 1.95 V |
+| the same at L_ext + 20 % | 1.873 V | 1.889 V | 1.855 V | stress | 1.95 V |
+| largest voltage across a MIM, 100 kOhm / at L_ext + 20 % | 2.40 / 1.95 V | 2.37 / 1.80 V | 2.35 / 1.98 V | stress | 5.0 V |
+| 1 MOhm operating point by continuation through 200 and 450 kOhm | not found (200 kOhm) | not found (no one-stage balance at 200 kOhm) | not found (200 kOhm) | stress | settled |
 | comparator bias: load current a side over VDDI and ramps | 24.7 to 28.5 nA | 23.3 to 27.2 nA | 23.2 to 27.3 nA | comparator_bias | 15 to 45 nA |
 | comparator bias: within 10 % after a 1 us VDDI ramp; largest pair | 5.08 us; 1.81 V | 6.06 us; 1.81 V | 5.31 us; 1.90 V | comparator_bias | 10 us; 1.95 V |
 | comparator and sampler offset, 30 samples, 3 sigma | -1.34 to +1.44 mV | | | comparator | +/-2 mV |
@@ -170,30 +170,30 @@ everything that failed is on the pending list, signoff/pending, which says why f
 
 ## Bench times
 
-In the .ci/run of be39cbe (8 cores) the sign-off's rows took 6091 s of wall time and the whole
-.ci/run about 110 minutes; startup at ff_hot was stopped at its 90-minute limit in its last
-operating point. The per-run table below is from the earlier run.
-
-Minutes from each run folder's first to last file in the .ci/run of 32f7856, 8 cores, at most
-eight runs at once under signoff, so close to each run's CPU time:
+Minutes from each run folder's first to last file in the .ci/run of 80fb120 (8 cores, at most
+eight runs at once under signoff, so close to each run's CPU time; a hand script over the build
+folder):
 
 | bench | tt | ss_cold | ff_hot | all runs |
 |---|---|---|---|---|
-| startup | 72.6 | 14.0 (stops: no code-8 point) | 75.3 | 161.9 |
-| search_step | 30.7 (stops: code 0's point) | 12.7 (stops) | 31.4 (stops) | 74.8 |
-| stress, 100 kOhm / 1 MOhm | 42.2 / 20.8 | 13.7 / 13.8 (stop) | 44.1 / 21.1 | 155.7 |
-| coldstart | 6.7 | 6.1 | 6.4 | 19.2 |
-| comparator, 30 samples | 5.0 | | | 5.0 |
-| onestage | 1.7 | 1.8 | 1.8 | 5.3 |
-| comparator_bias, vddi, por, power, sampler_stress, logic | | | | 5.0 |
+| startup | 73.0 (search from reset, 22.1 us) | 45.9 (from code 3, 12.1 us) | 33.5 (from code 3, 8.1 us) | 152.4 |
+| search_step | 66.2 | 76.8 | 73.2 | 216.2 |
+| stress, 100 kOhm / 1 MOhm | 43.7 / 20.6 (stops at 200 kOhm) | 47.7 / 8.7 (stops) | 44.9 / 21.0 (stops) | 186.6 |
+| coldstart | 6.4 | 6.7 | 6.4 | 19.5 |
+| comparator, 30 samples | 6.3 in all | | | 6.3 |
+| onestage | 2.4 | 2.5 | 2.3 | 7.2 |
+| comparator_bias, vddi, por, power, sampler_stress, logic | | | | 5.8 |
 
-In all about 427 minutes, against the plan's 200, and the longest run 75 minutes, against 30
-(listed as ci_budget). The .ci/run took 82 minutes of wall time; a 2-core machine would need more
-than CI's 120 minutes. The searches from reset walked ten codes in 22 us at about 1.8 CPU-minutes
-a simulated microsecond: the search numerics moved from trtol 20 to 7, since trtol 20 stopped the
-whole circuit at the logic's first clock edge (docs/notes/search-deck-trtol.md). A centred bank
-shortens the searches and ends the continuations that now run sixteen rounds and fail.
-`make startup` took about 73 minutes at tt in this run.
+In all about 594 minutes, against the plan's 200, and the longest run 77 minutes, against 30
+(listed as ci_budget); the sign-off's rows took 6633 s of wall time and the whole .ci/run 117
+minutes, just inside CI's 120; a 2-core machine would need several times that. signoff starts
+the runs in the order of the rows, so search_step's three runs began only after 33 minutes, and
+the planted fault's cold start runs after the rows. Each of search_step's two searches (6.5 us
+of the whole circuit at the search's numerics) took about 17 minutes beside the other runs, 2.6
+CPU-minutes a simulated microsecond. Since that run, search_step's searches stop 0.5 us after the
+first decided move (4.5 us: the trial step is set at 2.11 us and the first decided move at
+4.11 us at every corner) and the load steps toward 1 MOhm take eight rounds (sixteen never
+settled); neither is measured in a .ci/run yet. `make startup` took about 73 minutes at tt.
 
 ## Layout of the project
 
