@@ -10,10 +10,11 @@ from jiarect import bench, measure, operate, search, spice  # noqa: E402
 RLOAD = 100e3
 RESET = 8
 # At tt the search starts from reset (code 8), as the row main_typical states. At ss_cold and
-# ff_hot it starts at code 3, near the best of search_step's RF-path sweep (code 3 at tt and
-# ff_hot in the .ci/runs of 32f7856 and be39cbe; this bench runs no sweep of its own, which would
-# cost sixteen runs): the walk from reset took 22 us of the whole circuit, about 40 CPU-minutes
-# a corner, and the run at ff_hot ran past its 90-minute limit beside the other runs
+# ff_hot it starts at code 3, near the best of search_step's RF-path sweep (code 3 at ff_hot in
+# the .ci/run of 32f7856, at tt in that of be39cbe; 2 at ss_cold and 3 at ff_hot in that of
+# 80fb120; this bench runs no sweep of its own, which would cost sixteen runs): the walk from
+# reset took 22 us of the whole circuit, about 40 CPU-minutes a corner, and the run at ff_hot in
+# the .ci/run of be39cbe ran past its 90-minute limit beside the other runs
 NEAR_BEST = 3
 WAIT = 2
 
