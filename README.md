@@ -193,7 +193,9 @@ of the whole circuit at the search's numerics) took about 17 minutes beside the 
 CPU-minutes a simulated microsecond. Since that run, search_step's searches stop 0.5 us after the
 first decided move (4.5 us: the trial step is set at 2.11 us and the first decided move at
 4.11 us at every corner) and the load steps toward 1 MOhm take eight rounds (sixteen never
-settled); neither is measured in a .ci/run yet. `make startup` took about 73 minutes at tt.
+settled); neither is measured in a .ci/run yet. A `signoff sim` of stress at tt and 1 MOhm with
+eight rounds stopped at 200 kOhm as in the .ci/run (stage 7 g 18.2 mV off, the same round as
+there) after 14.4 minutes, against 20.6. `make startup` took about 73 minutes at tt.
 
 ## Layout of the project
 
