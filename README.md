@@ -195,7 +195,8 @@ first decided move (4.5 us: the trial step is set at 2.11 us and the first decid
 4.11 us at every corner) and the load steps toward 1 MOhm take eight rounds (sixteen never
 settled); neither is measured in a .ci/run yet. A `signoff sim` of stress at tt and 1 MOhm with
 eight rounds stopped at 200 kOhm as in the .ci/run (stage 7 g 18.2 mV off, the same round as
-there) after 14.4 minutes, against 20.6. `make startup` took about 73 minutes at tt.
+there) after 14.4 minutes, against 20.6; a `signoff sim` of search_step at tt ran its search from
+code 0 for 4.5 us in 11 minutes and held 0, 1, 2, the same decided move as the 6.5 us run. `make startup` took about 73 minutes at tt.
 
 ## Layout of the project
 
