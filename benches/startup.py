@@ -39,10 +39,12 @@ def main():
     # the start code's operating point
     vout, vpk = bench.guess()
     first = operate.find(bench.Setup(rload=RLOAD, code=start), vout=vout, vpk=vpk, name="op_start")
-    # with the logic's wait shortened to 2 clocks: every node starts settled. From code 8 at most
-    # ten holds of 2 us (the trial, a return, eight steps down) after the wait and the reset
-    # release; the run stops at done
-    result = search.run(first, start, rload=RLOAD, wait=WAIT, tmax=26e-6)
+    # with the logic's wait shortened to 2 clocks: every node starts settled. At most the trial,
+    # a return and a walk to the far end of the span, 2 us a hold, after the wait and the reset
+    # release (from code 8 ten holds, within 26 us; from code 3 fourteen); the run stops at done
+    holds = 2 + max(start, 15 - start)
+    result = search.run(first, start, rload=RLOAD, wait=WAIT,
+                        tmax=max(26e-6, (2 * holds + 2.5) * 1e-6))
     print(f"search: codes {result['history']}, done {int(result['done'])}, "
           f"{result['strobes']} decisions, {result['time'] * 1e6:.1f} us", file=sys.stderr)
     print(f"done = {int(result['done'])}")
