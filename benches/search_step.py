@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
 """search_step: the whole circuit's first decided steps from three codes below and above the best.
 
-The best code comes from a transistor sweep of the RF path at the run's corner (every code
-preset from the settled reset-code point, its VOUT extrapolated over a short run). The logic
-then starts three codes below the best and, in a second run, three codes above it, each from
-its own settled point; both make the upward trial step first, which no comparison decides, so
-only the moves after it are counted toward the best. The curvature of VOUT over five codes
-around the best, and VOUT's creep over one 2 us hold of the settled code-8 point in the
-search's own numerics, tell whether a decision can be trusted.
+The best code comes from a transistor sweep of the RF path at the run's corner around the
+reset code's settled point (each code preset from that point, its VOUT extrapolated over a short
+run), walked toward the larger VOUT until the best has two swept codes on each side, not over
+all sixteen codes. The logic then starts three codes below the best and, in a second run, three
+codes above it, each from its own settled point, with its wait shortened to two clocks; both
+make the upward trial step first, which no comparison decides, so only the moves after it are
+counted toward the best. Each search's own wait at its start code gives VOUT's creep over one
+hold, and its trial step gives the curvature a as the search sees it (VOUT's change over the
+2 us after a one-code step from a settled point, the creep taken out).
 """
 import os
 import sys
@@ -19,24 +21,38 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from jiarect import bench, measure, operate, search, spice  # noqa: E402
 
 RLOAD = 100e3
+RESET = 8
 DECISIONS = 1                   # one search step, as the row states
 SWEEP_RUN = 0.45e-6
-HOLD = 2e-6
+SIDE = 2                        # swept codes on each side of the best
 
 
-def sweep(point, rload):
-    """VOUT (extrapolated over a short run) and RF swing at every code, from settled presets."""
-    out = []
-    for code in range(16):
-        setup = bench.Setup(rload=rload, code=code)
-        waves = operate.simulate(setup, point, SWEEP_RUN, f"sweep{code}", core=True, tstart=0.0,
-                                 light=True)
-        time = waves["time"]
-        span = operate.WINDOW_CYCLES * spice.PERIOD
-        means = [measure.mean(time, waves["v(VOUT)"], end - span, end)
-                 for end in (SWEEP_RUN / 3, 2 * SWEEP_RUN / 3, SWEEP_RUN)]
-        out.append((aitken(*means), operate.swing(waves)))
-    return out
+def sweep_run(point, code, rload):
+    """VOUT at one code (extrapolated over a short run) from the settled presets."""
+    setup = bench.Setup(rload=rload, code=code)
+    waves = operate.simulate(setup, point, SWEEP_RUN, f"sweep{code}", core=True, tstart=0.0,
+                             light=True)
+    time = waves["time"]
+    span = operate.WINDOW_CYCLES * spice.PERIOD
+    means = [measure.mean(time, waves["v(VOUT)"], end - span, end)
+             for end in (SWEEP_RUN / 3, 2 * SWEEP_RUN / 3, SWEEP_RUN)]
+    return aitken(*means)
+
+
+def sweep(measure_code, first=RESET, side=SIDE):
+    """VOUT by code, swept from `first` toward the larger VOUT until the best has `side` swept
+    codes on each side (or the span's end); measure_code(code) gives one code's VOUT."""
+    vouts = {}
+    for code in (first, first - 1, first + 1):
+        if 0 <= code <= 15:
+            vouts[code] = measure_code(code)
+    while True:
+        best = max(vouts, key=vouts.get)
+        missing = [best + sign * offset for offset in range(1, side + 1) for sign in (-1, 1)
+                   if 0 <= best + sign * offset <= 15 and best + sign * offset not in vouts]
+        if not missing:
+            return vouts
+        vouts[missing[0]] = measure_code(missing[0])
 
 
 def aitken(first, second, third):
@@ -48,9 +64,10 @@ def aitken(first, second, third):
 
 
 def curvature(vouts, best):
-    """a of VOUT = V0 - a (code - x)^2, fitted over the five codes around the best."""
-    low = min(max(best - 2, 0), 11)
-    codes = np.arange(low, low + 5)
+    """a of VOUT = V0 - a (code - x)^2, fitted over the swept codes within two of the best."""
+    codes = [c for c in sorted(vouts) if abs(c - best) <= SIDE]
+    if len(codes) < 3:
+        raise measure.MeasurementError(f"too few swept codes around {best} for a curvature")
     coefficients = np.polyfit(codes, [vouts[c] for c in codes], 2)
     return -coefficients[0]
 
@@ -69,57 +86,57 @@ def decided_moves(history, best):
     return moves
 
 
-def hold(point, code):
-    """VOUT's change over one 2 us hold at one code, whole circuit, the search's numerics.
+def seen_curvature(change, creep, start, best):
+    """a from the trial step start -> start + 1 of a search: VOUT = V0 - a (code - best)^2 moves
+    by -a (2 (start - best) + 1) over the step, on top of the creep."""
+    return -(change - creep) / (2 * (start - best) + 1)
 
-    The hold is at the point's own code, so that a settled point leaves only the numerics'
-    creep (and what is left of the point's own drift).
-    """
-    setup = bench.Setup(rload=RLOAD, code=code)
-    waves = operate.simulate(setup, point, 0.2e-6 + HOLD, "hold", tstart=0.2e-6 - 2e-8,
-                             numerics=search.NUMERICS, light=True)
-    time = waves["time"]
-    span = operate.WINDOW_CYCLES * spice.PERIOD
-    first = measure.mean(time, waves["v(VOUT)"], 0.2e-6, 0.2e-6 + span)
-    last = measure.mean(time, waves["v(VOUT)"], 0.2e-6 + HOLD - span, 0.2e-6 + HOLD)
-    return last - first
+
+def creep_ratio(creeps, curvatures):
+    """The largest creep over one hold against the smallest curvature the searches saw."""
+    a = min(curvatures)
+    if a <= 0:
+        return float("inf")
+    return max(abs(c) for c in creeps) / a
 
 
 def main():
     vout, vpk = bench.guess()
-    start = operate.find(bench.Setup(rload=RLOAD, code=8), vout=vout, vpk=vpk, name="op8")
-    points = sweep(start, RLOAD)
-    vouts = [vout for vout, _ in points]
-    best = max(range(16), key=lambda code: vouts[code])
-    print("sweep: " + ", ".join(f"{code}: {v:.4f}" for code, v in enumerate(vouts)),
+    start = operate.find(bench.Setup(rload=RLOAD, code=RESET), vout=vout, vpk=vpk, name="op8")
+    vouts = sweep(lambda code: sweep_run(start, code, RLOAD))
+    best = max(vouts, key=vouts.get)
+    print("sweep: " + ", ".join(f"{code}: {vouts[code]:.4f}" for code in sorted(vouts)),
           file=sys.stderr)
-    a = curvature(vouts, best)
     print(f"best_code = {best}")
-    print(f"curvature_mv = {a * 1e3:.4f}")
-    creep = hold(start, 8)
-    # the point's own drift in its last round (RF path, 0.4 us) for comparison: at tt it
-    # predicted the hold's change to 0.01 mV, at ss_cold and ff_hot it missed by 3.3 and 6.1 mV,
-    # so it is printed, not subtracted
-    residual = start.figures["drift"] * (HOLD - operate.WINDOW_CYCLES * spice.PERIOD)
-    print(f"hold_creep_mv = {creep * 1e3:.4f}")
-    print(f"hold_point_drift_mv = {residual * 1e3:.4f}")
-    print(f"creep_over_curvature = {abs(creep) / a if a > 0 else float('inf'):.3f}")
+    print(f"swept_codes = {len(vouts)}")
+    print(f"sweep_curvature_mv = {curvature(vouts, best) * 1e3:.4f}")
     sys.stdout.flush()
+
     below, above = max(best - 3, 0), min(best + 3, 15)
-    histories = {}
+    histories, creeps, curvatures = {}, {}, {}
     for code, tag in ((below, "below"), (above, "above")):
-        point = operate.find(bench.Setup(rload=RLOAD, code=code), name=f"op_{tag}", start=start)
-        # the wait (shortened to 2 clocks), then one 2 us hold a decision, and 0.5 us for the
-        # code to count as held: the trial step is set at the wait's end and the first decided
-        # move at the trial's (2.11 and 4.11 us at every corner in the .ci/run of 80fb120, whose
-        # 6.5 us runs went on to the next move, at 6.11 us, which the row does not count)
-        tmax = (2 + 2 * DECISIONS) * 1e-6 + 0.5e-6
-        histories[tag] = search.run(point, code, rload=RLOAD, wait=2, tmax=tmax,
-                                    name=f"search_{tag}")["history"]
-    print(f"from {below}: codes {histories['below']}; from {above}: codes {histories['above']}",
-          file=sys.stderr)
+        setup = bench.Setup(rload=RLOAD, code=code)
+        point = operate.find(setup, name=f"op_{tag}", start=start)
+        # the wait (2 clocks), the trial step's hold and the first decided move's, each 2 us,
+        # and 0.1 us for the code to count as held: the trial step is set at the wait's end and
+        # the first decided move at the trial's (2.11 and 4.11 us at every corner in the
+        # .ci/run of 80fb120)
+        tmax = (2 + 2 * DECISIONS) * 1e-6 + 0.2e-6
+        result = search.run(point, code, rload=RLOAD, wait=2, tmax=tmax, name=f"search_{tag}")
+        steps = search.run_steps(result)
+        histories[tag] = result["history"]
+        creeps[tag] = steps["creep"]
+        curvatures[tag] = seen_curvature(steps["change"], steps["creep"], code, best)
+        print(f"search from {code}: codes {result['history']}; creep over the wait "
+              f"{steps['creep'] * 1e3:+.4f} mV a hold, trial step {steps['change'] * 1e3:+.4f} mV, "
+              f"a {curvatures[tag] * 1e3:.4f} mV", file=sys.stderr)
+        print(f"creep_{tag}_mv = {steps['creep'] * 1e3:.4f}")
+        print(f"trial_{tag}_mv = {steps['change'] * 1e3:.4f}")
+        sys.stdout.flush()
     print(f"step_codes = {decided_moves(histories['below'], best)}")
     print(f"reverse_codes = {decided_moves(histories['above'], best)}")
+    print(f"curvature_mv = {min(curvatures.values()) * 1e3:.4f}")
+    print(f"creep_over_curvature = {creep_ratio(creeps.values(), curvatures.values()):.4f}")
     return 0
 
 

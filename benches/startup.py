@@ -38,7 +38,8 @@ def main():
     print(f"start_code = {start}")
     # the start code's operating point
     vout, vpk = bench.guess()
-    first = operate.find(bench.Setup(rload=RLOAD, code=start), vout=vout, vpk=vpk, name="op_start")
+    setup = bench.Setup(rload=RLOAD, code=start)
+    first = operate.find(setup, vout=vout, vpk=vpk, name="op_start")
     # with the logic's wait shortened to 2 clocks: every node starts settled. At most the trial,
     # a return and a walk to the far end of the span, 2 us a hold, after the wait and the reset
     # release (from code 8 ten holds, within 26 us; from code 3 fourteen); the run stops at done
@@ -47,6 +48,11 @@ def main():
                         tmax=max(26e-6, (2 * holds + 2.5) * 1e-6))
     print(f"search: codes {result['history']}, done {int(result['done'])}, "
           f"{result['strobes']} decisions, {result['time'] * 1e6:.1f} us", file=sys.stderr)
+    # the wait's creep and the trial step's change, where the search made a step after the trial
+    if len(result["history"]) >= 3:
+        steps = search.run_steps(result)
+        print(f"creep_start_mv = {steps['creep'] * 1e3:.4f}")
+        print(f"trial_start_mv = {steps['change'] * 1e3:.4f}")
     print(f"done = {int(result['done'])}")
     if not result["done"]:
         print("startup: the search did not finish", file=sys.stderr)

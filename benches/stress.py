@@ -104,7 +104,7 @@ def main():
                           "power_up", *pairs["whole"], uic=True, numerics=search_numerics()))
     # the operating point with the RF at zero: rail up, rectifier and VOUT held at 0 V
     # (.ic, which also gives the stacked MIMs' inner nodes their only DC value)
-    cold = {node: 0.0 for node in bench.rf_presets(point, START) if "xbank" not in node}
+    cold = {node: 0.0 for node in bench.rf_presets(point)}
     runs.append(run_state(bench.Setup(rload=rload, code=START), cold, 1.5e-6, "cold",
                           *pairs["whole"], numerics=search_numerics()))
     # each preset state reaches its peaks within the first hundred RF cycles

@@ -68,6 +68,7 @@ RECENTRES = 2
 COARSE = (".options reltol=1e-4 method=trap", "20p")
 
 
+
 @dataclass
 class Point:
     vout: float
@@ -121,14 +122,19 @@ def whole_body(setup):
 """
 
 
-def core_body(setup, vddi=1.75):
-    """RF path alone (bank, rectifier, output hold), for finding the point quickly.
+def core_body(setup):
+    """RF path (bank, rectifier, output hold), for finding the point quickly.
 
-    The rest of the whole circuit draws nothing from the RF path; it is left out here only to
-    make the search about two to three times faster. Figures come from the whole circuit.
+    The bank's levels come as in the whole circuit: the internal rail block on the corner's
+    control rail, and the code lines at its level. With a fixed 1.75 V rail here, the bank's
+    switches and off plates stood at another bias than in the whole circuit (VDDI is 1.44 V at
+    ss_cold), and a point settled here crept by about 9 mV over a 2 us hold there (notes:
+    search-hold-creep). The rest of the whole circuit draws nothing from the RF path; it is left
+    out only to make the search about two to three times faster. Figures come from the whole
+    circuit.
     """
-    bits = "\n".join(f"Vd{bit} cd{bit} 0 {vddi if (setup.code >> bit) & 1 else 0}"
-                     for bit in range(4))
+    bits = "\n".join(f"Ed{bit} cd{bit} 0 vddi 0 1" if (setup.code >> bit) & 1
+                     else f"Vd{bit} cd{bit} 0 0" for bit in range(4))
     return f"""jiarect RF path, preset at its operating point
 {bench.includes()}
 .subckt jiarect_rf_core RFIN VOUT VDDI VSS d0 d1 d2 d3
@@ -137,19 +143,19 @@ Xrect RFIN VOUT VSS sbg_rectifier
 Xhold VOUT VSS output_hold
 .ends jiarect_rf_core
 {bench.rf_source(setup)}
-Vddi vddis 0 {vddi}
-Rddi vddis vddi 1k
-Cddi vddi 0 10p
+Vdd vdds 0 {setup.vdd}
+Rrail vdds VDD {bench.R_RAIL}
+Xvddi VDD vddi 0 vddi
 Xcore RFIN VOUT vddi 0 cd0 cd1 cd2 cd3 jiarect_rf_core
 {bits}
 Rload VOUT 0 {setup.rload}
 """
 
 
-def presets(setup, point, core, vddi=1.75, gate_scale=1.0):
+def presets(setup, point, core, gate_scale=1.0):
     if core:
-        return bench.rf_presets(point, setup.code, vddi, gate_scale, prefix="xcore")
-    return bench.rf_presets(point, setup.code, vddi, gate_scale) | setup.presets
+        return bench.rf_presets(point, gate_scale, prefix="xcore")
+    return bench.rf_presets(point, gate_scale) | setup.presets
 
 
 def simulate(setup, point, tstop, name, core=False, tstart=None, numerics=COARSE, light=False):

@@ -1,7 +1,7 @@
 """The search logic in d_cosim around the whole circuit, from presets at the start code."""
 import numpy as np
 
-from . import bench, preset, spice
+from . import bench, measure, preset, spice
 
 LEVEL = 0.9
 # the run stops once done has nearly finished its edge, when the code bits, which the logic
@@ -36,11 +36,12 @@ Xlogic CK RSTN CMP D0 D1 D2 D3 l_done RST_S AZ STB xtop.vddi search_cosim vth=0.
 """
 
 
-def history(time, codes, rstn, hold=HOLD):
-    """Codes the drivers held, in order, from the reset's release on.
+def held_codes(time, codes, rstn, hold=HOLD):
+    """(start time, code) of every code the drivers held, in order, from the reset's release on.
 
     A code counts once it has lasted hold; codes before RSTN first rises are the drivers'
-    power-up state, not the logic's.
+    power-up state, not the logic's. A code that returns after a glitch shorter than hold is
+    the same run.
     """
     time, codes, rstn = (np.asarray(x) for x in (time, codes, rstn))
     if not (len(time) == len(codes) == len(rstn)) or len(time) < 2:
@@ -54,19 +55,58 @@ def history(time, codes, rstn, hold=HOLD):
     for index in range(first + 1, len(time) + 1):
         if index == len(time) or codes[index] != codes[start]:
             end = time[index] if index < len(time) else time[-1]
-            if end - time[start] >= hold and (not out or out[-1] != int(codes[start])):
-                out.append(int(codes[start]))
+            if end - time[start] >= hold and (not out or out[-1][1] != int(codes[start])):
+                out.append((float(time[start]), int(codes[start])))
             start = index
     if not out:
         raise spice.SimulationError("code history: no code held after the reset's release")
     return out
 
 
+def history(time, codes, rstn, hold=HOLD):
+    """Codes the drivers held, in order, from the reset's release on (see held_codes)."""
+    return [code for _, code in held_codes(time, codes, rstn, hold)]
+
+
+def run_steps(result):
+    """wait_and_trial of a search run's record."""
+    waves = result["waves"]
+    return wait_and_trial(waves["time"], waves["vout"], result["codes"], waves["rstn"])
+
+
+def wait_and_trial(time, vout, codes, rstn, period=spice.PERIOD, cycles=100):
+    """VOUT's creep over one hold at the start code, and its change over the trial step's hold.
+
+    VOUT is read as its mean over the cycles before an instant. The creep is VOUT's change over
+    the second half of the wait at the start code, scaled to a whole hold (the hold is the trial
+    step's length): the first part of the wait carries the presets' own transient, which no
+    decision sees. The trial's change is VOUT's from the trial step to the next code change,
+    the span over which the logic's first comparison is made. Returns the creep, the change,
+    the hold, and the trial step's code.
+    """
+    held = held_codes(time, codes, rstn)
+    if len(held) < 3:
+        raise spice.SimulationError(f"code history {[c for _, c in held]} holds no step after "
+                                    "the trial")
+    (released, _), (trial_at, trial_code), (next_at, _) = held[:3]
+    hold = next_at - trial_at
+    span = cycles * period
+    if trial_at - released < hold / 2 + span:
+        raise spice.SimulationError("the wait before the trial step is shorter than half a hold")
+
+    def before(at):
+        return measure.mean(time, vout, at - span, at)
+
+    creep = 2 * (before(trial_at) - before(trial_at - hold / 2))
+    change = before(next_at) - before(trial_at)
+    return {"creep": creep, "change": change, "hold": hold, "trial_code": trial_code}
+
+
 def run(point, code, rload=100e3, wait=2, tmax=40e-6, name="search", l_scale=1.0, presets=None):
     """Run the search from reset; return the code history, the final code and done."""
     setup = bench.Setup(rload=rload, code=code, logic="cosim", logic_lines=logic_lines(wait, code),
                         l_scale=l_scale)
-    entries = bench.rf_presets(point, code) | (presets or {})
+    entries = bench.rf_presets(point) | (presets or {})
     names = ["VOUT", "D0", "D1", "D2", "D3", "l_done", "STB", "CMP", "RSTN"]
     vectors = " ".join(f"v({n})" for n in names)
     deck = f"""jiarect whole circuit: search from reset
@@ -107,4 +147,5 @@ wrdata {name}.dat {vectors}
         held.append(final)
     return {"history": held, "final": final,
             "done": done, "strobes": strobes,
-            "time": float(time[done_at[0]]) if done else float(time[-1]), "waves": waves}
+            "time": float(time[done_at[0]]) if done else float(time[-1]), "waves": waves,
+            "codes": codes}

@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from jiarect import search, spice
+from jiarect import measure, search, spice
 
 
 def record(segments, step=1e-9):
@@ -56,3 +56,67 @@ def test_unequal_records_fail():
     t, c, r = record([(2e-6, 8, 1.8)])
     with pytest.raises(spice.SimulationError):
         search.history(t, c[:-1], r)
+
+
+def vout_record(segments, creep_per_us, steps, step=1e-9):
+    """A search record whose VOUT ramps at creep_per_us and steps by steps[i] just after each
+    code change."""
+    t, c, r = record(segments, step)
+    v = 4.4 + creep_per_us * t * 1e6
+    for index in range(1, len(t) - 1):
+        if c[index] != c[index - 1] and r[index] > 1:
+            v[index + 1:] += steps.pop(0) if steps else 0.0
+    return t, v, c, r
+
+
+def test_wait_creep_and_trial_change():
+    # released at 0.1 us, wait at 5 to 2.1 us, trial 6 until 4.1 us, then 7
+    segments = [(0.1e-6, 5, 0.0), (2e-6, 5, 1.8), (2e-6, 6, 1.8), (0.5e-6, 7, 1.8)]
+    t, v, c, r = vout_record(segments, -0.5e-3, [3e-3, 1e-3])
+    got = search.wait_and_trial(t, v, c, r)
+    assert got["trial_code"] == 6
+    assert got["hold"] == pytest.approx(2e-6, rel=1e-3)
+    # -0.5 mV/us over a 2 us hold
+    assert got["creep"] == pytest.approx(-1e-3, abs=2e-6)
+    # the step and the creep over the trial's hold
+    assert got["change"] == pytest.approx(3e-3 - 1e-3, abs=2e-6)
+
+
+def test_wait_creep_sign_follows_vout():
+    segments = [(0.1e-6, 5, 0.0), (2e-6, 5, 1.8), (2e-6, 6, 1.8), (0.5e-6, 5, 1.8)]
+    t, v, c, r = vout_record(segments, +0.25e-3, [-2e-3, 0.0])
+    got = search.wait_and_trial(t, v, c, r)
+    assert got["creep"] == pytest.approx(0.5e-3, abs=2e-6)
+    assert got["change"] == pytest.approx(-2e-3 + 0.5e-3, abs=2e-6)
+
+
+def test_wait_preset_transient_is_left_out():
+    # a 1 mV dip in the wait's first half does not count as creep
+    segments = [(0.1e-6, 5, 0.0), (2e-6, 5, 1.8), (2e-6, 6, 1.8), (0.5e-6, 7, 1.8)]
+    t, v, c, r = vout_record(segments, 0.0, [1e-3, 0.0])
+    v = v - 1e-3 * ((t > 0.2e-6) & (t < 0.6e-6))
+    got = search.wait_and_trial(t, v, c, r)
+    assert got["creep"] == pytest.approx(0.0, abs=1e-7)
+
+
+def test_wait_and_trial_needs_a_step_after_the_trial():
+    t, v, c, r = vout_record([(0.1e-6, 5, 0.0), (2e-6, 5, 1.8), (2e-6, 6, 1.8)], 0.0, [1e-3])
+    with pytest.raises(spice.SimulationError):
+        search.wait_and_trial(t, v, c, r)
+
+
+def test_wait_and_trial_short_wait_fails():
+    t, v, c, r = vout_record([(0.1e-6, 5, 0.0), (0.5e-6, 5, 1.8), (2e-6, 6, 1.8),
+                              (0.5e-6, 7, 1.8)], 0.0, [1e-3, 0.0])
+    with pytest.raises(spice.SimulationError):
+        search.wait_and_trial(t, v, c, r)
+
+
+def test_wait_and_trial_garbled_vout_fails():
+    segments = [(0.1e-6, 5, 0.0), (2e-6, 5, 1.8), (2e-6, 6, 1.8), (0.5e-6, 7, 1.8)]
+    t, v, c, r = vout_record(segments, 0.0, [1e-3, 0.0])
+    v[100] = float("nan")
+    with pytest.raises(measure.MeasurementError):
+        search.wait_and_trial(t, v, c, r)
+    with pytest.raises((measure.MeasurementError, spice.SimulationError)):
+        search.wait_and_trial(t, v[:-5], c, r)

@@ -1,4 +1,4 @@
-"""search_step's figures: decided moves after the trial step, the curvature over five codes."""
+"""search_step's figures: decided moves after the trial step, the sweep, the curvature and the creep."""
 import importlib.util
 
 import numpy as np
@@ -51,13 +51,58 @@ def test_a_history_without_a_decision_fails():
 
 def test_curvature_of_a_parabola():
     a, x = 1.3e-3, 7.3
-    vouts = [4.6 - a * (c - x) ** 2 for c in range(16)]
+    vouts = {c: 4.6 - a * (c - x) ** 2 for c in range(16)}
     assert search_step.curvature(vouts, 7) == pytest.approx(a, rel=1e-6)
     # a valley (VOUT rising away from the code) reads negative, not as a peak
-    assert search_step.curvature([-v for v in vouts], 7) == pytest.approx(-a, rel=1e-6)
-    # the five codes stay inside 0..15 at both ends
+    assert search_step.curvature({c: -v for c, v in vouts.items()}, 7) == pytest.approx(-a, rel=1e-6)
+    # the codes stay inside 0..15 at both ends
     assert search_step.curvature(vouts, 0) == pytest.approx(a, rel=1e-6)
     assert search_step.curvature(vouts, 15) == pytest.approx(a, rel=1e-6)
+    # too few codes around the best
+    with pytest.raises(Exception):
+        search_step.curvature({6: 4.0, 7: 4.1}, 7)
+
+
+def test_sweep_walks_to_the_best_and_stops():
+    for x in (3.2, 12.6):
+        calls = []
+
+        def vout(code, x=x):
+            calls.append(code)
+            return 4.6 - 1e-3 * (code - x) ** 2
+
+        got = search_step.sweep(vout)
+        best = max(got, key=got.get)
+        assert best == round(x)
+        # two codes on each side of the best, and not every code of the span
+        assert all(best + d in got for d in (-2, -1, 1, 2))
+        assert len(got) < 16
+        assert len(calls) == len(set(calls))
+
+
+def test_sweep_at_the_span_end():
+    got = search_step.sweep(lambda code: 4.6 - 1e-3 * code ** 2)
+    assert max(got, key=got.get) == 0
+    assert {0, 1, 2} <= set(got)
+
+
+def test_curvature_as_the_search_sees_it():
+    a, best = 1.5e-3, 6
+    # from three below, the trial 3 -> 4 gains 5 a; from three above, 9 -> 10 loses 7 a
+    for start in (3, 9):
+        step = -a * ((start + 1 - best) ** 2 - (start - best) ** 2)
+        assert search_step.seen_curvature(step + 0.2e-3, 0.2e-3, start, best) == \
+            pytest.approx(a, rel=1e-9)
+    # the creep is taken out with its sign: a creep that looks like gain is not counted
+    assert search_step.seen_curvature(5 * a, 1e-3, 3, best) == pytest.approx(a - 0.2e-3, rel=1e-9)
+    # a trial step that loses from below reads a negative curvature
+    assert search_step.seen_curvature(-5 * a, 0.0, 3, best) < 0
+
+
+def test_creep_ratio_takes_the_worst_both_ways():
+    assert search_step.creep_ratio([-0.3e-3, 0.1e-3], [1.5e-3, 0.9e-3]) == pytest.approx(1 / 3)
+    assert search_step.creep_ratio([0.1e-3, -0.3e-3], [0.9e-3, 1.5e-3]) == pytest.approx(1 / 3)
+    assert search_step.creep_ratio([0.1e-3], [-0.5e-3, 1e-3]) == float("inf")
 
 
 def test_aitken_limit_of_a_geometric_approach():

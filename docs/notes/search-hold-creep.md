@@ -1,0 +1,82 @@
+# The search's hold creep: what it is made of, and three attempts
+
+A point settled on the RF path crept over a 2 us hold in the whole circuit by -2.37, -9.56 and
+-0.70 mV at tt, ss_cold and ff_hot (search_step's hold, .ci/run of 80fb120), against a
+curvature a of 1.46, 1.47 and 1.00 mV over five codes. A search's first decision compares VOUT
+over one hold, so a creep above a third of a can flip it.
+
+All runs below are hand runs of a scratch command bench under `signoff sim` (schematic, code 8,
+100 kOhm): the reset code's point found by the project's own `operate.find`, then held 2.2 us
+from its presets, VOUT read as its mean over 100 RF cycles every 0.2 us. The creep quoted is
+twice VOUT's change over the hold's second half (1.0 to 2.0 us), as search_step now reads it
+from its own wait. Every run shows a dip of 0.6 to 1.7 mV over the first 0.4 to 0.6 us from the
+presets, which no decision sees; it is left out that way.
+
+## Attempt 1: numerics (no change kept)
+
+tt, the point of commit df3f006, the same presets each time:
+
+| deck | numerics | creep a hold | CPU-s a simulated us |
+|---|---|---|---|
+| RF path | 20 ps, reltol 1e-4 (the point's own) | +1.42 mV | 82 |
+| RF path | 40 ps, trtol 7 (the search's) | +1.21 mV | 54 |
+| whole circuit | 20 ps, reltol 1e-4 | +3.06 mV | 174 |
+| whole circuit | 40 ps, trtol 7 | -0.93 mV | 134 |
+| whole circuit | 30 ps, trtol 7 | +0.45 mV | 181 |
+| whole circuit | 40 ps, trtol 7, gear | +1.80 mV | 275 |
+| whole circuit | 40 ps, trtol 7, reltol 1e-5 | +2.60 mV | 490 |
+
+The CPU times are of runs beside four to seven others on 8 cores. The finer numerics (20 ps, or
+reltol 1e-5) agree on a creep near +2.6 to +3.1 mV, so the point is not settled in the whole
+circuit; the search's 40 ps numerics add about -3.5 mV a hold of their own. With the RF path's
+rail fixed (attempt 2), 30 ps read +0.49 mV at tt but +3.55 mV at ff_hot, and 20 ps +3.44 and
++3.68 mV: no step limit holds every corner under a third of a, a finer one costs 1.1 to 1.4 times as
+much a microsecond, and reltol 1e-5 3.7 times. The search's numerics stay at 40 ps and trtol 7.
+
+## Attempt 2: the RF path's rail and the bank's plates (kept)
+
+The RF path found its points with the bank's rail at a fixed 1.75 V and the off plates and the
+bank's hold node preset at 0.875 V, while the whole circuit's VDDI comes from the `vddi` block:
+1.44 V at ss_cold. The whole circuit then started its off plates 0.15 V high, and the hold node,
+behind some 100 MOhm, relaxed over microseconds, pulling the bank's capacitance and VOUT with it.
+
+Fix: the RF-path deck (jiarect/operate.py, core_body) carries the `vddi` block on the corner's
+control rail and the code lines at its level, and no deck presets the bank's plates; the DC
+operating point sets them at the deck's own VDDI. Creep of the whole circuit at the search's
+numerics, each point found anew on the new deck:
+
+| corner | before | after | RF path, after |
+|---|---|---|---|
+| tt | -0.93 mV | -0.89 mV | -0.32 mV |
+| ss_cold | -8.76 mV | -2.15 mV | -1.46 mV |
+| ff_hot | +0.41 mV | +1.33 mV | +2.51 mV |
+
+ss_cold's creep fell by four times. The whole circuit still reads 0.6 to 1.2 mV a hold below the
+RF path at every corner, so the RF path is not yet a deck "with the same loads".
+
+## Attempt 3: last rounds on the whole circuit (not kept)
+
+Rounds of 1.2 us of the whole circuit in the search's numerics, VOUT's drift read over the last
+220 cycles (after the dip), VOUT stepped on a third of the point's ladder slope and the stages
+moved as in the window, until the drift fell under 0.15 mV/us, at most three rounds:
+
+| corner | rounds, drift after | creep a hold after | CPU minutes |
+|---|---|---|---|
+| tt | 2: -0.38, +0.12 mV/us | -0.48 mV (0.33 a) | 4.7 |
+| ss_cold | 3: -1.38, -1.27, -0.83 mV/us | -3.13 mV | 7.2 |
+
+At tt the presets taken from the whole circuit's own end state removed the dip, and the creep
+halved. At ss_cold VOUT was stepped down by 47 mV while its drift hardly moved (a secant of about
+0.004 per us, a time constant near 240 us): the drift there is not VOUT's own relaxation but the
+slow bias nodes' (mid's time constant there is tens of microseconds) or the integrator's charge
+error on gates of 0.6 to 2 GOhm, which no VOUT step settles, and VOUT then fell faster later in
+the hold. The rounds cost 5 to 7 CPU-minutes a point, two points a search_step corner, so they
+were taken out again.
+
+## Where it stands
+
+search_step reads the creep from each search's own wait, and search_creep is a row of the
+project's own; it stays listed with the figures of the last .ci/run. What is left to try: the
+bias nodes' own slow modes in the chain (an in-chain resistance and time constant of mid, which
+the chain's rounds do not measure), and whether the gates' charge error at ss_cold scales with the
+step limit as it did at tt.
