@@ -144,6 +144,17 @@ def includes():
             + f".include {spice.ROOT}/cells/jiarect_analog.spice\n")
 
 
+# the comparator's SR latch from a defined state: left free, the whole circuit's operating point
+# holds it half-way, drawing 3.7 uA from VDDI, which then stands 100 mV low and recovers over
+# tens of microseconds once the first strobe has set the latch (notes: stress-rail-latch)
+LATCH = {"xtop.xcmp.sq": 0.0}
+
+
+def whole_presets(point, gate_scale=1.0):
+    """Presets of the whole circuit: the RF path's and the comparator's latch."""
+    return rf_presets(point, gate_scale) | LATCH
+
+
 def rf_presets(point, gate_scale=1.0, prefix="xtop"):
     """Presets of the RF path: rectifier nodes from the operating point, output stack.
 

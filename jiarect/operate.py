@@ -155,7 +155,7 @@ Rload VOUT 0 {setup.rload}
 def presets(setup, point, core, gate_scale=1.0):
     if core:
         return bench.rf_presets(point, gate_scale, prefix="xcore")
-    return bench.rf_presets(point, gate_scale) | setup.presets
+    return bench.whole_presets(point, gate_scale) | setup.presets
 
 
 def simulate(setup, point, tstop, name, core=False, tstart=None, numerics=COARSE, light=False):

@@ -73,6 +73,15 @@ error on gates of 0.6 to 2 GOhm, which no VOUT step settles, and VOUT then fell 
 the hold. The rounds cost 5 to 7 CPU-minutes a point, two points a search_step corner, so they
 were taken out again.
 
+## The comparator's latch
+
+The whole circuit's operating point holds the comparator's SR latch half-way (notes:
+stress-rail-latch), and VDDI then stands about 100 mV low through the wait and recovers over
+tens of microseconds after the first strobe. With the latch preset to a defined state, as every
+whole-circuit run now has it, the same points crept by -1.44, -2.85 and +1.13 mV at tt, ss_cold
+and ff_hot (against -0.89, -2.15 and +1.33 mV with the latch free): the free latch's low rail
+had hidden part of the creep, not caused it.
+
 ## Where it stands
 
 search_step reads the creep from each search's own wait, and search_creep is a row of the
