@@ -122,16 +122,46 @@ def whole_body(setup):
 """
 
 
+def rail_level(setup):
+    """VDDI of the whole circuit at its operating point, RF off, the comparator's latch set, V.
+
+    VDDI is set by the rail block and what the rest of the whole circuit draws from it (about
+    90 nA at tt through a follower in weak inversion), not by the RF path: the block alone on
+    the bank stands 55 mV higher at tt (notes: stress-rail-latch). One short run a control rail
+    in a process.
+    """
+    if setup.vdd not in _RAIL:
+        quiet = bench.Setup(rload=setup.rload, code=setup.code, vdd=setup.vdd, rf_scale=0.0)
+        deck = f"""{whole_body(quiet)}
+{preset.ic_line(bench.LATCH)}
+.save v(xtop.vddi)
+.control
+set num_threads=1
+tran 10p 1n
+meas tran rail_v find v(xtop.vddi) at=0.5n
+print rail_v
+.endc
+.end
+"""
+        level = spice.printed(spice.run(deck, "rail_level"), ["rail_v"])["rail_v"]
+        if not 1.2 < level < 1.95:
+            raise spice.SimulationError(f"the whole circuit's VDDI reads {level:.4f} V")
+        _RAIL[setup.vdd] = level
+    return _RAIL[setup.vdd]
+
+
+_RAIL = {}
+
+
 def core_body(setup):
     """RF path (bank, rectifier, output hold), for finding the point quickly.
 
-    The bank's levels come as in the whole circuit: the internal rail block on the corner's
-    control rail, and the code lines at its level. With a fixed 1.75 V rail here, the bank's
-    switches and off plates stood at another bias than in the whole circuit (VDDI is 1.44 V at
-    ss_cold), and a point settled here crept by about 9 mV over a 2 us hold there (notes:
-    search-hold-creep). The rest of the whole circuit draws nothing from the RF path; it is left
-    out only to make the search about two to three times faster. Figures come from the whole
-    circuit.
+    The bank's rail stands where the whole circuit holds VDDI (rail_level), and the code lines
+    at its level. With a fixed 1.75 V rail here, the bank's switches and off plates stood at
+    another bias than in the whole circuit (VDDI is 1.44 V at ss_cold), and a point settled here
+    crept by about 9 mV over a 2 us hold there (notes: search-hold-creep). The rest of the whole
+    circuit draws nothing from the RF path; it is left out only to make the search about two to
+    three times faster. Figures come from the whole circuit.
     """
     bits = "\n".join(f"Ed{bit} cd{bit} 0 vddi 0 1" if (setup.code >> bit) & 1
                      else f"Vd{bit} cd{bit} 0 0" for bit in range(4))
@@ -143,9 +173,9 @@ Xrect RFIN VOUT VSS sbg_rectifier
 Xhold VOUT VSS output_hold
 .ends jiarect_rf_core
 {bench.rf_source(setup)}
-Vdd vdds 0 {setup.vdd}
-Rrail vdds VDD {bench.R_RAIL}
-Xvddi VDD vddi 0 vddi
+Vddi vddis 0 {rail_level(setup):.6f}
+Rddi vddis vddi 1k
+Cddi vddi 0 10p
 Xcore RFIN VOUT vddi 0 cd0 cd1 cd2 cd3 jiarect_rf_core
 {bits}
 Rload VOUT 0 {setup.rload}

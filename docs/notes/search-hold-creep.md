@@ -82,6 +82,20 @@ whole-circuit run now has it, the same points crept by -1.44, -2.85 and +1.13 mV
 and ff_hot (against -0.89, -2.15 and +1.33 mV with the latch free): the free latch's low rail
 had hidden part of the creep, not caused it.
 
+## Attempt 2, second part: the RF path's rail where the whole circuit holds it (kept)
+
+The `vddi` block alone on the bank stands about 55 mV above the whole circuit's VDDI at tt,
+since the rest of the whole circuit draws about 90 nA from its follower (notes:
+stress-rail-latch), and at code 0, where all four off plates hang on the rail's half, that was
+enough: search_step at tt (signoff sim, commit 69e9b93's bench with the block in the RF path and
+the latch free) found the code-0 point on the RF path and then read VOUT rising through the whole
+circuit's wait by 13.6 mV/us, a creep of +27.5 mV a hold, while VDDI rose from 1.57 to 1.63 V.
+The RF path's deck now holds its rail at the whole circuit's own VDDI, read once a process from
+the whole circuit's operating point with the RF off and the latch set (operate.rail_level:
+1.6605, 1.4922 and 1.7717 V at tt, ss_cold and ff_hot). The code-0 point found anew from the
+code-8 one then crept by +1.17 mV a hold at tt (0.80 a) and +0.47 mV at ss_cold (0.32 a), the
+latch set in both.
+
 ## Where it stands
 
 search_step reads the creep from each search's own wait, and search_creep is a row of the
