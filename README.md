@@ -137,6 +137,25 @@ step falls under 0.3 % and every bias node's implied shift under 7 mV; it never 
 unsettled point. Why the plain Newton steps did not converge in the chain, and what each later
 attempt changed, is in docs/notes/chain-operating-point.md.
 
+The RF path's deck holds the bank's rail where the whole circuit holds VDDI: its level is read
+once a process from the whole circuit's operating point with the RF off (1.661, 1.492 and
+1.772 V at tt, ss_cold and ff_hot), and the code lines stand at it. The bank's off plates and
+its hold node are not preset; the operating point sets them at the deck's own rail. Every
+whole-circuit run starts the comparator's SR latch from a defined state, since the operating
+point otherwise holds it half-way and it draws 3.7 uA from VDDI (docs/notes/stress-rail-latch.md).
+Both changes came from the hold creep (docs/notes/search-hold-creep.md): a point settled on a
+deck whose bank stood at another bias crept in the whole circuit by up to 27 mV over one hold.
+
+`search_step` finds the best code from a sweep of the RF path around the reset code's point,
+walked toward the larger VOUT until the best has two swept codes on each side (nine codes at tt
+in a hand run, not sixteen). Each of its two searches then reads, from its own record, VOUT's
+creep over one hold at the start code (twice the change over the second half of the 2 us wait,
+since the first part carries the presets' own dip) and VOUT's change over the trial step's hold.
+The curvature as the search sees it follows from VOUT = V0 - a (code - best)^2: the trial step
+from the start code c moves VOUT by -a (2 (c - best) + 1), 5a from three below and -7a from
+three above, on top of the creep. `creep_over_curvature` is the larger creep over the smaller a,
+the row search_creep.
+
 A figure is printed only from a settled window of the whole circuit. The window passes when VOUT
 drifts less than 0.5 % over its last 220 RF cycles and, on every bias node of the ten stages, the
 mean net device current over the last 100 cycles times the node's resistance to its stage output
