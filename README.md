@@ -198,6 +198,17 @@ eight rounds stopped at 200 kOhm as in the .ci/run (stage 7 g 18.2 mV off, the s
 there) after 14.4 minutes, against 20.6; a `signoff sim` of search_step at tt ran its search from
 code 0 for 4.5 us in 11 minutes and held 0, 1, 2, the same decided move as the 6.5 us run. `make startup` took about 73 minutes at tt.
 
+`stress` now runs the whole circuit only for the rail's power-up and the cold start; every other
+state runs on the RF path with the rail block from VDD, its decaps, the bank's code drivers and
+a DC sink for what the rest draws from VDDI (the sampler too where VOUT moves), and prints each
+block's worst pair (rectifier, bank, the rest). At 1 MOhm it does not attempt the point and
+exits 1 (notes: chain-operating-point). A `signoff sim` at 100 kOhm took 26.5 minutes at tt and
+27.1 at ff_hot (about 18 of them the states' analysis, 6 to 7 the operating-point searches):
+1.823 V at tt (power_up, the bank's XH2; the RF path's states 1.79 V, against 1.872 V with
+operate.core_body's fixed 1.75 V rail) and 1.929 V at ff_hot (power_up, XH2, as before); MIM
+2.397 and 2.349 V; at L_ext + 20 % 1.793 and 1.879 V (1.855 V before at ff_hot, where the rail
+block stands at 1.77 V). Why the rail moved: notes: stress-rail-latch.
+
 ## Layout of the project
 
 | folder | what is in it |
