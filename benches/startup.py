@@ -48,11 +48,14 @@ def main():
                         tmax=max(26e-6, (2 * holds + 2.5) * 1e-6))
     print(f"search: codes {result['history']}, done {int(result['done'])}, "
           f"{result['strobes']} decisions, {result['time'] * 1e6:.1f} us", file=sys.stderr)
-    # the wait's creep and the trial step's change, where the search made a step after the trial
-    if len(result["history"]) >= 3:
+    # the wait's creep and the trial step's change, for the record: no row reads them, so a
+    # record without a held step after the trial is said and passed over
+    try:
         steps = search.run_steps(result)
         print(f"creep_start_mv = {steps['creep'] * 1e3:.4f}")
         print(f"trial_start_mv = {steps['change'] * 1e3:.4f}")
+    except spice.SimulationError as error:
+        print(f"startup: no creep figure: {error}", file=sys.stderr)
     print(f"done = {int(result['done'])}")
     if not result["done"]:
         print("startup: the search did not finish", file=sys.stderr)
