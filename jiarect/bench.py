@@ -105,18 +105,19 @@ Cck CKI 0 2p
 """
 
 
+def code_bits(code, prefix="xtop"):
+    """The code lines' logic side: a set bit at the VDDI node of the top `prefix`, through 1 kOhm."""
+    return [f"Ed{bit} ld{bit} 0 {prefix}.vddi 0 1\nRd{bit} ld{bit} D{bit} 1k" if (code >> bit) & 1
+            else f"Vd{bit} ld{bit} 0 0\nRd{bit} ld{bit} D{bit} 1k" for bit in range(4)]
+
+
 def code_sources(code):
     """The logic side of the drivers, held by the bench at the logic's own rail.
 
     The logic runs on VDDI, so a high line follows the top's VDDI node (at ff_hot a source at VDD
     would put 1.98 V on the drivers' 1.8 V gates); it also follows VDDI up a rail ramp.
     """
-    lines = ["* logic side of the drivers, held by the bench at VDDI's level"]
-    for bit in range(4):
-        if (code >> bit) & 1:
-            lines.append(f"Ed{bit} ld{bit} 0 xtop.vddi 0 1\nRd{bit} ld{bit} D{bit} 1k")
-        else:
-            lines.append(f"Vd{bit} ld{bit} 0 0\nRd{bit} ld{bit} D{bit} 1k")
+    lines = ["* logic side of the drivers, held by the bench at VDDI's level"] + code_bits(code)
     lines.append("Ers lrs 0 xtop.vddi 0 1\nRrs lrs RST_S 1k\nEaz laz 0 xtop.vddi 0 1\nRaz laz AZ 1k")
     lines.append("Vst lst 0 0\nRst lst STB 1k")
     return "\n".join(lines) + "\n"

@@ -64,12 +64,7 @@ def core_devices(sampler=False):
 
 def logic_lines(code, sampler=False, prefix="xcore"):
     """The drivers' logic side at the rail's level, as bench.code_sources holds it for xtop."""
-    lines = ["* logic side of the code drivers, at VDDI's level"]
-    for bit in range(4):
-        if (code >> bit) & 1:
-            lines.append(f"Ed{bit} ld{bit} 0 {prefix}.vddi 0 1\nRd{bit} ld{bit} D{bit} 1k")
-        else:
-            lines.append(f"Vd{bit} ld{bit} 0 0\nRd{bit} ld{bit} D{bit} 1k")
+    lines = ["* logic side of the code drivers, at VDDI's level"] + bench.code_bits(code, prefix)
     if sampler:
         # after done: the sampler held in reset
         lines.append(f"Ers lrs 0 {prefix}.vddi 0 1\nRrs lrs RST_S 1k")
