@@ -68,7 +68,6 @@ RECENTRES = 2
 COARSE = (".options reltol=1e-4 method=trap", "20p")
 
 
-
 @dataclass
 class Point:
     vout: float
