@@ -118,25 +118,33 @@ def main():
         setup = bench.Setup(rload=RLOAD, code=code)
         point = operate.find(setup, name=f"op_{tag}", start=start)
         # the wait (2 clocks), the trial step's hold and the first decided move's, each 2 us,
-        # and 0.1 us for the code to count as held: the trial step is set at the wait's end and
+        # and 0.5 us for the code to count as held: the trial step is set at the wait's end and
         # the first decided move at the trial's (2.11 and 4.11 us at every corner in the
         # .ci/run of 80fb120)
-        tmax = (2 + 2 * DECISIONS) * 1e-6 + 0.2e-6
+        tmax = (2 + 2 * DECISIONS) * 1e-6 + 0.5e-6
         result = search.run(point, code, rload=RLOAD, wait=2, tmax=tmax, name=f"search_{tag}")
-        steps = search.run_steps(result)
         histories[tag] = result["history"]
+        print(f"search from {code}: codes {result['history']}", file=sys.stderr)
+        # the creep and the curvature need a held step after the trial; a search that ended on
+        # its trial step gives none, which the creep's row then misses
+        try:
+            steps = search.run_steps(result)
+        except spice.SimulationError as error:
+            print(f"search_step: no creep figure from {code}: {error}", file=sys.stderr)
+            continue
         creeps[tag] = steps["creep"]
         curvatures[tag] = seen_curvature(steps["change"], steps["creep"], code, best)
-        print(f"search from {code}: codes {result['history']}; creep over the wait "
-              f"{steps['creep'] * 1e3:+.4f} mV a hold, trial step {steps['change'] * 1e3:+.4f} mV, "
-              f"a {curvatures[tag] * 1e3:.4f} mV", file=sys.stderr)
+        print(f"search from {code}: creep over the wait {steps['creep'] * 1e3:+.4f} mV a hold, "
+              f"trial step {steps['change'] * 1e3:+.4f} mV, a {curvatures[tag] * 1e3:.4f} mV",
+              file=sys.stderr)
         print(f"creep_{tag}_mv = {steps['creep'] * 1e3:.4f}")
         print(f"trial_{tag}_mv = {steps['change'] * 1e3:.4f}")
         sys.stdout.flush()
     print(f"step_codes = {decided_moves(histories['below'], best)}")
     print(f"reverse_codes = {decided_moves(histories['above'], best)}")
-    print(f"curvature_mv = {min(curvatures.values()) * 1e3:.4f}")
-    print(f"creep_over_curvature = {creep_ratio(creeps.values(), curvatures.values()):.4f}")
+    if len(creeps) == 2:
+        print(f"curvature_mv = {min(curvatures.values()) * 1e3:.4f}")
+        print(f"creep_over_curvature = {creep_ratio(creeps.values(), curvatures.values()):.4f}")
     return 0
 
 

@@ -65,6 +65,9 @@ STEP_RUN = 2.7e-6
 # from 1.3 to 2.2 us, so the run ends 0.25 us after the carrier is back
 FADE = (0.2e-6, 1.2e-6)
 FADE_RUN = 1.5e-6
+# the comparator's SR latch from a defined state: left free, the whole circuit's operating point
+# holds it half-way, drawing 3.7 uA from VDDI (notes: stress-rail-latch)
+LATCH = {"xtop.xcmp.sq": 0.0}
 
 
 def rail_current(setup, point, core, sampler=False):
@@ -79,10 +82,11 @@ def rail_current(setup, point, core, sampler=False):
     top = "xcore" if core else "xtop"
     if core:
         body = stress.rf_body(quiet, sampler)
-        entries = operate.presets(quiet, point, True)
+        entries = rf_presets(quiet, point)
     else:
         body = operate.whole_body(quiet)
-        entries = operate.presets(quiet, point, False)
+        entries = {node: value for node, value in operate.presets(quiet, point, False).items()
+                   if ".xbank." not in node} | LATCH
     name = f"rail_{'core' if core else 'whole'}{'_sampler' if sampler else ''}"
     deck = f"""{body}
 {preset.ic_line(entries)}
@@ -174,6 +178,17 @@ def owners_of(devs):
     return (stress.block_pairs(netlist.devices_18v(devs)), stress.pairs(netlist.mims(devs)))
 
 
+def rf_presets(setup, point, gate_scale=1.0):
+    """The RF path's presets with the bank's nodes left to the operating point of the deck.
+
+    operate.presets puts the bank's hold node and off plates at 1.75 V / 2, half of
+    operate.core_body's rail; here the rail block sets them (about 0.83 V at tt). Held at 0.875 V,
+    the off plate of bit 0 at code 14 (tt) peaked 58 mV above its level from the operating point.
+    """
+    entries = operate.presets(setup, point, True, gate_scale=gate_scale)
+    return {node: value for node, value in entries.items() if ".xbank." not in node}
+
+
 def main():
     text = os.environ.get("SIGNOFF_RLOAD")
     if not text:
@@ -209,18 +224,18 @@ def main():
                           "power_up", owners["whole"], uic=True, window=0.1e-6))
     # the operating point with the RF at zero: rail up, rectifier and VOUT held at 0 V
     # (.ic, which also gives the stacked MIMs' inner nodes their only DC value)
-    cold = {node: 0.0 for node in bench.rf_presets(point)}
-    runs.append(run_state(bench.Setup(rload=rload, code=START), cold | bench.LATCH, COLD, "cold",
+    cold = {node: 0.0 for node in bench.rf_presets(point, START) if "xbank" not in node}
+    runs.append(run_state(bench.Setup(rload=rload, code=START), cold | LATCH, COLD, "cold",
                           owners["whole"], window=0.1e-6))
     core = {"core": True, "rest": rest[False]}
     # 100 % is code 8's run below
     for percent in (0, 25, 50, 75):
         setup = bench.Setup(rload=rload, code=START)
-        entries = operate.presets(setup, point, True, gate_scale=percent / 100)
+        entries = rf_presets(setup, point, gate_scale=percent / 100)
         runs.append(run_state(setup, entries, PRESET_RUN, f"bias{percent}", owners["core"], **core))
     for code in range(16):
         setup = bench.Setup(rload=rload, code=code)
-        runs.append(run_state(setup, operate.presets(setup, point, True), CODE_RUN, f"code{code}",
+        runs.append(run_state(setup, rf_presets(setup, point), CODE_RUN, f"code{code}",
                               owners["core"], **core))
     held = widest_held(rload, point, runs, "", owners["core"], rest[False])
     runs += held
@@ -228,10 +243,10 @@ def main():
     # events after done: the load steps to 1 MOhm, and the RF fades and returns
     with_sampler = {"core": True, "sampler": True, "rest": rest[True], "window": 0.1e-6}
     setup = bench.Setup(rload=1e6, code=START, extra=bench.load_step(STEP_AT, rload, 1e6))
-    runs.append(run_state(setup, operate.presets(setup, point, True), STEP_RUN, "load_step",
+    runs.append(run_state(setup, rf_presets(setup, point), STEP_RUN, "load_step",
                           owners["sampler"], **with_sampler))
     setup = bench.Setup(rload=rload, code=START, rf_fade=FADE)
-    runs.append(run_state(setup, operate.presets(setup, point, True), FADE_RUN, "rf_fade",
+    runs.append(run_state(setup, rf_presets(setup, point), FADE_RUN, "rf_fade",
                           owners["sampler"], **with_sampler))
 
     # L_ext + 20 %: the point again, the RF path at every code, the widest held
@@ -242,7 +257,7 @@ def main():
     lruns = []
     for code in range(16):
         setup = bench.Setup(rload=rload, code=code, l_scale=L_HIGH)
-        lruns.append(run_state(setup, operate.presets(setup, high, True), CODE_RUN,
+        lruns.append(run_state(setup, rf_presets(setup, high), CODE_RUN,
                                f"lhigh_code{code}", owners["core"], **core))
     lruns += widest_held(rload, high, lruns, "lhigh_", owners["core"], rest[False],
                          l_scale=L_HIGH)
@@ -290,7 +305,7 @@ def widest_held(rload, point, sweep_runs, tag, owners, rest, l_scale=1.0):
     sweep = [r for r in sweep_runs if r["name"].startswith(f"{tag}code")]
     code = int(max(sweep, key=lambda r: r["swing"])["name"][len(tag) + 4:])
     setup = bench.Setup(rload=rload, code=code, l_scale=l_scale)
-    return [run_state(setup, operate.presets(setup, point, True), HELD_RUN,
+    return [run_state(setup, rf_presets(setup, point), HELD_RUN,
                       f"{tag}held_code{code}", owners, core=True, rest=rest, window=0.05e-6)]
 
 

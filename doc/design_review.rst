@@ -4,7 +4,8 @@ Design review
 The one review table of the project. The plan went through a design review before any circuit
 existed (R1 to R12), and a second reading of the plan and the specification found five more
 cases (C1 to C5). A review of the first whole circuit (L1 to L10) and a reading of the revised
-plan (V1 to V5) followed. Each row is a case that held for the plan: the failing case, how
+plan (V1 to V5) followed, then a review of the settled whole circuit (S1 to S7) and a reading of
+that revision (T1 to T5). Each row is a case that held for the plan: the failing case, how
 serious it is, what was done, the bench or run that answers it, and where it stands. Figures are
 from the schematic (no block is drawn yet) and name the run that made them; "listed" means the
 item stands in signoff/pending with its figure and reason.
@@ -201,8 +202,9 @@ item stands in signoff/pending with its figure and reason.
      - The match's peak is too flat for the comparator.
      - high
      - Budget the curvature a over five codes against offset, creep and unsettled VOUT.
-     - ``search_step`` prints ``curvature_mv`` and ``hold_creep_mv``
-     - open: the budget row comes with the corners (listed under search_creep)
+     - ``search_step`` prints ``curvature_mv`` (as its searches see it) and each search's creep
+     - open: the budget row comes with the corners (listed under search_budget; the creep under
+       search_creep, see S3)
    * - L8
      - Stress only at nominal inductance.
      - high
@@ -236,11 +238,11 @@ item stands in signoff/pending with its figure and reason.
    * - V2
      - Transistor search decisions can sit inside the simulator's creep.
      - high
-     - ``search_step`` holds the settled code-8 point for 2 us in the search's own numerics and
-       prints VOUT's change against the curvature (to stay under 1/3).
+     - ``search_step`` reads VOUT's creep from each search's own wait at its start code and
+       prints it against the curvature the searches see (to stay under 1/3; row search_creep).
      - ``search_step`` (``creep_over_curvature``)
-     - open (listed under search_creep): 1.62, 6.51 and 0.70 a at tt, ss_cold and ff_hot
-       (.ci/run of 80fb120), not the point's own drift
+     - open (listed under search_creep, see S3): 1.62, 6.51 and 0.70 a at tt, ss_cold and
+       ff_hot from the separate hold of the .ci/run of 80fb120
    * - V3
      - A DC path for a stacked gate MIM can pull the gate off its balance.
      - high
@@ -266,3 +268,105 @@ item stands in signoff/pending with its figure and reason.
      - The curvature a over five codes.
      - ``search_step`` ``curvature_mv``
      - built; the budget row comes with the corners
+   * - S1
+     - CI sits at its hard limit: 117 of 120 minutes and about 594 CPU-minutes of bench runs in
+       the .ci/run of 80fb120.
+     - high
+     - The whole circuit only where a row needs it: stress's states after the cold start on the
+       RF path with the rail, its decaps, the code drivers and the rest's rail current as a sink
+       (the sampler too where VOUT moves); search_step's sweep around the best instead of all
+       sixteen codes and no separate hold (the creep from each search's own wait); no 1 MOhm
+       continuation in CI (stress says so and exits 1 there). The whole circuit was profiled
+       (notes: whole-circuit-cost): its cost follows the device count, about 54 % of an
+       iteration outside the RF path, the comparator a quarter; no kit-cell swap gains more than
+       2 % without changing a block, and trtol is the one numerical lever left.
+     - README bench times, from the .ci/run's run folders
+     - open (listed under ci_budget): about 344 CPU-minutes of run folders and 62 minutes of wall time in the .ci/run
+       of 48ea070, against 594 and 117 in that of 80fb120; the longest run startup at tt, 56
+       minutes
+   * - S2
+     - The match is not centred and reflection cannot reach -10 dB at today's L_ext and input.
+     - high
+     - An RFIN capacitance budget and reflection by L_ext or the input resistance, with the
+       stage and match decisions.
+     - ``search_step`` sweep, ``startup`` ``s11_db``
+     - open (listed under reflection and match_centre)
+   * - S3
+     - The hold creep is larger than the search's signal, and the search follows it.
+     - high
+     - The creep is read from each search's own wait and the curvature from its trial step
+       (search_creep, a project row at every corner). Three attempts (notes: search-hold-creep):
+       numerics (none holds every corner); the RF path's rail at the whole circuit's own VDDI
+       with the bank's plates left to the operating point and the comparator's latch preset
+       (the code-0 point at tt went from +27.5 to +1.2 mV a hold with the logic as sources,
+       ss_cold's code-8 point from -8.8 to -2.2 mV, but the search decks themselves then crept
+       +13 to +26 mV a hold and search_step's search from code 0 at ss_cold ended on its trial
+       step, so it was taken out again); last rounds on the whole circuit (halved tt's creep, not
+       ss_cold's; taken out for their cost).
+     - ``search_step`` (``creep_over_curvature``); ``startup`` (``creep_start_mv``)
+     - open (listed under search_creep): +26.07 and +13.24 mV a hold from codes 0 and 6 at tt,
+       +19.50 and +16.77 mV from code 3 at ss_cold and ff_hot, against a of about 1 to 1.5 mV
+       (.ci/run of 48ea070, with the rail change since taken out); in the search deck VREF starts
+       130 mV low and VOUT climbs by about 9 mV/us, which the same presets with the logic as
+       sources do not show
+   * - S4
+     - The search budget binds the LSB.
+     - high
+     - LSB, comparator offset and span chosen together; search_budget a project row.
+     - ``search_step``, ``comparator``
+     - open (listed under search_budget)
+   * - S5
+     - The stress margin is held by the bank's off-plate hold device, not by the rectifier.
+     - high
+     - ``stress`` prints each block's worst pair (rectifier, bank, the rest) beside the overall
+       one; the bank's hold is mended with the stage and match decisions.
+     - ``stress`` (``vpeak_rect_v``, ``vpeak_bank_v``, ``vpeak_rest_v``)
+     - built for the figures: rectifier / bank / the rest 1.331 / 1.823 / 1.797 V at tt and
+       1.256 / 1.929 / 1.828 V at ff_hot (.ci/run of 48ea070), the bank's XH2 in power_up the
+       worst at both; the hold's repair is open (listed under match_centre)
+   * - S6
+     - The light-load bias outlasts the wait.
+     - high
+     - A bias path that stays conductive and stable at the 1 MOhm step, with the stage and
+       match decisions.
+     - ``onestage`` at the 1 MOhm step; ``stress`` at 1 MOhm
+     - open (listed under mim_stress and device_stress)
+   * - S7
+     - The comparator's offset is judged at tt only and is larger at the corners.
+     - medium
+     - The offset at ss_cold and ff_hot as a project row, with the stage and match decisions.
+     - ``comparator`` at three corners
+     - open (listed under search_budget)
+   * - T1
+     - The reflection target was set at the best C, not where the search may end.
+     - medium
+     - -12 dB within half an LSB of the best C, -10 dB 1.5 LSB below it.
+     - ``startup`` ``s11_db``; the phasor study's note
+     - open (listed under reflection and match_centre)
+   * - T2
+     - No repair of the match held reflection, stress and the search budget together at ff_hot.
+     - high
+     - The bank's hold mended first; the offset target 1.0 mV at 3 sigma.
+     - ``stress`` ff_hot; ``comparator``; search_budget
+     - open (listed under match_centre and search_budget)
+   * - T3
+     - The RFIN budget cannot close at the LSB the search needs.
+     - high
+     - An allowance for each part of RFIN; LSB and offset chosen together.
+     - the RFIN budget note; ``search_step``
+     - open (listed under match_centre)
+   * - T4
+     - 200 CPU-minutes could not hold at the whole circuit's cost as the benches were laid out.
+     - high
+     - Whole-circuit microseconds budgeted a bench (README); the whole circuit only where a row
+       needs it; the creep from the search's own wait; the whole circuit profiled (see S1).
+     - README bench times; .ci/run time
+     - open (listed under ci_budget): the benches' whole-circuit microseconds in the README's bench times; about
+       344 CPU-minutes in the .ci/run of 48ea070
+   * - T5
+     - Deferring the light load would change the stage after it is drawn.
+     - high
+     - The bias path and the light-load swing decided before the layout from onestage at the
+       1 MOhm step.
+     - ``onestage`` at both steps
+     - open (listed under mim_stress)

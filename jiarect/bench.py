@@ -145,24 +145,8 @@ def includes():
             + f".include {spice.ROOT}/cells/jiarect_analog.spice\n")
 
 
-# the comparator's SR latch from a defined state: left free, the whole circuit's operating point
-# holds it half-way, drawing 3.7 uA from VDDI, which then stands 100 mV low and recovers over
-# tens of microseconds once the first strobe has set the latch (notes: stress-rail-latch)
-LATCH = {"xtop.xcmp.sq": 0.0}
-
-
-def whole_presets(point, gate_scale=1.0):
-    """Presets of the whole circuit: the RF path's and the comparator's latch."""
-    return rf_presets(point, gate_scale) | LATCH
-
-
-def rf_presets(point, gate_scale=1.0, prefix="xtop"):
-    """Presets of the RF path: rectifier nodes from the operating point, output stack.
-
-    The bank's plates are left to the operating point's DC solution at the deck's own VDDI:
-    held at a fixed VDDI/2 of 1.75 V they started 0.15 V off at ss_cold, and the bank's hold
-    node, behind some 100 MOhm, relaxed over microseconds of every run.
-    """
+def rf_presets(point, code, vddi=1.75, gate_scale=1.0, prefix="xtop"):
+    """Presets of the RF path: rectifier nodes from the operating point, bank plates, output stack."""
     entries = preset.rectifier(f"{prefix}.xrect", point.nodes, gate_scale)
     vout = point.nodes[10]["s"]
     entries["VOUT"] = vout
@@ -171,4 +155,7 @@ def rf_presets(point, gate_scale=1.0, prefix="xtop"):
     for index in range(1, 12):
         name = {4: "co1", 8: "co2"}.get(index, f"od{index}")
         entries[f"{prefix}.xhold.{name}"] = vout * (12 - index) / 12
+    for bit in range(4):
+        entries[f"{prefix}.xbank.p{bit}"] = 0.0 if (code >> bit) & 1 else vddi / 2
+    entries[f"{prefix}.xbank.vh"] = vddi / 2
     return entries

@@ -121,49 +121,14 @@ def whole_body(setup):
 """
 
 
-def rail_level(setup):
-    """VDDI of the whole circuit at its operating point, RF off, the comparator's latch set, V.
+def core_body(setup, vddi=1.75):
+    """RF path alone (bank, rectifier, output hold), for finding the point quickly.
 
-    VDDI is set by the rail block and what the rest of the whole circuit draws from it (about
-    90 nA at tt through a follower in weak inversion), not by the RF path: the block alone on
-    the bank stands 55 mV higher at tt (notes: stress-rail-latch). One short run a control rail
-    in a process.
+    The rest of the whole circuit draws nothing from the RF path; it is left out here only to
+    make the search about two to three times faster. Figures come from the whole circuit.
     """
-    if setup.vdd not in _RAIL:
-        quiet = bench.Setup(rload=setup.rload, code=setup.code, vdd=setup.vdd, rf_scale=0.0)
-        deck = f"""{whole_body(quiet)}
-{preset.ic_line(bench.LATCH)}
-.save v(xtop.vddi)
-.control
-set num_threads=1
-tran 10p 1n
-meas tran rail_v find v(xtop.vddi) at=0.5n
-print rail_v
-.endc
-.end
-"""
-        level = spice.printed(spice.run(deck, "rail_level"), ["rail_v"])["rail_v"]
-        if not 1.2 < level < 1.95:
-            raise spice.SimulationError(f"the whole circuit's VDDI reads {level:.4f} V")
-        _RAIL[setup.vdd] = level
-    return _RAIL[setup.vdd]
-
-
-_RAIL = {}
-
-
-def core_body(setup):
-    """RF path (bank, rectifier, output hold), for finding the point quickly.
-
-    The bank's rail stands where the whole circuit holds VDDI (rail_level), and the code lines
-    at its level. With a fixed 1.75 V rail here, the bank's switches and off plates stood at
-    another bias than in the whole circuit (VDDI is 1.44 V at ss_cold), and a point settled here
-    crept by about 9 mV over a 2 us hold there (notes: search-hold-creep). The rest of the whole
-    circuit draws nothing from the RF path; it is left out only to make the search about two to
-    three times faster. Figures come from the whole circuit.
-    """
-    bits = "\n".join(f"Ed{bit} cd{bit} 0 vddi 0 1" if (setup.code >> bit) & 1
-                     else f"Vd{bit} cd{bit} 0 0" for bit in range(4))
+    bits = "\n".join(f"Vd{bit} cd{bit} 0 {vddi if (setup.code >> bit) & 1 else 0}"
+                     for bit in range(4))
     return f"""jiarect RF path, preset at its operating point
 {bench.includes()}
 .subckt jiarect_rf_core RFIN VOUT VDDI VSS d0 d1 d2 d3
@@ -172,7 +137,7 @@ Xrect RFIN VOUT VSS sbg_rectifier
 Xhold VOUT VSS output_hold
 .ends jiarect_rf_core
 {bench.rf_source(setup)}
-Vddi vddis 0 {rail_level(setup):.6f}
+Vddi vddis 0 {vddi}
 Rddi vddis vddi 1k
 Cddi vddi 0 10p
 Xcore RFIN VOUT vddi 0 cd0 cd1 cd2 cd3 jiarect_rf_core
@@ -181,10 +146,10 @@ Rload VOUT 0 {setup.rload}
 """
 
 
-def presets(setup, point, core, gate_scale=1.0):
+def presets(setup, point, core, vddi=1.75, gate_scale=1.0):
     if core:
-        return bench.rf_presets(point, gate_scale, prefix="xcore")
-    return bench.whole_presets(point, gate_scale) | setup.presets
+        return bench.rf_presets(point, setup.code, vddi, gate_scale, prefix="xcore")
+    return bench.rf_presets(point, setup.code, vddi, gate_scale) | setup.presets
 
 
 def simulate(setup, point, tstop, name, core=False, tstart=None, numerics=COARSE, light=False):

@@ -106,7 +106,7 @@ def run(point, code, rload=100e3, wait=2, tmax=40e-6, name="search", l_scale=1.0
     """Run the search from reset; return the code history, the final code and done."""
     setup = bench.Setup(rload=rload, code=code, logic="cosim", logic_lines=logic_lines(wait, code),
                         l_scale=l_scale)
-    entries = bench.whole_presets(point) | (presets or {})
+    entries = bench.rf_presets(point, code) | (presets or {})
     names = ["VOUT", "D0", "D1", "D2", "D3", "l_done", "STB", "CMP", "RSTN"]
     vectors = " ".join(f"v({n})" for n in names)
     deck = f"""jiarect whole circuit: search from reset

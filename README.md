@@ -36,7 +36,10 @@ comparing a sample of VOUT's change; the match is then left at the best code.
 
 All figures are from the schematic with estimated wire and bottom-plate loads (no block is drawn
 yet), simulated in ngspice 45 on the sky130A models, in the .ci/run of commit 80fb120 on a clean
-clone (8 cores, 2026-12-24), unless the row names another run. "op" figures are the whole
+clone (8 cores, 2026-12-24), unless the row names another run (48ea070: a .ci/run on a clean clone
+of that commit, 8 cores, 2026-12-25, whose RF-path rail change was taken out again before the
+landing, so its stress and sweep figures stand and its search figures are the record of that
+attempt). "op" figures are the whole
 circuit's settled operating point at code 8 as the benches' own search finds it on the RF path
 (jiarect/operate.py); they are printed in the benches' logs, not as rows.
 
@@ -59,8 +62,9 @@ listed as match_centre); reflection at tt stays above its limit.
 | VOUT at 0 dBm, 100 kOhm, calibrated code | 4.657 V at code 0 | 4.511 V at code 0 | 4.616 V at code 5 | startup | 3.162 V at tt |
 | efficiency | 21.69 % | 20.35 % | 21.30 % | startup | 10 % (20 % stretch at tt) |
 | input reflection | -7.55 dB | -7.09 dB | -11.93 dB | startup | -10 dB at tt |
-| best code of the RF path's sweep, curvature a over five codes | 3, 1.46 mV | 2, 1.47 mV | 3, 1.00 mV | search_step | |
-| VOUT's change over a 2 us hold of the settled code-8 point, search numerics | -2.37 mV (1.62 a) | -9.56 mV (6.51 a) | -0.70 mV (0.70 a) | search_step | a/3 |
+| best code of the RF path's sweep around it, swept codes, curvature of the swept codes within two of the best | 3, 9, 1.466 mV | 2, 10, 2.154 mV | 3, 9, 1.027 mV | search_step, .ci/run of 48ea070 | |
+| VOUT's change over a 2 us hold of the settled code-8 point, search numerics (the separate hold, no longer run) | -2.37 mV (1.62 a) | -9.56 mV (6.51 a) | -0.70 mV (0.70 a) | search_step | a/3 |
+| VOUT's creep over one hold in a search's own wait, from code 0 / from code 6 at tt, from code 3 in startup at ss_cold and ff_hot (with the RF path's rail change since taken out) | +26.07 / +13.24 mV | +19.50 mV | +16.77 mV | search_step, startup, .ci/run of 48ea070 | a/3 (search_creep) |
 | codes moved toward the best after the trial step, from three below / three above | 1 / 1: 0, 1, 2, 3; 6, 7, 6, 5 | 1 / 1: 0, 1, 2, 3; 5, 6, 5, 4 | 1 / -1: 0, 1, 2, 3; 6, 7, 8, 7 | search_step | 1 / 1 |
 | gate gap DCOUT - gate, 0.74 V peak, 0.465 V step | 115.6 mV | 121.1 mV | 106.4 mV | onestage | shown |
 | gap change, gmin 1e-12 to 1e-15 | 1.2 mV | 3.0 mV | 1.1 mV | onestage | 10 mV |
@@ -69,10 +73,11 @@ listed as match_centre); reflection at tt stays above its limit.
 | largest DC across one stage MIM at VOUT 12 V | 4.80 V | 4.80 V | 4.80 V | onestage | 5.0 V |
 | cold start to VOUT = 1.0 V, code 8 | 0.65 us | 0.91 us | 0.46 us | coldstart | 2 us |
 | the cold start with M5 left out (planted fault) | not caught: the row still passes | | | faults | must fail |
-| largest terminal pair, 1.8 V devices, 100 kOhm, every state (power_up, load step, RF fade included) | 1.872 V | 1.889 V | 1.929 V | stress | 1.95 V |
-| the same at L_ext + 20 % | 1.873 V | 1.889 V | 1.855 V | stress | 1.95 V |
-| largest voltage across a MIM, 100 kOhm / at L_ext + 20 % | 2.40 / 1.95 V | 2.37 / 1.80 V | 2.35 / 1.98 V | stress | 5.0 V |
-| 1 MOhm operating point by continuation through 200 and 450 kOhm | not found (200 kOhm) | not found (no one-stage balance at 200 kOhm) | not found (200 kOhm) | stress | settled |
+| largest terminal pair, 1.8 V devices, 100 kOhm, every state (power_up, load step, RF fade included) | 1.823 V (.ci/run of 48ea070) | 1.889 V | 1.929 V (48ea070) | stress | 1.95 V |
+| the same by block: rectifier / bank / the rest | 1.331 / 1.823 / 1.797 V | | 1.256 / 1.929 / 1.828 V | stress, .ci/run of 48ea070 | |
+| the same at L_ext + 20 % | 1.793 V (48ea070) | 1.889 V | 1.879 V (48ea070) | stress | 1.95 V |
+| largest voltage across a MIM, 100 kOhm / at L_ext + 20 % | 2.396 / 1.938 V (48ea070) | 2.37 / 1.80 V | 2.347 / 1.980 V (48ea070) | stress | 5.0 V |
+| 1 MOhm operating point by continuation through 200 and 450 kOhm | not found (200 kOhm) | not found (no one-stage balance at 200 kOhm) | not found (200 kOhm) | stress, .ci/run of 80fb120; not attempted since | settled |
 | comparator bias: load current a side over VDDI and ramps | 24.7 to 28.5 nA | 23.3 to 27.2 nA | 23.2 to 27.3 nA | comparator_bias | 15 to 45 nA |
 | comparator bias: within 10 % after a 1 us VDDI ramp; largest pair | 5.08 us; 1.81 V | 6.06 us; 1.81 V | 5.31 us; 1.90 V | comparator_bias | 10 us; 1.95 V |
 | comparator and sampler offset, 30 samples, 3 sigma | -1.34 to +1.44 mV | | | comparator | +/-2 mV |
@@ -137,18 +142,17 @@ step falls under 0.3 % and every bias node's implied shift under 7 mV; it never 
 unsettled point. Why the plain Newton steps did not converge in the chain, and what each later
 attempt changed, is in docs/notes/chain-operating-point.md.
 
-The RF path's deck holds the bank's rail where the whole circuit holds VDDI: its level is read
-once a process from the whole circuit's operating point with the RF off (1.661, 1.492 and
-1.772 V at tt, ss_cold and ff_hot), and the code lines stand at it. The bank's off plates and
-its hold node are not preset; the operating point sets them at the deck's own rail. Every
-whole-circuit run starts the comparator's SR latch from a defined state, since the operating
-point otherwise holds it half-way and it draws 3.7 uA from VDDI (docs/notes/stress-rail-latch.md).
-Both changes came from the hold creep (docs/notes/search-hold-creep.md): a point settled on a
-deck whose bank stood at another bias crept in the whole circuit by up to 27 mV over one hold.
+The `stress` bench runs the whole circuit only for the rail's power-up and the cold start. Its
+other states run on the RF path with the rail block on VDD, its decaps and the bank's code
+drivers, with a DC sink on VDDI for what the blocks left out draw from it (measured at each
+corner from two operating points, so that VDDI stands where the whole circuit holds it), and the
+sampler where VOUT moves; its whole-circuit states start the comparator's SR latch from a defined
+state (docs/notes/stress-rail-latch.md). The same rail and latch in the operating-point search's
+own deck and in the search runs were tried and taken out again (docs/notes/search-hold-creep.md).
 
 `search_step` finds the best code from a sweep of the RF path around the reset code's point,
-walked toward the larger VOUT until the best has two swept codes on each side (nine codes at tt
-in a hand run, not sixteen). Each of its two searches then reads, from its own record, VOUT's
+walked toward the larger VOUT until the best has two swept codes on each side (nine or ten codes
+in the .ci/run of 48ea070, not sixteen). Each of its two searches then reads, from its own record, VOUT's
 creep over one hold at the start code (twice the change over the second half of the 2 us wait,
 since the first part carries the presets' own dip) and VOUT's change over the trial step's hold.
 The curvature as the search sees it follows from VOUT = V0 - a (code - best)^2: the trial step
@@ -189,44 +193,30 @@ everything that failed is on the pending list, signoff/pending, which says why f
 
 ## Bench times
 
-Minutes from each run folder's first to last file in the .ci/run of 80fb120 (8 cores, at most
+Minutes from each run folder's first to last file in the .ci/run of 48ea070 (8 cores, at most
 eight runs at once under signoff, so close to each run's CPU time; a hand script over the build
-folder):
+folder), with the whole circuit's simulated microseconds each bench runs:
 
-| bench | tt | ss_cold | ff_hot | all runs |
-|---|---|---|---|---|
-| startup | 73.0 (search from reset, 22.1 us) | 45.9 (from code 3, 12.1 us) | 33.5 (from code 3, 8.1 us) | 152.4 |
-| search_step | 66.2 | 76.8 | 73.2 | 216.2 |
-| stress, 100 kOhm / 1 MOhm | 43.7 / 20.6 (stops at 200 kOhm) | 47.7 / 8.7 (stops) | 44.9 / 21.0 (stops) | 186.6 |
-| coldstart | 6.4 | 6.7 | 6.4 | 19.5 |
-| comparator, 30 samples | 6.3 in all | | | 6.3 |
-| onestage | 2.4 | 2.5 | 2.3 | 7.2 |
-| comparator_bias, vddi, por, power, sampler_stress, logic | | | | 5.8 |
+| bench | whole circuit a corner | tt | ss_cold | ff_hot | all runs |
+|---|---|---|---|---|---|
+| startup | the search (22.1 us from reset at tt, 12.1 us from code 3 elsewhere) and a 0.5 us window | 56.1 | 37.0 | 35.9 | 129.0 |
+| search_step | two searches of 4.5 us (4.2 us in that run) | 35.5 | 28.3 (stopped: its search ended on the trial) | 21.3 (stopped: the code-0 point not found) | 85.1 |
+| stress, 100 kOhm / 1 MOhm | power-up 1.2 us and cold start 1.5 us | 25.1 / 0.0 | 30.5 / 0.0 (stopped: the L_ext + 20 % point not found) | 29.7 / 0.0 | 85.3 |
+| coldstart | 2.1 us | 4.9 | 4.8 | 5.7 | 15.4 |
+| comparator, 30 samples | | 4.4 in all | | | 4.4 |
+| onestage | | 1.5 | 1.5 | 1.6 | 4.6 |
+| comparator_bias, vddi, por, power, sampler_stress, logic | | | | | 4.8 |
 
-In all about 594 minutes, against the plan's 200, and the longest run 77 minutes, against 30
-(listed as ci_budget); the sign-off's rows took 6633 s of wall time and the whole .ci/run 117
-minutes, just inside CI's 120; a 2-core machine would need several times that. signoff starts
-the runs in the order of the rows, so search_step's three runs began only after 33 minutes, and
-the planted fault's cold start runs after the rows. Each of search_step's two searches (6.5 us
-of the whole circuit at the search's numerics) took about 17 minutes beside the other runs, 2.6
-CPU-minutes a simulated microsecond. Since that run, search_step's searches stop 0.5 us after the
-first decided move (4.5 us: the trial step is set at 2.11 us and the first decided move at
-4.11 us at every corner) and the load steps toward 1 MOhm take eight rounds (sixteen never
-settled); neither is measured in a .ci/run yet. A `signoff sim` of stress at tt and 1 MOhm with
-eight rounds stopped at 200 kOhm as in the .ci/run (stage 7 g 18.2 mV off, the same round as
-there) after 14.4 minutes, against 20.6; a `signoff sim` of search_step at tt ran its search from
-code 0 for 4.5 us in 11 minutes and held 0, 1, 2, the same decided move as the 6.5 us run. `make startup` took about 73 minutes at tt.
-
-`stress` now runs the whole circuit only for the rail's power-up and the cold start; every other
-state runs on the RF path with the rail block from VDD, its decaps, the bank's code drivers and
-a DC sink for what the rest draws from VDDI (the sampler too where VOUT moves), and prints each
-block's worst pair (rectifier, bank, the rest). At 1 MOhm it does not attempt the point and
-exits 1 (notes: chain-operating-point). A `signoff sim` at 100 kOhm took 26.5 minutes at tt and
-27.1 at ff_hot (about 18 of them the states' analysis, 6 to 7 the operating-point searches):
-1.823 V at tt (power_up, the bank's XH2; the RF path's states 1.79 V, against 1.872 V with
-operate.core_body's fixed 1.75 V rail) and 1.929 V at ff_hot (power_up, XH2, as before); MIM
-2.397 and 2.349 V; at L_ext + 20 % 1.793 and 1.879 V (1.855 V before at ff_hot, where the rail
-block stands at 1.77 V). Why the rail moved: notes: stress-rail-latch.
+In all about 344 (328 of the rows, 15 of the planted faults' cold starts) minutes, against the plan's 200 and 504 in a .ci/run of df3f006, and the
+longest run startup at tt, 56.1 minutes, against 30 (listed as ci_budget); the whole .ci/run
+took 62 minutes of wall time. Three of those runs stopped early on searches that the RF path's
+rail change of that commit broke; that change is taken out (docs/notes/search-hold-creep.md),
+so the landing's search_step and stress at ss_cold run longer, about 6 and 10 minutes by the
+runs before. The whole circuit costs about 2.3 CPU-minutes a simulated microsecond at the
+search's numerics and the RF path about 1 (docs/notes/whole-circuit-cost.md): startup's 22.1 us
+from reset at tt alone take about 50 CPU-minutes, since its search walks from code 8 to the
+span's end, and it stays the longest run until the span is centred. `make startup` takes about
+as long as startup at tt here.
 
 ## Layout of the project
 

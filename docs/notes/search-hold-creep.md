@@ -33,16 +33,16 @@ rail fixed (attempt 2), 30 ps read +0.49 mV at tt but +3.55 mV at ff_hot, and 20
 +3.68 mV: no step limit holds every corner under a third of a, a finer one costs 1.1 to 1.4 times as
 much a microsecond, and reltol 1e-5 3.7 times. The search's numerics stay at 40 ps and trtol 7.
 
-## Attempt 2: the RF path's rail and the bank's plates (kept)
+## Attempt 2: the RF path's rail and the bank's plates (taken out again, see below)
 
 The RF path found its points with the bank's rail at a fixed 1.75 V and the off plates and the
 bank's hold node preset at 0.875 V, while the whole circuit's VDDI comes from the `vddi` block:
 1.44 V at ss_cold. The whole circuit then started its off plates 0.15 V high, and the hold node,
 behind some 100 MOhm, relaxed over microseconds, pulling the bank's capacitance and VOUT with it.
 
-Fix: the RF-path deck (jiarect/operate.py, core_body) carries the `vddi` block on the corner's
-control rail and the code lines at its level, and no deck presets the bank's plates; the DC
-operating point sets them at the deck's own VDDI. Creep of the whole circuit at the search's
+The change tried: the RF-path deck (jiarect/operate.py, core_body) carried the `vddi` block on
+the corner's control rail and the code lines at its level, and no deck preset the bank's plates;
+the DC operating point set them at the deck's own VDDI. Creep of the whole circuit at the search's
 numerics, each point found anew on the new deck:
 
 | corner | before | after | RF path, after |
@@ -77,12 +77,11 @@ were taken out again.
 
 The whole circuit's operating point holds the comparator's SR latch half-way (notes:
 stress-rail-latch), and VDDI then stands about 100 mV low through the wait and recovers over
-tens of microseconds after the first strobe. With the latch preset to a defined state, as every
-whole-circuit run now has it, the same points crept by -1.44, -2.85 and +1.13 mV at tt, ss_cold
+tens of microseconds after the first strobe. With the latch preset to a defined state, the same points crept by -1.44, -2.85 and +1.13 mV at tt, ss_cold
 and ff_hot (against -0.89, -2.15 and +1.33 mV with the latch free): the free latch's low rail
 had hidden part of the creep, not caused it.
 
-## Attempt 2, second part: the RF path's rail where the whole circuit holds it (kept)
+## Attempt 2, second part: the RF path's rail where the whole circuit holds it
 
 The `vddi` block alone on the bank stands about 55 mV above the whole circuit's VDDI at tt,
 since the rest of the whole circuit draws about 90 nA from its follower (notes:
@@ -90,11 +89,35 @@ stress-rail-latch), and at code 0, where all four off plates hang on the rail's 
 enough: search_step at tt (signoff sim, commit 69e9b93's bench with the block in the RF path and
 the latch free) found the code-0 point on the RF path and then read VOUT rising through the whole
 circuit's wait by 13.6 mV/us, a creep of +27.5 mV a hold, while VDDI rose from 1.57 to 1.63 V.
-The RF path's deck now holds its rail at the whole circuit's own VDDI, read once a process from
-the whole circuit's operating point with the RF off and the latch set (operate.rail_level:
-1.6605, 1.4922 and 1.7717 V at tt, ss_cold and ff_hot). The code-0 point found anew from the
+The RF path's deck then held its rail at the whole circuit's own VDDI, read once a process from
+the whole circuit's operating point with the RF off and the latch set (1.6605, 1.4922 and
+1.7717 V at tt, ss_cold and ff_hot). The code-0 point found anew from the
 code-8 one then crept by +1.17 mV a hold at tt (0.80 a) and +0.47 mV at ss_cold (0.32 a), the
 latch set in both.
+
+## What the .ci/run with attempt 2 showed, and why it was taken out
+
+A .ci/run on a clean clone of 48ea070 carried attempt 2 whole (the rail at the whole circuit's
+own VDDI, the bank's nodes unpreset, the latch preset in every whole-circuit run). There the
+search decks themselves, with the logic in d_cosim, crept far more than the decks with the
+logic as sources had: search_step at tt read +26.07 mV a hold from code 0 and +13.24 mV from
+code 6, and startup from code 3 +19.50 mV at ss_cold and +16.77 mV at ff_hot. Hand runs of that
+run's own code-0 search deck (tt, 2.2 us): with its first step at 10 ps instead of 10 ns it crept
++26.10 mV, so the transient's first step is not the cause; with the logic replaced by the bench's
+sources and the same presets, VOUT stayed within 2 mV (4.6493, 4.6475, 4.6481 V at 0.25, 1.1
+and 2.1 us) against 4.6517, 4.6573 and 4.6704 V with the logic. In the logic's deck VREF starts
+at 0.698 V and climbs (0.706, 0.712 V) while the sources' deck holds it at 0.830 V, half of
+VDDI, probably because the sampler's reset line is not yet high in that deck's operating point,
+so that Y is left away from VREF there and shares its charge with VREF's decap once the reset
+closes, which VREF's nanoampere divider makes up over tens of microseconds (the operating point's
+reset line was not read). Y's own coupling through the
+sampler's 0.4 pF into C_OUT accounts for well under a millivolt of VOUT; what carries the rest
+is not found yet (the bank's bit-3 plate falls 3 mV in the logic's deck and rises 2 mV in the
+sources', VDDI stands 5 mV apart). At ss_cold the search from code 0
+then ended on its trial step: VOUT rose 18.7 mV over the trial's hold, yet the comparator's
+output stayed low, with VDDI at 1.489 V and the latch preset, so search_step printed no step
+where the row had been met. The landing keeps the RF path's fixed rail, its bank presets and a
+free latch as in the runs that met the row, and the note keeps the measurements.
 
 ## Where it stands
 

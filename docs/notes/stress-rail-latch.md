@@ -47,6 +47,8 @@ bank's presets, as the cold state already did.
 
 ## Since then
 
-The RF path's deck of the operating-point search (operate.core_body) holds its rail at the whole
-circuit's own VDDI, read from the whole circuit's operating point (operate.rail_level), no deck
-presets the bank's nodes, and every whole-circuit run presets the latch (bench.LATCH).
+The same two changes were tried in the operating-point search's own RF-path deck and in every
+whole-circuit run (the rail at the whole circuit's own VDDI, the bank's nodes left to the
+operating point, the latch preset): they cut the search's hold creep at some points and not at
+others, and with them search_step's search from code 0 at ss_cold ended on its trial step, so
+they were taken out again (notes: search-hold-creep). They stand in the stress bench only.
