@@ -179,7 +179,7 @@ Two commands, from the project's root. The first runs the whole circuit's start-
 typical corner (the operating point at code 8, the search from reset with its wait shortened to
 2 clocks, the final code's operating point and a 0.5 us window of the whole circuit) and prints
 the final code, done, the search's length, the window's settling figures, then VOUT, efficiency
-and reflection if the window passes its check (about 73 minutes in the last run); the second installs NumPy and pytest and runs the
+and reflection if the window passes its check (56 minutes in the .ci/run of 48ea070); the second installs NumPy and pytest and runs the
 tests (logic benches in Icarus and the measurement code's tests).
 
     make startup
