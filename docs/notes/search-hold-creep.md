@@ -117,7 +117,10 @@ sources', VDDI stands 5 mV apart). At ss_cold the search from code 0
 then ended on its trial step: VOUT rose 18.7 mV over the trial's hold, yet the comparator's
 output stayed low, with VDDI at 1.489 V and the latch preset, so search_step printed no step
 where the row had been met. The landing keeps the RF path's fixed rail, its bank presets and a
-free latch as in the runs that met the row, and the note keeps the measurements.
+free latch as in the runs that met the row, and the note keeps the measurements. With it out
+(signoff sim of search_step at d43ccf1, ss_cold and ff_hot), the searches from code 0 moved 0, 1,
+2 toward the best again, and still crept +30.25 and +26.46 mV a hold over their waits: the large
+creep is the search deck's own, with or without the rail change.
 
 ## Where it stands
 
