@@ -73,10 +73,10 @@ listed as match_centre); reflection at tt stays above its limit.
 | largest DC across one stage MIM at VOUT 12 V | 4.80 V | 4.80 V | 4.80 V | onestage | 5.0 V |
 | cold start to VOUT = 1.0 V, code 8 | 0.65 us | 0.91 us | 0.46 us | coldstart | 2 us |
 | the cold start with M5 left out (planted fault) | not caught: the row still passes | | | faults | must fail |
-| largest terminal pair, 1.8 V devices, 100 kOhm, every state (power_up, load step, RF fade included) | 1.823 V (.ci/run of 48ea070) | 1.889 V | 1.929 V (48ea070) | stress | 1.95 V |
-| the same by block: rectifier / bank / the rest | 1.331 / 1.823 / 1.797 V | | 1.256 / 1.929 / 1.828 V | stress, .ci/run of 48ea070 | |
-| the same at L_ext + 20 % | 1.793 V (48ea070) | 1.889 V | 1.879 V (48ea070) | stress | 1.95 V |
-| largest voltage across a MIM, 100 kOhm / at L_ext + 20 % | 2.396 / 1.938 V (48ea070) | 2.37 / 1.80 V | 2.347 / 1.980 V (48ea070) | stress | 5.0 V |
+| largest terminal pair, 1.8 V devices, 100 kOhm, every state (power_up, load step, RF fade included) | 1.823 V (.ci/run of 48ea070) | 1.667 V (signoff sim of d43ccf1) | 1.929 V (48ea070) | stress | 1.95 V |
+| the same by block: rectifier / bank / the rest | 1.331 / 1.823 / 1.797 V | 1.405 / 1.666 / 1.667 V (d43ccf1) | 1.256 / 1.929 / 1.828 V | stress, .ci/run of 48ea070 | |
+| the same at L_ext + 20 % | 1.793 V (48ea070) | 1.667 V (d43ccf1) | 1.879 V (48ea070) | stress | 1.95 V |
+| largest voltage across a MIM, 100 kOhm / at L_ext + 20 % | 2.396 / 1.938 V (48ea070) | 2.365 / 1.798 V (d43ccf1) | 2.347 / 1.980 V (48ea070) | stress | 5.0 V |
 | 1 MOhm operating point by continuation through 200 and 450 kOhm | not found (200 kOhm) | not found (no one-stage balance at 200 kOhm) | not found (200 kOhm) | stress, .ci/run of 80fb120; not attempted since | settled |
 | comparator bias: load current a side over VDDI and ramps | 24.7 to 28.5 nA | 23.3 to 27.2 nA | 23.2 to 27.3 nA | comparator_bias | 15 to 45 nA |
 | comparator bias: within 10 % after a 1 us VDDI ramp; largest pair | 5.08 us; 1.81 V | 6.06 us; 1.81 V | 5.31 us; 1.90 V | comparator_bias | 10 us; 1.95 V |
