@@ -115,8 +115,7 @@ def main():
     below, above = max(best - 3, 0), min(best + 3, 15)
     histories, creeps, curvatures = {}, {}, {}
     for code, tag in ((below, "below"), (above, "above")):
-        setup = bench.Setup(rload=RLOAD, code=code)
-        point = operate.find(setup, name=f"op_{tag}", start=start)
+        point = operate.find(bench.Setup(rload=RLOAD, code=code), name=f"op_{tag}", start=start)
         # the wait (2 clocks), the trial step's hold and the first decided move's, each 2 us,
         # and 0.5 us for the code to count as held: the trial step is set at the wait's end and
         # the first decided move at the trial's (2.11 and 4.11 us at every corner in the

@@ -38,8 +38,7 @@ def main():
     print(f"start_code = {start}")
     # the start code's operating point
     vout, vpk = bench.guess()
-    setup = bench.Setup(rload=RLOAD, code=start)
-    first = operate.find(setup, vout=vout, vpk=vpk, name="op_start")
+    first = operate.find(bench.Setup(rload=RLOAD, code=start), vout=vout, vpk=vpk, name="op_start")
     # with the logic's wait shortened to 2 clocks: every node starts settled. At most the trial,
     # a return and a walk to the far end of the span, 2 us a hold, after the wait and the reset
     # release (from code 8 ten holds, within 26 us; from code 3 fourteen); the run stops at done
