@@ -29,6 +29,14 @@ FADE_HOLD = 1.0           # s, far past any run
 GUESS = {"tt": (4.41, 0.742), "ss_cold": (4.08, 0.752), "ff_hot": (4.55, 0.712)}
 
 
+# The comparator's SR latch from a defined state in every whole-circuit deck that starts from
+# presets: left free, the operating point holds it half-way, drawing 3.7 uA from VDDI, so that
+# VDDI stands about 100 mV low at the start and climbs over microseconds (1.554 to 1.62 V over
+# 1.5 us at tt), pulling the code drivers' levels and the bank's hold node with it (notes:
+# stress-rail-latch, search-hold-creep)
+LATCH = {"xtop.xcmp.sq": 0.0}
+
+
 def guess():
     return GUESS.get(spice.corner(), GUESS["tt"])
 

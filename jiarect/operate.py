@@ -65,7 +65,12 @@ RECENTRE_SWING = 0.03      # relative
 RECENTRE_STEP = 0.08       # relative
 RECENTRES = 2
 
-COARSE = (".options reltol=1e-4 method=trap", "20p")
+# A 40 ps step limit with ngspice's own truncation test (trtol 7), as the search and stress run
+# the whole circuit. From the same point at tt (code 8, 0.4 us of the RF path) against 20 ps
+# steps: VOUT's drift -2.33 against -2.30 mV/us, VOUT 0.1 mV and the swing 0.4 mV apart, every
+# bias node's current within 1.5 pA (2 %), in 30 % less time (24 against 34 s, 8 cores busy).
+# trtol 14 moved the gates' currents by 3 pA and the drift by 0.6 mV/us, so it is not taken
+COARSE = (".options reltol=1e-4 method=trap trtol=7", "40p")
 
 
 @dataclass
@@ -149,7 +154,7 @@ Rload VOUT 0 {setup.rload}
 def presets(setup, point, core, vddi=1.75, gate_scale=1.0):
     if core:
         return bench.rf_presets(point, setup.code, vddi, gate_scale, prefix="xcore")
-    return bench.rf_presets(point, setup.code, vddi, gate_scale) | setup.presets
+    return bench.rf_presets(point, setup.code, vddi, gate_scale) | bench.LATCH | setup.presets
 
 
 def simulate(setup, point, tstop, name, core=False, tstart=None, numerics=COARSE, light=False):

@@ -28,12 +28,35 @@ def vvp(wait, start):
     return path
 
 
+# The logic's lines at their state after reset through the operating point: d_cosim's outputs
+# stand low there and take the start state only at its 1 ns power-up pulse, so the operating
+# point had the bank at code 0 and the sampler's reset open, and Y, left away from VREF, shared
+# its charge with VREF's decap once the reset closed (VREF 130 mV low at tt, made up by a
+# nanoampere divider over tens of microseconds). Switches of 1 Ohm from the bench's levels hold
+# every line until the pulse has set the logic, and open at 3 ns.
+HOLD_OPEN = 3e-9
+
+
+def start_lines(start):
+    """The bench's switches that hold the logic's lines at their reset state to HOLD_OPEN."""
+    levels = [(f"D{bit}", (start >> bit) & 1) for bit in range(4)]
+    levels += [("RST_S", 1), ("AZ", 1), ("STB", 0)]
+    lines = ["* the logic's reset state held through the operating point (opens at "
+             f"{HOLD_OPEN * 1e9:.0f} ns)",
+             f"Vhold lhold 0 pwl(0 1 {HOLD_OPEN:.3e} 1 {HOLD_OPEN + 0.1e-9:.3e} 0)",
+             ".model holdsw sw vt=0.5 vh=0 ron=1 roff=1e13",
+             "Ehold lhigh 0 xtop.vddi 0 1"]
+    for line, high in levels:
+        lines.append(f"Sh{line} {'lhigh' if high else '0'} {line} lhold 0 holdsw")
+    return "\n".join(lines) + "\n"
+
+
 def logic_lines(wait, start):
     return f"""* search logic, wait shortened to {wait} clocks (every node is preset settled)
 .include {spice.ROOT}/benches/lib/search_cosim.spice
 .model search_logic d_cosim simulation="ivlng" sim_args=["{vvp(wait, start)}"]
 Xlogic CK RSTN CMP D0 D1 D2 D3 l_done RST_S AZ STB xtop.vddi search_cosim vth=0.9 vhigh=1.8
-"""
+{start_lines(start)}"""
 
 
 def held_codes(time, codes, rstn, hold=HOLD):
@@ -106,7 +129,7 @@ def run(point, code, rload=100e3, wait=2, tmax=40e-6, name="search", l_scale=1.0
     """Run the search from reset; return the code history, the final code and done."""
     setup = bench.Setup(rload=rload, code=code, logic="cosim", logic_lines=logic_lines(wait, code),
                         l_scale=l_scale)
-    entries = bench.rf_presets(point, code) | (presets or {})
+    entries = bench.rf_presets(point, code) | bench.LATCH | (presets or {})
     names = ["VOUT", "D0", "D1", "D2", "D3", "l_done", "STB", "CMP", "RSTN"]
     vectors = " ".join(f"v({n})" for n in names)
     deck = f"""jiarect whole circuit: search from reset

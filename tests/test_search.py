@@ -120,3 +120,22 @@ def test_wait_and_trial_garbled_vout_fails():
         search.wait_and_trial(t, v, c, r)
     with pytest.raises((measure.MeasurementError, spice.SimulationError)):
         search.wait_and_trial(t, v[:-5], c, r)
+
+
+def test_start_lines_hold_the_reset_state_of_the_start_code():
+    text = search.start_lines(9)
+    switches = {line.split()[2]: line.split()[1] for line in text.splitlines()
+                if line.startswith("Sh")}
+    # code 9: bits 0 and 3 high; the sampler's reset and auto-zero high, the strobe low
+    assert switches == {"D0": "lhigh", "D1": "0", "D2": "0", "D3": "lhigh",
+                        "RST_S": "lhigh", "AZ": "lhigh", "STB": "0"}
+    assert "Ehold lhigh 0 xtop.vddi 0 1" in text
+
+
+def test_start_lines_open_after_the_power_up_pulse():
+    line = next(l for l in search.start_lines(0).splitlines() if l.startswith("Vhold"))
+    points = [float(x) for x in line[line.index("(") + 1:line.index(")")].split()]
+    times, levels = points[0::2], points[1::2]
+    # closed from 0 to HOLD_OPEN, open after: the logic's power-up pulse ends at 2 ns
+    assert levels[0] == 1 and levels[-1] == 0
+    assert times[1] == search.HOLD_OPEN and 2e-9 < search.HOLD_OPEN < times[-1] <= 4e-9
