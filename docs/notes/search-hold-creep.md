@@ -1,4 +1,4 @@
-# The search's hold creep: what it is made of, and three attempts
+# The search's hold creep: what it is made of, and four attempts
 
 A point settled on the RF path crept over a 2 us hold in the whole circuit by -2.37, -9.56 and
 -0.70 mV at tt, ss_cold and ff_hot (search_step's hold, .ci/run of 80fb120), against a
@@ -122,10 +122,57 @@ free latch as in the runs that met the row, and the note keeps the measurements.
 2 toward the best again, and still crept +30.25 and +26.46 mV a hold over their waits: the large
 creep is the search deck's own, with or without the rail change.
 
+## The search deck's start state, and what the creep is made of (fourth attempt)
+
+Hand runs of scratch decks under signoff's tt environment (schematic, code 8, 100 kOhm), all from
+one code-8 point found by `operate.find` in the hand runs of attempt 1, VOUT read as its mean over
+0.1 us. Found and mended in the benches (jiarect/search.py, jiarect/bench.py):
+
+- d_cosim's outputs stand low at the operating point and take the reset state only at the
+  logic's 1 ns power-up pulse. The search deck's operating point therefore had the bank at code 0
+  and the sampler's reset and auto-zero open: Y stood at 0.389 V, away from VREF (0.777 V), and
+  shared its charge with VREF's decap once the reset closed (0.682 V at 5 ns, 0.644 V at 50 ns):
+  this is the 130 mV low VREF of the .ci/run of 48ea070. The bank's hold node started at
+  0.687 V at 5 ns against 0.806 V in the deck with sources. The search deck now holds every
+  line at the reset state of its start code through the operating point, by 1 Ohm switches from
+  the bench's levels that open at 3 ns; VREF, Y, vh and the plates then follow the deck with
+  sources to 0.1 mV.
+- The comparator's latch, free in the search decks and the windows, held VDDI at 1.554 V at the
+  operating point, from where it climbed to 1.617 V over 1.5 us in both decks. It is now preset
+  in every whole-circuit deck that starts from presets (bench.LATCH); VDDI then stands at 1.6605 V
+  from the start.
+
+Neither changed the creep. VOUT's change over 1.5 us:
+
+| deck (logic side of the lines) | latch free | latch set |
+|---|---|---|
+| sources, 1 kOhm from the rail's level | -2.54 mV | -2.58 mV |
+| the same with a dummy XSPICE bridge on VDD | | -2.58 mV |
+| d_cosim, as landed | +5.89 mV | |
+| d_cosim, lines held through the operating point | +9.00 mV | +9.27 mV |
+| sources, every line from a kit buf_1 on VDDI (no d_cosim) | | +9.59 mV |
+
+So the d_cosim bridge does nothing of itself; how the drivers' inputs are fed does. Over 1.0 us,
+with only bit 3's line (the bit that is on) fed from a buf_1 VOUT rose 5.22 mV, against -2.30 mV
+with all seven fed through 1 kOhm, +0.48 mV with bits 0 to 2 from buf_1 and +0.09 mV with the
+sampler's three lines. In that run every stage's gate rose 14 to 16 mV more than with sources
+and stage 1's mid fell 18 mV, while bit 3's gate line carried the same 22 mVpp ripple to
+0.1 mV and VDDI stood 0.35 mV apart. Tighter numerics shrink the difference: over 0.5 us it is
+3.48 mV at reltol 1e-4, 1.40 mV with gear and 0.95 mV at reltol 1e-5. The chain's bias balance
+(tens of pA on gates of 0.6 to 2 GOhm) lies below what the solver resolves at reltol 1e-4 under
+milliamperes of RF current, and a change that moves no node by 0.1 mV moves that error.
+
+The search from code 8 at tt (4.5 us, the search's numerics) read a creep of +13.78 mV a hold and
+a trial change of +2.44 mV with the start state mended, against +14.18 and +2.04 mV as landed;
+trtol 14 read +16.19 and +6.50 mV. Against a curvature near 1 to 1.5 mV, a creep under a third
+of it needs numerics near reltol 1e-5 in the search decks (attempt 1: +2.6 mV a hold there),
+3.7 to 4.5 times the cost a microsecond, which CI's budget has no room for. search_creep stays
+listed.
+
 ## Where it stands
 
 search_step reads the creep from each search's own wait, and search_creep is a row of the
-project's own; it stays listed with the figures of the last .ci/run. What is left to try: the
-bias nodes' own slow modes in the chain (an in-chain resistance and time constant of mid, which
-the chain's rounds do not measure), and whether the gates' charge error at ss_cold scales with the
-step limit as it did at tt.
+project's own; it stays listed with the figures of the last .ci/run, after four attempts. What
+is left to try: the search decks at reltol 1e-5 once the whole circuit is cheaper a microsecond
+(or its searches shorter, with the span centred), and the bias nodes' own slow modes in the
+chain, which the chain's rounds do not measure.

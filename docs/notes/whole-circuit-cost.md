@@ -107,3 +107,18 @@ comparator's above all (24 % of an iteration).
 
 Not run: ss_cold and ff_hot, any extracted view, the hold test, signoff's benches after a change,
 and the bypass option beyond a 10 ns probe.
+
+## Numerics, second look (hand runs at tt, code 8, one point)
+
+- The whole circuit's steps are set by the truncation test, not the step limit: 29,000 points a
+  simulated microsecond at 40 ps, 27,000 at 60 and at 80 ps, each of those 8 to 10 % slower
+  (more iterations a point). No gain from a longer limit.
+- trtol 14 in the search deck: 22 % less time (460 against 589 s for 4.5 us of search from code
+  8), the same codes, but the trial step's change +6.50 against +2.44 mV and the creep +16.19
+  against +13.78 mV a hold. The searches' decisions already sit at the solver's resolution
+  (notes: search-hold-creep), so their numerics stay at trtol 7.
+- The RF path at 40 ps and trtol 7 against 20 ps (0.4 us from the same point): drift -2.33
+  against -2.30 mV/us, VOUT 0.1 mV apart, the swing 0.4 mV, every bias node's current within
+  1.5 pA, in 30 % less time. Taken: operate.COARSE, which the points' rounds, the sweeps and the
+  windows run at, is now the search's step and truncation test. At trtol 14 the gates' currents
+  moved 3 pA and the drift 0.6 mV/us: not taken.
