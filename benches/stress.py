@@ -39,10 +39,10 @@ L_HIGH = 1.2
 # the operating point is found at this load only (notes: chain-operating-point)
 RLOAD = 100e3
 CYCLES_20 = 20 * spice.PERIOD       # the short runs' measuring window
-# the search's numerics (jiarect/search.py), now also operate.COARSE's, for every run: on the RF
-# path at codes 1 and 8 (tt) they gave every block's worst pair and the worst MIM within 1 mV of
-# 20 ps steps in two thirds of the time
-NUMERICS = operate.COARSE
+# the search's numerics (jiarect/search.py) for every run: on the RF path at codes 1 and 8 (tt)
+# they gave every block's worst pair and the worst MIM within 1 mV of 20 ps steps
+# (operate.COARSE) in two thirds of the time
+NUMERICS = (".options reltol=1e-4 method=trap trtol=7", "40p")
 # run lengths, s (the figures are the study run's at tt, 100 kOhm)
 POWER_UP = 1.2e-6
 COLD = 1.5e-6

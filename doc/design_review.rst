@@ -295,20 +295,24 @@ item stands in signoff/pending with its figure and reason.
      - The hold creep is larger than the search's signal, and the search follows it.
      - high
      - The creep is read from each search's own wait and the curvature from its trial step
-       (search_creep, a project row at every corner). Three attempts (notes: search-hold-creep):
+       (search_creep, a project row at every corner). Four attempts (notes: search-hold-creep):
        numerics (none holds every corner); the RF path's rail at the whole circuit's own VDDI
        with the bank's plates left to the operating point and the comparator's latch preset
        (the code-0 point at tt went from +27.5 to +1.2 mV a hold with the logic as sources,
        ss_cold's code-8 point from -8.8 to -2.2 mV, but the search decks themselves then crept
        +13 to +26 mV a hold and search_step's search from code 0 at ss_cold ended on its trial
        step, so it was taken out again); last rounds on the whole circuit (halved tt's creep, not
-       ss_cold's; taken out for their cost).
+       ss_cold's; taken out for their cost); the search deck's start state (the logic's lines
+       held at their reset state through the operating point, which had the bank at code 0 and
+       VREF 130 mV low, and the latch preset in every preset whole-circuit deck: kept, creep
+       unchanged, +13.78 against +14.18 mV a hold from code 8 at tt). The creep follows how the
+       drivers' inputs are fed (1 kOhm or a kit buf_1) at reltol 1e-4 and a quarter as much at
+       1e-5: the chain's bias balance lies below the solver's resolution in the search's
+       numerics.
      - ``search_step`` (``creep_over_curvature``); ``startup`` (``creep_start_mv``)
-     - open (listed under search_creep): +26.07 and +13.24 mV a hold from codes 0 and 6 at tt,
-       +19.50 and +16.77 mV from code 3 at ss_cold and ff_hot, against a of about 1 to 1.5 mV
-       (.ci/run of 48ea070, with the rail change since taken out); in the search deck VREF starts
-       130 mV low and VOUT climbs by about 9 mV/us, which the same presets with the logic as
-       sources do not show
+     - open (listed under search_creep): +31.24 and +14.12 mV a hold from codes 0 and 6 at tt
+       (signoff sim of 5b2ada9, search_step at tt), against a sweep curvature of 1.42 mV; the
+       search saw a of -2.23 mV from below, so the ratio has no value
    * - S4
      - The search budget binds the LSB.
      - high

@@ -65,12 +65,12 @@ RECENTRE_SWING = 0.03      # relative
 RECENTRE_STEP = 0.08       # relative
 RECENTRES = 2
 
-# A 40 ps step limit with ngspice's own truncation test (trtol 7), as the search and stress run
-# the whole circuit. From the same point at tt (code 8, 0.4 us of the RF path) against 20 ps
-# steps: VOUT's drift -2.33 against -2.30 mV/us, VOUT 0.1 mV and the swing 0.4 mV apart, every
-# bias node's current within 1.5 pA (2 %), in 30 % less time (24 against 34 s, 8 cores busy).
-# trtol 14 moved the gates' currents by 3 pA and the drift by 0.6 mV/us, so it is not taken
-COARSE = (".options reltol=1e-4 method=trap trtol=7", "40p")
+# 20 ps steps. 40 ps and trtol 7, as the search and stress run the whole circuit, agreed from the
+# same point at tt (drift -2.33 against -2.30 mV/us, every bias node's current within 1.5 pA) in
+# 30 % less time, but in the .ci/run of fd14b3f search_step's code-0 point at ff_hot was not
+# found in 16 rounds with them (stage 5's gate +12.9 mV, the gates swinging +/-350 pA from round
+# to round), where 20 ps had found it (notes: whole-circuit-cost)
+COARSE = (".options reltol=1e-4 method=trap", "20p")
 
 
 @dataclass

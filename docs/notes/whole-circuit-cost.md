@@ -119,6 +119,11 @@ and the bypass option beyond a 10 ns probe.
   (notes: search-hold-creep), so their numerics stay at trtol 7.
 - The RF path at 40 ps and trtol 7 against 20 ps (0.4 us from the same point): drift -2.33
   against -2.30 mV/us, VOUT 0.1 mV apart, the swing 0.4 mV, every bias node's current within
-  1.5 pA, in 30 % less time. Taken: operate.COARSE, which the points' rounds, the sweeps and the
-  windows run at, is now the search's step and truncation test. At trtol 14 the gates' currents
-  moved 3 pA and the drift 0.6 mV/us: not taken.
+  1.5 pA, in 30 % less time. At trtol 14 the gates' currents moved 3 pA and the drift
+  0.6 mV/us. operate.COARSE (the points' rounds, the sweeps, the windows) ran at 40 ps and trtol
+  7 in a .ci/run on a clean clone of fd14b3f: search_step's code-0 point at ff_hot was then not
+  found in 16 rounds (stage 5's gate +12.9 mV at the end, the gates' currents swinging by about
+  +/-350 pA on 31 to 33 MOhm from round to round, VOUT wandering 80 mV), where the landing's
+  20 ps had found it, and the run folders' times did not show the gain beside eight other runs
+  (startup at tt 64 minutes against 56, its whole-circuit search unchanged). Taken out again:
+  COARSE stays at 20 ps.
