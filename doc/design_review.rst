@@ -281,9 +281,12 @@ item stands in signoff/pending with its figure and reason.
        iteration outside the RF path, the comparator a quarter; no kit-cell swap gains more than
        2 % without changing a block, and trtol is the one numerical lever left.
      - README bench times, from the .ci/run's run folders
-     - open (listed under ci_budget): about 344 CPU-minutes of run folders and 62 minutes of wall time in the .ci/run
-       of 48ea070, against 594 and 117 in that of 80fb120; the longest run startup at tt, 56
-       minutes
+     - open (listed under ci_budget, three attempts): about 477 minutes of run folders and 88
+       minutes of wall time in the .ci/run of bc42964 (344 and 62 in that of 48ea070, which
+       stopped two runs early, 594 and 117 in that of 80fb120), part of it a slower machine
+       (coldstart, unchanged, 25 % longer); the longest run startup at tt, 74.5 minutes. Numerics
+       tried: trtol 14 in the searches (moved their trial step by 4 mV), 40 ps on the RF path
+       (lost search_step's code-0 point at ff_hot); not taken
    * - S2
      - The match is not centred and reflection cannot reach -10 dB at today's L_ext and input.
      - high
@@ -310,9 +313,10 @@ item stands in signoff/pending with its figure and reason.
        1e-5: the chain's bias balance lies below the solver's resolution in the search's
        numerics.
      - ``search_step`` (``creep_over_curvature``); ``startup`` (``creep_start_mv``)
-     - open (listed under search_creep): +31.24 and +14.12 mV a hold from codes 0 and 6 at tt
-       (signoff sim of 5b2ada9, search_step at tt), against a sweep curvature of 1.42 mV; the
-       search saw a of -2.23 mV from below, so the ratio has no value
+     - open (listed under search_creep): from three below / above +31.08 / +14.05 mV a hold at
+       tt, +30.95 / +15.14 mV at ss_cold, +24.54 / +22.38 mV at ff_hot (.ci/run of bc42964),
+       against a sweep curvature of 1.46, 1.47 and 1.00 mV; the searches saw a negative a from
+       below at every corner, so the ratio has no value
    * - S4
      - The search budget binds the LSB.
      - high
@@ -365,8 +369,8 @@ item stands in signoff/pending with its figure and reason.
      - Whole-circuit microseconds budgeted a bench (README); the whole circuit only where a row
        needs it; the creep from the search's own wait; the whole circuit profiled (see S1).
      - README bench times; .ci/run time
-     - open (listed under ci_budget): the benches' whole-circuit microseconds in the README's bench times; about
-       344 CPU-minutes in the .ci/run of 48ea070
+     - open (listed under ci_budget): the benches' whole-circuit microseconds in the README's
+       bench times; about 477 minutes of run folders in the .ci/run of bc42964 (see S1)
    * - T5
      - Deferring the light load would change the stage after it is drawn.
      - high
