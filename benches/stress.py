@@ -65,8 +65,6 @@ STEP_RUN = 2.7e-6
 # from 1.3 to 2.2 us, so the run ends 0.25 us after the carrier is back
 FADE = (0.2e-6, 1.2e-6)
 FADE_RUN = 1.5e-6
-LATCH = bench.LATCH
-
 
 def rail_current(setup, point, core, sampler=False):
     """(follower current A, VDDI V) at the operating point of the deck, RF off."""
@@ -84,7 +82,7 @@ def rail_current(setup, point, core, sampler=False):
     else:
         body = operate.whole_body(quiet)
         entries = {node: value for node, value in operate.presets(quiet, point, False).items()
-                   if ".xbank." not in node} | LATCH
+                   if ".xbank." not in node}
     name = f"rail_{'core' if core else 'whole'}{'_sampler' if sampler else ''}"
     deck = f"""{body}
 {preset.ic_line(entries)}
@@ -223,7 +221,7 @@ def main():
     # the operating point with the RF at zero: rail up, rectifier and VOUT held at 0 V
     # (.ic, which also gives the stacked MIMs' inner nodes their only DC value)
     cold = {node: 0.0 for node in bench.rf_presets(point, START) if "xbank" not in node}
-    runs.append(run_state(bench.Setup(rload=rload, code=START), cold | LATCH, COLD, "cold",
+    runs.append(run_state(bench.Setup(rload=rload, code=START), cold | bench.LATCH, COLD, "cold",
                           owners["whole"], window=0.1e-6))
     core = {"core": True, "rest": rest[False]}
     # 100 % is code 8's run below
