@@ -66,6 +66,7 @@ STEP_RUN = 2.7e-6
 FADE = (0.2e-6, 1.2e-6)
 FADE_RUN = 1.5e-6
 
+
 def rail_current(setup, point, core, sampler=False):
     """(follower current A, VDDI V) at the operating point of the deck, RF off."""
     quiet = bench.Setup(rload=setup.rload, code=setup.code, vdd=setup.vdd, rf_scale=0.0)
