@@ -1,7 +1,7 @@
 """The search logic in d_cosim around the whole circuit, from presets at the start code."""
 import numpy as np
 
-from . import bench, measure, preset, spice
+from . import bench, measure, operate, preset, spice
 
 LEVEL = 0.9
 # the run stops once done has nearly finished its edge, when the code bits, which the logic
@@ -129,7 +129,7 @@ def run(point, code, rload=100e3, wait=2, tmax=40e-6, name="search", l_scale=1.0
     """Run the search from reset; return the code history, the final code and done."""
     setup = bench.Setup(rload=rload, code=code, logic="cosim", logic_lines=logic_lines(wait, code),
                         l_scale=l_scale)
-    entries = bench.rf_presets(point, code) | bench.LATCH | (presets or {})
+    entries = operate.presets(setup, point, False) | (presets or {})
     names = ["VOUT", "D0", "D1", "D2", "D3", "l_done", "STB", "CMP", "RSTN"]
     vectors = " ".join(f"v({n})" for n in names)
     deck = f"""jiarect whole circuit: search from reset
