@@ -22,11 +22,16 @@ XI0 D0 VSS VSS VDDI VDDI h0 sky130_fd_sc_hd__inv_1
 XI1 D1 VSS VSS VDDI VDDI h1 sky130_fd_sc_hd__inv_1
 XI2 D2 VSS VSS VDDI VDDI h2 sky130_fd_sc_hd__inv_1
 XI3 D3 VSS VSS VDDI VDDI h3 sky130_fd_sc_hd__inv_1
-* weak pass devices, some MOhm, far above the plate's RF impedance
-XH0 vh h0 p0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XH1 vh h1 p1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XH2 vh h2 p2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XH3 vh h3 p3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* weak pass devices, thick oxide: the gate sits at VDDI while the source rides the off plate's
+* RF swing, so gate to source reaches VDDI/2 + the swing (1.93 V at ff_hot in power_up with a
+* 1.8 V device), past the thin oxide's rating once the swing grows. W 0.42 L 1 conducts 2.8 nA
+* (tt), 0.08 nA (ss_cold) and 54 nA (ff_hot) at 50 mV from vh (18, 625 and 0.93 MOhm), against
+* the plate's femtoamp leakage, and far above the off plate's RF impedance (about 12 kOhm at
+* 15 fF); L 0.5 gave 112 kOhm at ff_hot, where each off plate would lose about 1.6 uW
+XH0 vh h0 p0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XH1 vh h1 p1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XH2 vh h2 p2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XH3 vh h3 p3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * VDDI/2 from four stacked diodes in weak inversion, a few nA
 XV1 VDDI VDDI v1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
