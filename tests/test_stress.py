@@ -107,7 +107,7 @@ def test_rf_deck_keeps_the_tops_lines_and_names():
     assert {"xsamp", "xbr"} <= {words[0] for words in lines} and "rst_s" in ports
     devs = stress.core_devices()
     # the bank's hold device XH2 with its gate on the inverter, under xcore as the presets name it
-    assert ("xcore.xbank.xh2", "sky130_fd_pr__nfet_01v8",
+    assert ("xcore.xbank.xh2", "sky130_fd_pr__nfet_g5v0d10v5",
             ["xcore.xbank.vh", "xcore.xbank.h2", "xcore.xbank.p2", "0"]) in devs
     assert any(path == "xcore.xvddi.xf" for path, _, _ in devs)
     assert not any(path.startswith("xcore.xsamp") for path, _, _ in devs)
