@@ -25,6 +25,12 @@ RESET = 8
 DECISIONS = 1                   # one search step, as the row states
 SWEEP_RUN = 0.45e-6
 SIDE = 2                        # swept codes on each side of the best
+# the sampler's and comparator's offset referred to dVOUT, the largest size of mean +/- 3 sigma
+# of the 30 fixed-seed samples at any corner (comparator bench, schematic): benches share no
+# results, so the figure is typed in from that run: +2.60 mV, the top of mean + 3 sigma at
+# ss_cold (signoff sim of 127d1c1; -2.50 to +2.60 mV there, -2.33 to +2.58 mV at ff_hot and
+# -1.34 to +1.44 mV at tt)
+OFFSET_3SIGMA = 2.60e-3
 
 
 def sweep_run(point, code, rload):
@@ -92,6 +98,16 @@ def seen_curvature(change, creep, start, best):
     return -(change - creep) / (2 * (start - best) + 1)
 
 
+def budget_margin(curvatures, offset, creeps, tails):
+    """2a - (offset + creep + tail): what the step into the one-code band gains against all that
+    can swing one comparison, with a the smallest curvature the searches saw and the creep and
+    the previous step's tail the largest in size. Below zero the budget is not met."""
+    if offset < 0:
+        raise measure.MeasurementError("an offset bound is a size, not a signed value")
+    return (2 * min(curvatures) - offset - max(abs(c) for c in creeps)
+            - max(abs(t) for t in tails))
+
+
 def creep_ratio(creeps, curvatures):
     """The largest creep over one hold against the smallest curvature the searches saw."""
     a = min(curvatures)
@@ -113,7 +129,7 @@ def main():
     sys.stdout.flush()
 
     below, above = max(best - 3, 0), min(best + 3, 15)
-    histories, creeps, curvatures = {}, {}, {}
+    histories, creeps, curvatures, tails = {}, {}, {}, {}
     for code, tag in ((below, "below"), (above, "above")):
         point = operate.find(bench.Setup(rload=RLOAD, code=code), name=f"op_{tag}", start=start)
         # the wait (2 clocks), the trial step's hold and the first decided move's, each 2 us,
@@ -132,18 +148,23 @@ def main():
             print(f"search_step: no creep figure from {code}: {error}", file=sys.stderr)
             continue
         creeps[tag] = steps["creep"]
+        tails[tag] = steps["tail"]
         curvatures[tag] = seen_curvature(steps["change"], steps["creep"], code, best)
         print(f"search from {code}: creep over the wait {steps['creep'] * 1e3:+.4f} mV a hold, "
               f"trial step {steps['change'] * 1e3:+.4f} mV, a {curvatures[tag] * 1e3:.4f} mV",
               file=sys.stderr)
         print(f"creep_{tag}_mv = {steps['creep'] * 1e3:.4f}")
         print(f"trial_{tag}_mv = {steps['change'] * 1e3:.4f}")
+        print(f"tail_{tag}_mv = {steps['tail'] * 1e3:.4f}")
         sys.stdout.flush()
     print(f"step_codes = {decided_moves(histories['below'], best)}")
     print(f"reverse_codes = {decided_moves(histories['above'], best)}")
     if len(creeps) == 2:
         print(f"curvature_mv = {min(curvatures.values()) * 1e3:.4f}")
         print(f"creep_over_curvature = {creep_ratio(creeps.values(), curvatures.values()):.4f}")
+        margin = budget_margin(curvatures.values(), OFFSET_3SIGMA, creeps.values(),
+                               tails.values())
+        print(f"search_budget_mv = {margin * 1e3:.4f}")
     return 0
 
 

@@ -104,8 +104,10 @@ def wait_and_trial(time, vout, codes, rstn, period=spice.PERIOD, cycles=100):
     the second half of the wait at the start code, scaled to a whole hold (the hold is the trial
     step's length): the first part of the wait carries the presets' own transient, which no
     decision sees. The trial's change is VOUT's from the trial step to the next code change,
-    the span over which the logic's first comparison is made. Returns the creep, the change,
-    the hold, and the trial step's code.
+    the span over which the logic's first comparison is made. The tail is what of the trial
+    step is still arriving at the end of its hold: VOUT's change over the hold's second half,
+    scaled to a whole hold, less the creep; the next comparison carries it. Returns the creep,
+    the change, the tail, the hold, and the trial step's code.
     """
     held = held_codes(time, codes, rstn)
     if len(held) < 3:
@@ -122,7 +124,9 @@ def wait_and_trial(time, vout, codes, rstn, period=spice.PERIOD, cycles=100):
 
     creep = 2 * (before(trial_at) - before(trial_at - hold / 2))
     change = before(next_at) - before(trial_at)
-    return {"creep": creep, "change": change, "hold": hold, "trial_code": trial_code}
+    tail = 2 * (before(next_at) - before(next_at - hold / 2)) - creep
+    return {"creep": creep, "change": change, "tail": tail, "hold": hold,
+            "trial_code": trial_code}
 
 
 def run(point, code, rload=100e3, wait=2, tmax=40e-6, name="search", l_scale=1.0, presets=None):

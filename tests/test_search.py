@@ -80,6 +80,25 @@ def test_wait_creep_and_trial_change():
     assert got["creep"] == pytest.approx(-1e-3, abs=2e-6)
     # the step and the creep over the trial's hold
     assert got["change"] == pytest.approx(3e-3 - 1e-3, abs=2e-6)
+    # a step that lands at once leaves no tail
+    assert got["tail"] == pytest.approx(0.0, abs=2e-6)
+
+
+def test_trial_tail_of_a_step_still_settling():
+    # the trial step arrives as a ramp of 4 mV over its whole 2 us hold on top of a +0.5 mV/us
+    # creep: 2 mV of it in the hold's second half, 4 mV scaled to a hold, beyond the creep
+    segments = [(0.1e-6, 5, 0.0), (2e-6, 5, 1.8), (2e-6, 6, 1.8), (0.5e-6, 7, 1.8)]
+    t, v, c, r = vout_record(segments, 0.5e-3, [])
+    ramp = np.clip((t - 2.1e-6) / 2e-6, 0.0, 1.0) * 4e-3
+    got = search.wait_and_trial(t, v + ramp, c, r)
+    assert got["creep"] == pytest.approx(1e-3, abs=5e-6)
+    # read as means over the 100 cycles before each instant: the ramp's mean lags by half of them
+    lag = 4e-3 * 100 / 915e6 / 2 / 2e-6
+    assert got["change"] == pytest.approx(4e-3 - lag + 1e-3, abs=20e-6)
+    assert got["tail"] == pytest.approx(4e-3, abs=0.15e-3)
+    # a falling step gives a tail of the other sign
+    got = search.wait_and_trial(t, v - ramp, c, r)
+    assert got["tail"] == pytest.approx(-4e-3, abs=0.15e-3)
 
 
 def test_wait_creep_sign_follows_vout():

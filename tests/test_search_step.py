@@ -112,3 +112,23 @@ def test_aitken_limit_of_a_geometric_approach():
     # no geometric approach (an overshoot): the last term
     assert search_step.aitken(1.0, 2.0, 1.5) == 1.5
     assert np.isfinite(search_step.aitken(1.0, 1.0, 1.0))
+
+
+def test_budget_margin_takes_the_worst_of_each_both_ways():
+    # a of 0.9 and 1.5 mV seen, creeps -0.3 / +0.1 mV, tails +0.05 / -0.2 mV, offset 1.0 mV:
+    # 2 x 0.9 - 1.0 - 0.3 - 0.2 = 0.3 mV, whatever the order
+    got = search_step.budget_margin([1.5e-3, 0.9e-3], 1.0e-3, [-0.3e-3, 0.1e-3], [0.05e-3, -0.2e-3])
+    assert got == pytest.approx(0.3e-3, abs=1e-12)
+    got = search_step.budget_margin([0.9e-3, 1.5e-3], 1.0e-3, [0.1e-3, -0.3e-3], [-0.2e-3, 0.05e-3])
+    assert got == pytest.approx(0.3e-3, abs=1e-12)
+    # a negative curvature seen leaves the budget short
+    assert search_step.budget_margin([-0.5e-3, 1e-3], 0.5e-3, [0.0], [0.0]) < 0
+
+
+def test_budget_margin_needs_an_offset_bound():
+    with pytest.raises(Exception):
+        search_step.budget_margin([1e-3], None, [0.0], [0.0])
+    with pytest.raises(Exception):
+        search_step.budget_margin([1e-3], -1e-3, [0.0], [0.0])
+    with pytest.raises(Exception):
+        search_step.budget_margin([], 1e-3, [0.0], [0.0])
