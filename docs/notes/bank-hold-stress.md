@@ -21,6 +21,7 @@ thin holds, whose channel loaded the off plates.
 After it, stress at ff_hot (signoff sim of the thick holds on the match before centring,
 schematic, 100 kOhm): the worst pair is 1.829 V overall and in the bank (the bit inverters, kit
 cells on VDDI, code line against VDDI while held at code 5), 1.268 V in the rectifier, 1.830 V
-at L_ext + 20 %; power_up's bank worst is 1.736 V. The switch XS of an off bit still takes the
-plate's DC (about VDDI / 2) plus the swing from drain to gate, about 1.7 V at ff_hot: the next
-limit on the swing that the bank can carry.
+at L_ext + 20 %; power_up's bank worst is 1.736 V. An on switch reads 1.799 V from gate to
+drain (VDDI plus its plate's small swing, code 15 at ff_hot); an off switch takes the plate's DC
+(about VDDI / 2) plus the swing from drain to gate, by estimate 1.7 to 1.8 V at ff_hot, which
+was not printed on its own: the next limit on the swing that the bank can carry.
