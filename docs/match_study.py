@@ -5,6 +5,7 @@ Generator of the tables in that note: run `python3 docs/match_study.py` from the
 The measured figures typed in below come from hand runs under signoff's environment (schematic),
 named beside each; everything else is computed here.
 """
+import math
 import os
 import sys
 
@@ -35,10 +36,16 @@ STEP_BEFORE = {"tt": 60.4e-15, "ss_cold": 69.5e-15, "ff_hot": 52.5e-15}
 # the sweep's curvature over five codes around the best before the change (search_step, .ci/run
 # of bc42964), V
 A_BEFORE = {"tt": 1.463e-3, "ss_cold": 1.469e-3, "ff_hot": 0.998e-3}
-# what the change takes off RFIN outside the bank: the pad (150 to 70 fF) and the RF bus
-# (81.3 to 45.3 fF), F
-CUT = 80e-15 + 36e-15
-L_BEFORE, L_AFTER = 14.5e-9, 17e-9
+# what the change takes off RFIN outside the bank: the pad (150 to 55 fF), the RF bus (81.3 to
+# 45.3 fF) and half the bottom plates of stages 1 to 4's coupling MIMs (12.1 to 7.3 fF a stage), F
+CUT = 95e-15 + 36e-15 + 4 * 4.8e-15
+L_BEFORE, L_AFTER = 14.5e-9, 16.5e-9
+# after the change, the same phasors of the code-8 point (signoff sim of search_step at each
+# corner on the change, schematic): parallel resistance, Ohm; capacitance, F; the port's
+# impedance, Ohm; and the RF path's sweep there: best code, curvature (V)
+MEASURED_AFTER = {"tt": (457.0, 1242.2e-15, complex(51.23, -27.30), 7, 0.509e-3),
+                  "ss_cold": (491.1, 1292.1e-15, complex(46.33, -24.50), 6, 0.616e-3),
+                  "ff_hot": (405.6, 1205.7e-15, complex(57.56, -27.36), 7, 0.401e-3)}
 A_FF_BEFORE = 1.00e-3        # the sweep's curvature at ff_hot, 60 fF step, 14.5 nH, V
 OFFSET_TARGET = 1.0e-3       # the plan's offset target at 3 sigma, V
 
@@ -80,7 +87,7 @@ def main():
             print(f"| {r} Ohm | {l_nh} nH | {cb * 1e15:.0f} fF | {lsb * 1e15:.1f} fF | "
                   + " | ".join(f"{x:.2f} dB" for x in s) + f" | {p:.3f} |")
     print()
-    print(f"Table 3: the best code after the change (L_ext {L_AFTER * 1e9:.0f} nH, fixed part "
+    print(f"Table 3: the best code after the change (L_ext {L_AFTER * 1e9:.1f} nH, fixed part "
           f"less {CUT * 1e15:.0f} fF)")
     print("| corner | C_best | bank at the best | best code | step near it | S11 at the best, "
           "+/-0.5 and -1.5 step | curvature a: after / before (mean step) | a expected |")
@@ -99,11 +106,22 @@ def main():
               f"{step * 1e15:.1f} fF | " + " / ".join(f"{x:.2f}" for x in s)
               + f" dB | {ratio:.2f} | {ratio * A_BEFORE[corner] * 1e3:.2f} mV |")
     print()
+    print("Table 3b: measured after the change, at code 8 and by the RF path's sweep")
+    print("| corner | R | C | reflection at code 8 | best code by the algebra | sweep's best code |"
+          " sweep's curvature |")
+    print("|---|---|---|---|---|---|---|")
+    for corner, (r, c, z, best, a) in MEASURED_AFTER.items():
+        gamma = abs((z - 50) / (z + 50))
+        bank8 = BANK_AFTER[corner][8] * 1e-15
+        code = fractional_code(BANK_AFTER[corner], cb - (c - bank8))
+        print(f"| {corner} | {r:.1f} Ohm | {c * 1e15:.1f} fF | {20 * math.log10(gamma):.2f} dB | "
+              f"{code:.1f} | {best} | {a * 1e3:.3f} mV |")
+    print()
     print("Table 4: the best code at tt over L_ext +/-20 % and a +/-10 % spread of the fixed part")
     print("| L_ext | C_best | S11 at the best | fixed -10 % | nominal | fixed +10 % |")
     print("|---|---|---|---|---|---|")
-    r, c, _ = MEASURED["tt"]
-    fixed = c - BANK8_BEFORE["tt"] - CUT
+    r, c = MEASURED_AFTER["tt"][:2]
+    fixed = c - BANK_AFTER["tt"][8] * 1e-15
     for scale in (0.8, 1.0, 1.2):
         l_ext = L_AFTER * scale
         cb = match.best_capacitance(l_ext)
