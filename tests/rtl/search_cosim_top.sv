@@ -5,7 +5,7 @@
 // power-up stands in for the level-sensitive reset that silicon has.
 module search_cosim_top #(
   parameter int START_CODE  = 8,
-  parameter int WAIT_CYCLES = 16384
+  parameter int WAIT_CYCLES = 65536
 ) (
   input  logic       clk,
   input  logic       rst_n,

@@ -75,7 +75,7 @@ module search_harness
   import search_bench_pkg::*;
 #(
   parameter int START_CODE  = 8,
-  parameter int WAIT_CYCLES = 16384
+  parameter int WAIT_CYCLES = 65536
 ) (
   input logic clk
 );
@@ -358,7 +358,7 @@ module tb_search;
 
   always #500 clk = ~clk;
 
-  search_harness #(.START_CODE(8),  .WAIT_CYCLES(16384))      product (.clk);
+  search_harness #(.START_CODE(8),  .WAIT_CYCLES(65536))      product (.clk);
   search_harness #(.START_CODE(0),  .WAIT_CYCLES(SHORT_WAIT)) start0  (.clk);
   search_harness #(.START_CODE(3),  .WAIT_CYCLES(SHORT_WAIT)) start3  (.clk);
   search_harness #(.START_CODE(12), .WAIT_CYCLES(SHORT_WAIT)) start12 (.clk);
@@ -395,7 +395,7 @@ module tb_search;
 
   // A hung search must end the run with an error rather than a count.
   initial begin
-    #2s;
+    #8s;
     $fatal(1, "tb_search: time limit reached");
   end
 

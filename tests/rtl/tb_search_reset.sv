@@ -4,7 +4,7 @@
 // been low, through the wait (cmp still unknown), the search, done and a second reset.
 module reset_harness #(
   parameter int START_CODE  = 8,
-  parameter int WAIT_CYCLES = 16384
+  parameter int WAIT_CYCLES = 65536
 ) (
   input  logic clk,
   output int   unknowns,
@@ -114,7 +114,7 @@ module tb_search_reset;
   int unknowns[3];
   int samples[3];
 
-  reset_harness #(.START_CODE(8),  .WAIT_CYCLES(16384)) product (.clk, .unknowns(unknowns[0]),
+  reset_harness #(.START_CODE(8),  .WAIT_CYCLES(65536)) product (.clk, .unknowns(unknowns[0]),
                                                                   .samples(samples[0]));
   reset_harness #(.START_CODE(15), .WAIT_CYCLES(16))    start15 (.clk, .unknowns(unknowns[1]),
                                                                   .samples(samples[1]));
