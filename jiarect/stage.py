@@ -7,6 +7,10 @@ reads the net current that the stage's own devices put into each node, averaged 
 cycles (jiarect.bias). Newton steps on the two trial voltages drive both currents to zero, and
 the node voltages are then the settled ones. The Jacobian of the two currents gives each node's
 resistance, and with the nodes' capacitances their time constant.
+
+Every run starts from an operating point with g, mid and n1 held at their presets: the light-load
+bleed's inner nodes (sk1 to sk3, under the gates' overlap with DCOUT) take their DC from it, where
+a start under uic threw them hundreds of millivolts off in the first step.
 """
 from dataclasses import dataclass, field
 from functools import lru_cache
@@ -164,7 +168,8 @@ def stack_presets(prefix, variant, out, table=None):
     return entries
 
 
-def _deck(name, vpk, step, vin, dnw, gmin, gate, mid, n1, variant, vectors, uic=True, moved=None):
+def _deck(name, vpk, step, vin, dnw, gmin, gate, mid, n1, variant, vectors, uic=False, moved=None,
+          extra=""):
     start = RUN - (CYCLES + 2) * spice.PERIOD
     ties = f"Vtg tg 0 {gate}\nRtg tg x1.g {TIE_GATE}\nVtm tm 0 {mid}\nRtm tm x1.xcore.mid {TIE_MID}\n"
     ic = {"x1.g": gate, "x1.n1": n1, "x1.xcore.mid": mid}
@@ -186,18 +191,19 @@ X1 rf din dout dnw 0 {variant}
 set num_threads=1
 tran 10p {RUN} {start:.6e} {NUMERICS[1]}{' uic' if uic else ''}
 wrdata {name}.dat {' '.join(vectors)}
-.endc
+{extra}.endc
 .end
 """
 
 
 def probe(name, vpk, step, gate, mid, n1, vin=0.0, dnw=None, gmin=1e-12, variant="sbg_stage",
-          uic=True, moved=None):
+          uic=False, moved=None):
     """Node means and device currents into g and mid over the run's last 100 cycles.
 
     For a stacked variant also the mean and the device current of every node its DC paths add
-    (got["stack"], node -> (V, A)). uic=False starts from an operating point with the presets
-    held, which a stage far above ground needs: under uic the wells' diodes start at 0 V.
+    (got["stack"], node -> (V, A)). The run starts from an operating point with the presets
+    held (uic=False), which a stage far above ground needs (under uic the wells' diodes start at
+    0 V) and so do the light-load bleed's inner nodes.
     moved: offsets (V) of the presets of some added nodes, by local name (c1, p1, ...).
     """
     dnw = vin + step if dnw is None else dnw
@@ -428,11 +434,13 @@ def implied_shifts(jacobian, currents):
 
 
 def settle(vpk, step, vin=0.0, dnw=None, gmin=1e-12, guess=None, name="stage", tau=False,
-           variant="sbg_stage", uic=True):
+           variant="sbg_stage", uic=False, check=True):
     """Settled g and mid of one stage at this swing and step, relative to DCIN.
 
     guess: (g, mid) relative to DCIN. Fails unless each node's implied shift falls under
-    CONVERGED, or its current under RESOLUTION, within PROBES probes.
+    CONVERGED, or its current under RESOLUTION, within PROBES probes. With check=False a balance
+    that is not stable is returned (judge it with stability()) instead of failing; tau is then
+    not measured.
     """
     g0, m0 = (step - 0.13, step + 0.14) if guess is None else guess
     x = np.array([vin + g0, vin + m0])
@@ -477,11 +485,12 @@ def settle(vpk, step, vin=0.0, dnw=None, gmin=1e-12, guess=None, name="stage", t
             f"{name}: g and mid not settled after {count} probes: I_g {fs[0] * 1e12:.2f} pA, "
             f"I_mid {fs[1] * 1e12:.2f} pA, implied shifts {shifts[0] * 1e3:.2f} and "
             f"{shifts[1] * 1e3:.2f} mV")
-    if jacobian[0, 0] >= 0 or jacobian[1, 1] >= 0 or np.linalg.det(jacobian) <= 0:
+    stable = not (jacobian[0, 0] >= 0 or jacobian[1, 1] >= 0 or np.linalg.det(jacobian) <= 0)
+    if check and not stable:
         raise spice.SimulationError(f"{name}: the bias nodes are not a stable balance")
     settled = Settled(vpk, step, xs[0] - vin, xs[1] - vin, base["n1"] - vin, base["iout"],
                       -base["idnw"], jacobian, variant)
-    if tau:
+    if tau and stable:
         settled.capacitance = capacitances(settled, vin, dnw, gmin, name)
         settled.tau = time_constant(jacobian, settled.capacitance)
     return settled
@@ -516,7 +525,7 @@ Rtm tm x1.xcore.mid {TIE_MID}
 .save {' '.join(vectors)}
 .control
 set num_threads=1
-tran 10p {t_end} {t_gate - 2 * CYCLES * spice.PERIOD:.6e} {NUMERICS[1]} uic
+tran 10p {t_end} {t_gate - 2 * CYCLES * spice.PERIOD:.6e} {NUMERICS[1]}
 wrdata {name}_cap.dat {' '.join(vectors)}
 .endc
 .end
@@ -545,7 +554,99 @@ wrdata {name}_cap.dat {' '.join(vectors)}
 
 def time_constant(jacobian, capacitance):
     """Slowest time constant of the pair: C dx/dt = J x, its eigenvalue nearest zero."""
-    rates = np.linalg.eigvals(np.diag(1.0 / capacitance) @ jacobian)
-    if np.any(rates.real >= 0):
+    stable, rates = stability(jacobian, capacitance)
+    if not stable:
         raise spice.SimulationError("the bias nodes do not return toward their settled values")
     return 1.0 / np.min(np.abs(rates.real))
+
+
+def stability(jacobian, capacitance):
+    """Whether g and mid return to their balance, and the pair's rates (1/s).
+
+    The nodes move as C dx/dt = J x about the balance (J = d(I_g, I_mid)/d(g, mid), C their
+    capacitances): stable when every eigenvalue of C^-1 J has a negative real part. A Jacobian
+    or capacitance that is not two finite numbers a node, or a capacitance that is not positive,
+    fails.
+    """
+    jacobian = np.asarray(jacobian, dtype=float)
+    capacitance = np.asarray(capacitance, dtype=float)
+    if jacobian.shape != (2, 2) or capacitance.shape != (2,):
+        raise measure.MeasurementError("stability needs a 2 x 2 Jacobian and two capacitances")
+    if not (np.all(np.isfinite(jacobian)) and np.all(np.isfinite(capacitance))):
+        raise measure.MeasurementError("a Jacobian entry or a capacitance is not finite")
+    if np.any(capacitance <= 0):
+        raise measure.MeasurementError("a bias node's capacitance must be positive")
+    rates = np.linalg.eigvals(np.diag(1.0 / capacitance) @ jacobian)
+    return bool(np.all(rates.real < 0)), rates
+
+
+def load_step(current_at, load, stages, low, high, tolerance=2e-3, widen=0.05, limit=10):
+    """The step at which one stage's own output current meets its share of the load.
+
+    In a ladder of `stages` equal stages the output is stages x step, so the load takes
+    stages x step / load from every stage. current_at(step) gives the stage's DC output current
+    (A) at that step; the step where the two meet is bracketed between low and high (each end
+    widened by `widen` while it does not bracket) and found by regula falsi (Illinois) until the
+    bracket is narrower than `tolerance` (V) or the mismatch is under 1 % of the load's share;
+    at most `limit` evaluations in all. Returns (step, current, evaluations). A current
+    that is not finite, or no bracket or answer within the limit, fails.
+    """
+    if not (load > 0 and stages > 0 and 0 < low < high and tolerance > 0):
+        raise measure.MeasurementError("load_step needs a positive load and stage count and "
+                                       "0 < low < high")
+    count = 0
+
+    def residual(step):
+        nonlocal count
+        if count >= limit:
+            raise measure.MeasurementError(f"the load's step not found within {limit} runs")
+        count += 1
+        current = float(current_at(step))
+        if not np.isfinite(current):
+            raise measure.MeasurementError(f"stage current at step {step:.4f} V is not finite")
+        return current - stages * step / load, current
+
+    r_low, _ = residual(low)
+    r_high, _ = residual(high)
+    while r_low < 0 or r_high > 0:
+        if r_low < 0:
+            if low - widen <= 0:
+                raise measure.MeasurementError("the stage does not meet the load at any step")
+            low -= widen
+            r_low, _ = residual(low)
+        else:
+            high += widen
+            r_high, _ = residual(high)
+    side = 0
+    while True:
+        step = (low * r_high - high * r_low) / (r_high - r_low)
+        r_step, current = residual(step)
+        if abs(r_step) < 0.01 * stages * step / load or high - low < tolerance:
+            return step, current, count
+        if r_step > 0:
+            low, r_low = step, r_step
+            if side == 1:
+                r_high /= 2
+            side = 1
+        else:
+            high, r_high = step, r_step
+            if side == -1:
+                r_low /= 2
+            side = -1
+
+
+def run_at(settled, name, vectors, extra, vin=0.0, dnw=None, gmin=1e-12):
+    """One run of the stage at its settled balance (g and mid on their ties there).
+
+    vectors: what to save; extra: control lines after the run (measures). Returns the log.
+    """
+    out = vin + settled.step
+    deck = _deck(name, settled.vpk, settled.step, vin, out if dnw is None else dnw, gmin,
+                 vin + settled.gate, vin + settled.mid, vin + settled.n1, settled.variant,
+                 vectors, extra=extra)
+    return spice.run(deck, name)
+
+
+def stage_devices(variant="sbg_stage"):
+    """Leaf devices (path, model, nets) of one stage instance x1 as the decks here name it."""
+    return list(_devices(variant))

@@ -252,3 +252,22 @@ def analysis_seconds(log):
     if not found:
         raise spice.SimulationError("the run printed no analysis time")
     return float(found[-1])
+
+
+def stage_worst(settled, name, vin=0.0):
+    """Largest terminal pair of one stage's own 1.8 V devices at a settled one-stage point.
+
+    A run of the onestage deck at the balance (stage.run_at), the same pair measure as the
+    whole circuit's states (every unordered pair of every 1.8 V device's terminals, max and min
+    over the run's last 100 RF cycles). Returns (volts, device, pair).
+    """
+    from . import stage
+    devs = netlist.devices_18v(stage.stage_devices(settled.variant))
+    owners = pairs(devs)
+    node_pairs = sorted(owners)
+    end = stage.RUN
+    span = [(end - stage.CYCLES * spice.PERIOD, end)]
+    control, _ = meas_lines(node_pairs, "sp", span)
+    log = stage.run_at(settled, name, [v for v in saves(node_pairs).split()], control + "\n",
+                       vin=vin)
+    return worst(peaks(log, node_pairs, "sp", 1), owners)

@@ -98,8 +98,9 @@ def test_stage_bias_nodes_hold_the_divider():
     g_terms, m_terms = stage.node_terms("sbg_stage", "xtop.xrect.x4")
     assert {(p.rsplit(".", 1)[1], t) for p, _, t in g_terms} == {
         ("xm1", "g"), ("xm3", "g"), ("xm3", "s"), ("xm5", "s")}
+    # the light-load bleed's top device drains mid; its gate is at DCOUT
     assert {(p.rsplit(".", 1)[1], t) for p, _, t in m_terms} == {
-        ("xm4", "s"), ("xm3", "d"), ("xm6", "d"), ("xm6", "g")}
+        ("xm4", "s"), ("xm3", "d"), ("xm6", "d"), ("xm6", "g"), ("xm7", "d")}
 
 
 # the simulator's own KCL
