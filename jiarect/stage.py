@@ -496,15 +496,17 @@ def settle(vpk, step, vin=0.0, dnw=None, gmin=1e-12, guess=None, name="stage", t
     return settled
 
 
-def capacitances(settled, vin, dnw, gmin, name, delta=0.01):
+def capacitances(settled, vin, dnw, gmin, name, delta=0.01, start=0.5e-6):
     """Capacitance of g and of mid, from the charge that each tie gives for a small step.
 
-    The gate's tie source steps at 0.2 us and mid's at 0.8 us, each settling within about five
-    tie RC; the charge that the tie gives beyond its new steady current, over the node's move.
+    The gate's tie source steps at `start` and mid's 0.6 us later, each settling within about
+    five tie RC; the charge that the tie gives beyond its new steady current, over the node's
+    move. The run starts from an operating point, whose first few hundred ns of RF still move g:
+    at tt the gate read 422 fF with its step at 0.2 us and 451 to 452 fF at 0.5, 1.0 and 1.5 us.
     """
     out = vin + settled.step
     g, mid = vin + settled.gate, vin + settled.mid
-    t_gate, t_mid, t_end = 0.2e-6, 0.8e-6, 1.0e-6
+    t_gate, t_mid, t_end = start, start + 0.6e-6, start + 0.8e-6
     ic = {"x1.g": g, "x1.n1": vin + settled.n1, "x1.xcore.mid": mid}
     ic |= stack_presets("x1", settled.variant, out)
     vectors = ["v(x1.g)", "v(x1.xcore.mid)", "i(Vtg)", "i(Vtm)"]
