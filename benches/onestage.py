@@ -168,6 +168,13 @@ def main():
     light.tau = stage.time_constant(jac, light.capacitance)
     print(f"light_tau_us = {light.tau * 1e6:.3f}")
     print(f"light_settle_ms = {5 * light.tau * 1e3:.4f}")
+    low_gmin = stage.settle(LIGHT_VPK, light.step, name="light_gmin15", gmin=1e-15,
+                            guess=(light.gate, light.mid), check=False)
+    print(f"light_gap_gmin15_v = {low_gmin.gap:.5f}")
+    if abs(low_gmin.gap - light.gap) > GMIN_LIMIT:
+        print(f"onestage: light load's gap moved {(low_gmin.gap - light.gap) * 1e3:.1f} mV "
+              f"between gmin 1e-12 and 1e-15", file=sys.stderr)
+        failed = True
     pair = stress.stage_worst(light, "light_pairs")
     print(f"light_stage_pair_v = {pair[0]:.4f}")
     print(f"onestage: light load: largest pair {pair[1]} {pair[2]}", file=sys.stderr)

@@ -19,13 +19,16 @@ XM5 n1 n1 g DCIN sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 
 * devices, whose junctions would charge mid from n1's RF peaks in n1's well
 XDW1 n1 DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=60e-12 perim=32e-6
 XDW2 DCIN DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=90e-12 perim=40e-6
-* light-load bleed, mid to DCIN, every gate at DCOUT so that it opens with the stage's step (a
-* decade per 0.1 V). At the light load's step (0.7 to 0.8 V) it sinks 0.1 to 1 nA from mid, so M3
-* clips g harder and the loop n1-M5-g-M3-mid-M6 carries far more than its few pA, and g and mid
-* settle in well under a millisecond; at 100 kOhm's step (0.47 V) it sinks 0.3 pA (ss_cold) to
-* 20 pA (ff_hot), under 5 % of that loop. Thick oxide for its 0.8 V threshold; four in series,
-* each the longest the model bins allow (W 0.42, L 20), to take that leak down fourfold. Only the
-* top drain (about 0.4 fF) is on mid; nothing touches g, n1 or RF. In M2's p-well at DCIN.
+* light-load bleed, mid to DCIN, every gate at DCOUT so that it opens with the stage's own step
+* (about a decade per 0.1 V). At the 1 MOhm step (0.75 V) it sinks 0.1 nA (ss_cold) to 2 nA
+* (ff_hot) from mid: M3 then clips g harder and the loop n1-M5-g-M3-mid carries that current,
+* where without it the loop fell to a few pA (its devices' thresholds rise with the step, their
+* p-well being at DCIN), and g settles through 16 to 130 MOhm instead of 1 to 5 GOhm. At 100 kOhm's
+* step (0.47 V) it sinks 0.3 pA (ss_cold) to 26 pA (ff_hot), 3 to 6 % of that loop, so the
+* balance there moves under 1 mV. Thick oxide for its 0.8 V threshold; four in series, each the
+* longest the model bins allow (W 0.42, L 20), to cut that leak fourfold. Only the top drain
+* (under 0.5 fF) is on mid, nothing on g, n1 or RF; the gates add about 40 fF from DCOUT to
+* DCIN. In M2's p-well at DCIN.
 XM7 mid DCOUT sk1 DCIN sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XM8 sk1 DCOUT sk2 DCIN sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XM9 sk2 DCOUT sk3 DCIN sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
