@@ -105,6 +105,11 @@ by a gap that grows with the stage's step (about 0.12 V at the typical operating
 step and 0.74 V peak swing) with a time constant near 0.5 ms. M5, from node 1, is the divider's
 lower leg. So the gate follows the output closely at low power and holds back at high power,
 before the pump conducts in reverse.
+At light load a bleed of four thick-oxide devices in series from mid to DCIN, their gates at
+DCOUT, opens with the stage's step (about a decade per 0.1 V): it sinks 0.1 to 2 nA at the 1 MOhm
+step, so the loop through M5, g, M3 and mid keeps conducting and g settles through 16 to 130 MOhm,
+and it takes under a twentieth of the loop's current at 100 kOhm (notes: the self-biased gate at
+light load).
 
 Stages 5 to 10 put two or three MIMs in series wherever a capacitor's DC can pass 5 V at the
 light load. Every inner node of those stacks has a DC path: each hold stack is split by a chain of
@@ -127,6 +132,11 @@ held by picoamps. The `onestage` bench holds one stage's g and mid at trial volt
 200 kOhm and 1 MOhm ties and moves both by Newton steps until their device currents vanish; the
 Jacobian of the two currents gives each node's resistance to its stage output, and a small step
 of each tie source gives the nodes' capacitances and so their time constant.
+It also takes the stage to the light load (0.87 V peak, the step where its own current meets its
+share of ten stages into 1 MOhm) and judges the balance there from the eigenvalues of the two
+nodes' Jacobian over their capacitances; a missing or unstable balance fails the run. Every one-
+stage run starts from an operating point with g, mid and node 1 held, which the bleed's inner
+nodes need.
 
 The whole circuit's operating point at a code and load is found on the RF path alone in rounds of
 0.4 us runs (jiarect/operate.py): VOUT takes half a Newton step on its drift in the first round
