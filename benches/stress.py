@@ -196,8 +196,10 @@ def main():
         print(f"stress: the operating point at {rload / 1e3:.0f} kOhm was not attempted: the "
               "1 MOhm point was not found after three recorded attempts by continuation from "
               "100 kOhm "
-              "(docs/notes/chain-operating-point.md, 'Light loads: three attempts'), and the "
-              "stage changes for light load later; no figure", file=sys.stderr)
+              "(docs/notes/chain-operating-point.md, 'Light loads: three attempts'); the stage's "
+              "light-load bleed (docs/notes/light-load-bias.md) is shown on one stage only, and "
+              "the whole circuit's 1 MOhm point comes with the corners at both loads; no figure",
+              file=sys.stderr)
         return 1
     owners = {"whole": owners_of(stress.devices()), "core": owners_of(stress.core_devices()),
               "sampler": owners_of(stress.core_devices(True))}
