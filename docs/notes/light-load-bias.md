@@ -147,7 +147,11 @@ output limiter forward.
 - VOUT at the light load falls from 8.07, 7.91 and 7.72 V to 7.56, 7.46 and 7.63 V (the gate holds
   back 40 to 80 mV more), and the gap on the datasheet curve at a 0.8 V step now shows the bleed
   (0.476 V at tt, 0.501 V at ss_cold, 0.453 V at ff_hot).
-- The whole-circuit benches (startup, stress, coldstart, search_step) were not run on the new
-  stage; the bleed is shut at their 100 kOhm steps, but its 40 fF a stage from DCOUT to DCIN is
-  new in the chain.
+- The whole-circuit benches that search or settle (startup, stress, search_step) were not run on
+  the new stage. The bleed is shut at their 100 kOhm steps, but its 40 fF a stage from DCOUT to
+  DCIN is new in the chain, and the one-stage balances that their operating-point search takes now
+  start from an operating point too. coldstart at tt (signoff sim) gives 0.645 us to 1 V against
+  0.646 us without the bleed, and took 6.2 CPU-minutes against 5.6: the 40 devices add about an
+  eighth to the rectifier's equations, so every whole-circuit and RF-path bench pays a tenth or
+  more a simulated microsecond.
 - onestage takes about 3.5 CPU-minutes a corner (tt, ss_cold and ff_hot alike), from about 2.
