@@ -133,14 +133,15 @@ output limiter forward.
 ## Not met
 
 - Settling at 100 kOhm, ss_cold: five tau is 6.5 to 6.7 ms with or without the bleed, against 3.3
-  ms (a fifth of 16,384 cycles). The bleed does not change it, by design: at 100 kOhm the loop's
-  current is set by M5 at the gate's balance, and a larger M5 or M3 costs the stage current
-  through their capacitance on node 1 and g. The bench now prints the wait the corner needs:
-  32,768 cycles at ss_cold (4,096 at tt, 256 at ff_hot), which holds 6.54 ms against 6.55 ms with
-  no margin. At gmin 1e-15 the gate reads about 3.1 GOhm (hand run), five tau about 7.7 ms, so the
-  search's wait needs 65,536 cycles (65.5 ms) to cover it. The 780 us and 1.4 GOhm of the .ci/run
-  of bc42964 came from a Jacobian at the currents' resolution; repeated settles of either stage
-  read 2.1 to 2.7 GOhm.
+  ms (a fifth of the 16,384 cycles the search waited). The bleed does not change it, by design: at
+  100 kOhm the loop's current is set by M5 at the gate's balance, and a larger M5 or M3 costs the
+  stage current through their capacitance on node 1 and g. The bench prints the wait the corner
+  needs: 32,768 cycles at ss_cold (4,096 at tt, 256 at ff_hot), which holds 6.54 ms against
+  6.55 ms with no margin; at gmin 1e-15 the gate reads about 3.1 GOhm (hand run), five tau about
+  7.7 ms, which needs 65,536 cycles (65.5 ms). The search logic's wait is now 65,536 cycles, and
+  onestage's row bias_settle_wait reads 1 at ss_cold (signoff sim after that change). The 780 us
+  and 1.4 GOhm of the .ci/run of bc42964 came from a Jacobian at the currents' resolution;
+  repeated settles of either stage read 2.1 to 2.7 GOhm.
 - Stage current at 100 kOhm, ss_cold: -1.5 % (tight settle; -1.7 % bench to bench) against 1 %.
   Two thirds of it is the simulator's gmin across the bleed's top drain (0.64 V to the p-well at
   DCIN); at gmin 1e-15 it is -0.5 %. Any device from mid down to DCIN adds that junction.
