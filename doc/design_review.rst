@@ -290,10 +290,15 @@ item stands in signoff/pending with its figure and reason.
    * - S2
      - The match is not centred and reflection cannot reach -10 dB at today's L_ext and input.
      - high
-     - An RFIN capacitance budget and reflection by L_ext or the input resistance, with the
-       stage and match decisions.
-     - ``search_step`` sweep, ``startup`` ``s11_db``
-     - open (listed under reflection and match_centre)
+     - An RFIN capacitance budget and reflection by L_ext: the phasor study (jiarect/match.py,
+       docs/match_study.py; notes: match-study) chose L_ext 16.5 nH, a 55 fF pad, the RF bus
+       between two rows of stages, half the single stages' bottom plates and a 33 fF step.
+     - ``search_step`` sweep, ``startup`` ``s11_db``; the study's tables
+     - open (listed under reflection and match_centre): the centred match (commit fb9b32b) swept
+       best codes 7 / 6 / 7 and its search from reset at tt ended at code 11 with -13.88 dB and
+       22.44 % (signoff sim, schematic), but at ss_cold its larger step leaves the bias nodes'
+       point search below the runs' resolution (mid at 4.7 to 5.4 GOhm), so it is not in the
+       product yet
    * - S3
      - The hold creep is larger than the search's signal, and the search follows it.
      - high
@@ -320,49 +325,64 @@ item stands in signoff/pending with its figure and reason.
    * - S4
      - The search budget binds the LSB.
      - high
-     - LSB, comparator offset and span chosen together; search_budget a project row.
+     - LSB, comparator offset and span chosen together (notes: match-study: a near 0.4 to
+       0.6 mV at the centred match's 33 fF step); search_budget a project row at every corner,
+       2a against the offset, the creep and the trial step's tail.
      - ``search_step``, ``comparator``
-     - open (listed under search_budget)
+     - built, open (listed under search_budget): -33.6 mV at tt and -26.5 mV at ff_hot on the
+       centred match (signoff sim of fb9b32b), bound by the creep and the offset
    * - S5
      - The stress margin is held by the bank's off-plate hold device, not by the rectifier.
      - high
-     - ``stress`` prints each block's worst pair (rectifier, bank, the rest) beside the overall
-       one; the bank's hold is mended with the stage and match decisions.
+     - The bank's four hold devices thick oxide (notes: bank-hold-stress); ``stress`` prints
+       each block's worst pair beside the overall one.
      - ``stress`` (``vpeak_rect_v``, ``vpeak_bank_v``, ``vpeak_rest_v``)
-     - built for the figures: rectifier / bank / the rest 1.331 / 1.823 / 1.797 V at tt and
-       1.256 / 1.929 / 1.828 V at ff_hot (.ci/run of 48ea070), the bank's XH2 in power_up the
-       worst at both; the hold's repair is open (listed under match_centre)
+     - met at ff_hot in a signoff sim of stress after the change: 1.829 V overall and in the
+       bank (a bit inverter on VDDI), 1.268 V in the rectifier, 1.830 V at L_ext + 20 %, against
+       1.929 V on XH2 before; every corner in the .ci/run of 24498a9
    * - S6
      - The light-load bias outlasts the wait.
      - high
-     - A bias path that stays conductive and stable at the 1 MOhm step, with the stage and
-       match decisions.
-     - ``onestage`` at the 1 MOhm step; ``stress`` at 1 MOhm
-     - open (listed under mim_stress and device_stress)
+     - A light-load bleed from mid to DCIN in every stage (four thick nfets in series, gates
+       at DCOUT; notes: light-load-bias); onestage at the 1 MOhm step at every corner; the wait
+       from its worst settling time.
+     - ``onestage`` at both steps (rows light_bias_stable, bias_settle_wait); ``stress`` at
+       1 MOhm
+     - built on one stage: at the 1 MOhm step stable at every corner, gate / mid 64 / 139, 126 /
+       413 and 16 / 34 MOhm, five tau 0.14, 0.31 and 0.03 ms (tt, ss_cold, ff_hot); at 100 kOhm
+       five tau 6.54 ms at ss_cold, inside a fifth of the wait now 65,536 clocks (onestage,
+       signoff sim); the whole circuit's 1 MOhm point open (listed under mim_stress and
+       device_stress)
    * - S7
      - The comparator's offset is judged at tt only and is larger at the corners.
      - medium
-     - The offset at ss_cold and ff_hot as a project row, with the stage and match decisions.
+     - The offset at ss_cold and ff_hot a project row (comparator_offset_corners, +/-2 mV)
+       and the 1.0 mV target a row at every corner (comparator_offset_target).
      - ``comparator`` at three corners
-     - open (listed under search_budget)
+     - open (listed under both rows): mean +/- 3 sigma -2.50 to +2.60 mV at ss_cold and -2.33
+       to +2.58 mV at ff_hot (signoff sim of 127d1c1); the circuit's repair is not in yet
    * - T1
      - The reflection target was set at the best C, not where the search may end.
      - medium
      - -12 dB within half an LSB of the best C, -10 dB 1.5 LSB below it.
      - ``startup`` ``s11_db``; the phasor study's note
-     - open (listed under reflection and match_centre)
+     - open (listed under reflection and match_centre): by the study's algebra -11.1 to -11.8 dB
+       within half a step of the best C at tt on the centred match, -10.45 dB 1.5 steps below;
+       its search's end above the best read -13.88 dB (signoff sim of fb9b32b)
    * - T2
      - No repair of the match held reflection, stress and the search budget together at ff_hot.
      - high
      - The bank's hold mended first; the offset target 1.0 mV at 3 sigma.
      - ``stress`` ff_hot; ``comparator``; search_budget
-     - open (listed under match_centre and search_budget)
+     - the bank's hold mended (see S5); the offset target a row (see S7); open (listed under
+       match_centre and search_budget)
    * - T3
      - The RFIN budget cannot close at the LSB the search needs.
      - high
      - An allowance for each part of RFIN; LSB and offset chosen together.
      - the RFIN budget note; ``search_step``
-     - open (listed under match_centre)
+     - an allowance for each part of RFIN in the study's note; open (listed under match_centre):
+       the centred match's step is 33 fF, a near 0.4 to 0.6 mV
    * - T4
      - 200 CPU-minutes could not hold at the whole circuit's cost as the benches were laid out.
      - high
@@ -374,7 +394,9 @@ item stands in signoff/pending with its figure and reason.
    * - T5
      - Deferring the light load would change the stage after it is drawn.
      - high
-     - The bias path and the light-load swing decided before the layout from onestage at the
-       1 MOhm step.
+     - The bias path and the light-load swing decided before the layout from onestage at
+       the 1 MOhm step (the bleed, see S6); the stage's own pairs there at most 1.34 V, so no
+       output limiter; the wait set from onestage's worst settling time.
      - ``onestage`` at both steps
-     - open (listed under mim_stress)
+     - built on one stage (see S6): wait 65,536 clocks; the whole circuit's 1 MOhm runs open
+       (listed under mim_stress)
