@@ -123,6 +123,26 @@ reference conducts (docs/notes/comparator-bias.md). The schematics carry estimat
 bottom-plate loads, each with its basis beside it, until the blocks are drawn
 (docs/notes/wire-loads.md).
 
+The bank's four bits are MIMs from RFIN to a plate that an NMOS switch ties to VSS; an off
+plate carries nearly the whole RF swing, and a weak thick-oxide device from a node near VDDI/2,
+its gate on the bit's inverter, sets the plate's DC level so that the switch's junctions stay
+reverse-biased (a thin-oxide one took VDDI/2 plus the swing's peak across its gate and held the
+whole circuit's worst pair; notes: bank-hold-stress). The search logic waits 65,536 clocks
+(65.5 ms) after reset before its first step: five settling times of the slowest bias node that
+onestage measures at either load (ss_cold at 100 kOhm, five tau 6.5 ms), and onestage's row
+bias_settle_wait holds the logic's own WAIT_CYCLES to it.
+
+The match is studied by phasor algebra on the loaded RF input's measured admittance
+(jiarect/match.py; tables by docs/match_study.py in docs/notes/match-study.md): the best shunt C
+cancels the source side's susceptance whatever the rectifier's conductance, and the reflection
+there depends on that conductance against the source side's. As built, with L_ext 14.5 nH and a
+150 fF pad, the best lies near code 3 and the reflection cannot reach -10 dB. A centred match
+(L_ext 16.5 nH, a 55 fF pad, the RF bus between two rows of stages, a 33 fF step) was built and
+run: search_step's sweep put the best at codes 7, 6 and 7 and the search from reset at tt ended
+at code 11 with -13.88 dB and 22.4 % (signoff sim of commit fb9b32b), but at ss_cold its larger
+step put the bias nodes' operating-point search below what the runs resolve, so it waits for a
+bias path that is more conductive there (listed as match_centre).
+
 The benches never wait for milliseconds of bias settling. A bias node is settled when the
 currents of the devices on it add up to zero over whole RF cycles: for every MOS terminal on the
 node the channel current (ngspice's `id` times the sign of `vds`) and the junction currents
