@@ -35,52 +35,52 @@ comparing a sample of VOUT's change; the match is then left at the best code.
 ## Results
 
 All figures are from the schematic with estimated wire and bottom-plate loads (no block is drawn
-yet), simulated in ngspice 45 on the sky130A models, in the .ci/run of commit bc42964 on a clean
+yet), simulated in ngspice 45 on the sky130A models, in the .ci/run of commit 24498a9 on a clean
 clone (8 cores, 2026-12-25), unless the row names another run. "op" figures are the whole
 circuit's settled operating point at code 8 as the benches' own search finds it on the RF path
 (jiarect/operate.py); they are printed in the benches' logs, not as rows.
 
-The whole circuit now settles and prints its figures at every corner. At tt its own search runs
+The whole circuit settles and prints its efficiency at every corner. At tt its own search runs
 from reset (code 8); at ss_cold and ff_hot it starts at code 3, near the best of search_step's
-sweep, to keep CI's time (`startup` says so and prints start_code). ss_cold's code-8 point is
-found since the operating-point search starts from a guess near it (notes:
-chain-operating-point). The RF input's estimated loads (the RF bus, the stacked stages' bottom
-plates and DC paths) moved the best code to the bottom of the bank's span: the RF path's sweep
-puts it at code 2 or 3, and the search from reset at tt ends at code 0, three codes below the
-sweep's best, since VOUT's creep over each hold (+13.7 mV at code 8) outweighs the step it
-judges (see search_creep below). An analysis of the code-8
-window's port phasors shows that L_ext and the span cannot centre it without losing efficiency
-or the search's resolution: the RF input's fixed capacitance has to fall (notes: rfin-loads-match,
-listed as match_centre); reflection at tt stays above its limit.
+sweep, to keep CI's time (`startup` says so and prints start_code). The RF input's estimated
+loads put the best code at the bottom of the bank's span: the RF path's sweep puts it at code 3,
+1 and 3, the search from reset at tt ends at code 0 (reflection -7.46 dB), and at ff_hot the
+operating point three codes below the best (code 0) was not found in its 16 rounds, so
+search_step gives no figure there (listed). A centred match was built and run but is not in the
+product yet (see "How it works" and notes: match-study; listed as match_centre). The bank's
+holds are now thick oxide, so its worst pair at ff_hot is 1.829 V, no longer 1.929 V, and every
+stage carries a light-load bleed (onestage at the 1 MOhm step below).
 
 | quantity | tt | ss_cold | ff_hot | run | limit |
 |---|---|---|---|---|---|
-| VOUT at 0 dBm, 100 kOhm, code 8 (op) | 4.390 V | 4.002 V | 4.513 V | search_step, op8 | 3.162 V |
-| whole circuit's own search (wait shortened to 2 clocks) | from reset, code 8: 8, 9, 8, 7, ..., 1, 0: done at 0 after 22.1 us | from code 3: 3, 4, 3, 2, 1, 0, 1: done at 1 after 12.1 us | from code 3: 3, 4, 5, 6, 5: done at 5 after 8.1 us | startup | |
-| window at the final code: runs, VOUT drift, worst bias node | 1; -0.0101 %; stage 9 mid, -16.8 pA x 403 MOhm = 6.8 mV | 1; -0.0082 %; stage 10 mid, -3.39 pA x 2279 MOhm = 7.7 mV | 1; -0.0085 %; stage 1 g, 275 pA x 31 MOhm = 8.5 mV | startup | 0.5 %, 10 mV |
-| VOUT at 0 dBm, 100 kOhm, calibrated code | 4.657 V at code 0 | 4.540 V at code 1 | 4.616 V at code 5 | startup | 3.162 V at tt |
-| efficiency | 21.68 % | 20.61 % | 21.31 % | startup | 10 % (20 % stretch at tt) |
-| input reflection | -7.56 dB | -7.89 dB | -11.94 dB | startup | -10 dB at tt |
-| best code of the RF path's sweep around it, swept codes, curvature of the swept codes within two of the best | 3, 9, 1.463 mV | 2, 10, 1.469 mV | 3, 9, 0.998 mV | search_step | |
-| VOUT's change over a 2 us hold of the settled code-8 point, search numerics (the separate hold, no longer run) | -2.37 mV (1.62 a) | -9.56 mV (6.51 a) | -0.70 mV (0.70 a) | search_step, .ci/run of 80fb120 | a/3 |
-| VOUT's creep over one hold in a search's own wait: search_step from three below / three above; startup from its start code | +31.08 / +14.05 mV; +13.71 mV from code 8 | +30.95 / +15.14 mV; +21.10 mV from code 3 | +24.54 / +22.38 mV; +21.51 mV from code 3 | search_step, startup | a/3 (search_creep) |
-| curvature a as the searches see it (their trial step against the creep), from below / from above | -2.07 / 0.95 mV | -3.29 / 1.75 mV | -0.21 / 1.37 mV | search_step | > 0 |
-| codes moved toward the best after the trial step, from three below / three above | 1 / 1: 0, 1, 2; 6, 7, 6 | 1 / 1: 0, 1, 2; 5, 6, 5 | 1 / -1: 0, 1, 2; 6, 7, 8 | search_step | 1 / 1 |
-| gate gap DCOUT - gate, 0.74 V peak, 0.465 V step | 115.6 mV | 121.1 mV | 106.4 mV | onestage | shown |
-| gap change, gmin 1e-12 to 1e-15 | 1.2 mV | 3.0 mV | 1.1 mV | onestage | 10 mV |
-| gate and mid resistance to the stage output | 235 / 389 MOhm | 1.4 / 5.5 GOhm | 29 / 37 MOhm | onestage | |
-| stacked stages: largest added-node shift, stage 8 / stage 10 | 0.86 / 0.96 mV | 0.28 / 0.35 mV | -3.62 / -3.89 mV | onestage | 10 mV |
+| VOUT at 0 dBm, 100 kOhm, code 8 (op) | 4.411 V | 4.046 V | 4.522 V | search_step, op8 | 3.162 V |
+| whole circuit's own search (wait shortened to 2 clocks) | from reset, code 8: 8, 9, 8, 7, ..., 1, 0: done at 0 after 22.1 us | from code 3: 3, 4, 3, 2, 1, 0: done at 0 after 12.1 us | from code 3: 3, 4, 5, 6, 5: done at 5 after 8.1 us | startup | |
+| window at the final code: runs, VOUT drift, worst bias node | 1; -0.0090 %; stage 4, -29.8 pA x 141 MOhm = -4.2 mV | 1; -0.0063 %; stage 1, 9.17 pA x 808 MOhm = 7.4 mV | 2; +0.0132 %; stage 10, -68.2 pA x 64 MOhm = -4.3 mV | startup | 0.5 %, 10 mV |
+| VOUT at 0 dBm, 100 kOhm, calibrated code | 4.667 V at code 0 | 4.538 V at code 0 | 4.613 V at code 5 | startup | 3.162 V at tt |
+| efficiency | 21.78 % | 20.59 % | 21.28 % | startup | 10 % (20 % stretch at tt) |
+| input reflection | -7.46 dB | -7.04 dB | -11.88 dB | startup | -10 dB at tt |
+| best code of the RF path's sweep around it, swept codes, curvature of the swept codes within two of the best | 3, 9, 1.481 mV | 1, 10, 2.037 mV | 3, 9, 1.008 mV | search_step | |
+| VOUT's creep over one hold in a search's own wait: search_step from three below / three above; startup from its start code | +31.45 / +12.71 mV; +8.90 mV from code 8 | +29.08 / +17.01 mV; +17.99 mV from code 3 | no figure; +22.23 mV from code 3 | search_step, startup | a/3 (search_creep) |
+| curvature a as the searches see it (their trial step against the creep), from below / from above | -2.92 / 0.91 mV | -5.14 / 1.32 mV | no figure | search_step | > 0 |
+| codes moved toward the best after the trial step, from three below / three above | 1 / 1: 0, 1, 2; 6, 7, 6 | -1 / 1: 0, 1, 2 (best 1); 4, 5, 4 | no figure: the code-0 point not found | search_step | 1 / 1 |
+| search budget, 2a - (offset + creep + tail) | -60.90 mV | -50.46 mV | no figure | search_step | 0 (search_budget) |
+| gate gap DCOUT - gate, 0.74 V peak, 0.465 V step | 113.0 mV | 123.2 mV | 109.2 mV | onestage | shown |
+| gap change, gmin 1e-12 to 1e-15 | 0.1 mV | 4.9 mV | 3.0 mV | onestage | 10 mV |
+| gate and mid resistance to the stage output; five tau | 227 / 378 MOhm; 0.52 ms | 2.61 / 2.30 GOhm; 6.54 ms | 22 / 38 MOhm; 0.05 ms | onestage | wait / 5 (13.1 ms) |
+| at the 1 MOhm step (0.87 V peak): step, gate and mid resistance, five tau, stable | 0.756 V; 64 / 139 MOhm; 0.14 ms; yes | 0.746 V; 126 / 413 MOhm; 0.31 ms; yes | 0.763 V; 16 / 34 MOhm; 0.03 ms; yes | onestage | wait / 5; stable |
+| the stage's own largest pair, 100 kOhm / 1 MOhm step | 1.168 / 1.258 V | 1.176 / 1.339 V | 1.150 / 1.269 V | onestage | 1.95 V |
+| stacked stages: largest added-node shift, stage 8 / stage 10 | 0.86 / 0.95 mV | 0.29 / 0.36 mV | -3.61 / -3.88 mV | onestage | 10 mV |
 | largest DC across one stage MIM at VOUT 12 V | 4.80 V | 4.80 V | 4.80 V | onestage | 5.0 V |
-| cold start to VOUT = 1.0 V, code 8 | 0.65 us | 0.91 us | 0.46 us | coldstart | 2 us |
+| cold start to VOUT = 1.0 V, code 8 | 0.64 us | 0.90 us | 0.46 us | coldstart | 2 us |
 | the cold start with M5 left out (planted fault) | not caught: the row still passes | | | faults | must fail |
-| largest terminal pair, 1.8 V devices, 100 kOhm, every state (power_up, load step, RF fade included) | 1.823 V | 1.667 V | 1.929 V | stress | 1.95 V |
-| the same by block: rectifier / bank / the rest | 1.331 / 1.823 / 1.797 V | 1.405 / 1.666 / 1.667 V | 1.267 / 1.929 / 1.828 V | stress | |
-| the same at L_ext + 20 % | 1.793 V | 1.667 V | 1.879 V | stress | 1.95 V |
-| largest voltage across a MIM, 100 kOhm / at L_ext + 20 % | 2.397 / 1.943 V | 2.365 / 1.798 V | 2.349 / 1.980 V | stress | 5.0 V |
-| 1 MOhm operating point by continuation through 200 and 450 kOhm | not found (200 kOhm) | not found (no one-stage balance at 200 kOhm) | not found (200 kOhm) | stress, .ci/run of 80fb120; not attempted since | settled |
+| largest terminal pair, 1.8 V devices, 100 kOhm, every state (power_up, load step, RF fade included) | 1.785 V | 1.695 V | 1.829 V | stress | 1.95 V |
+| the same by block: rectifier / bank / the rest | 1.335 / 1.722 / 1.785 V | 1.406 / 1.576 / 1.695 V | 1.269 / 1.829 / 1.829 V | stress | |
+| the same at L_ext + 20 % | 1.724 V | 1.568 V | 1.830 V | stress | 1.95 V |
+| largest voltage across a MIM, 100 kOhm / at L_ext + 20 % | 2.401 / 1.946 V | 2.374 / 1.800 V | 2.349 / 1.980 V | stress | 5.0 V |
+| 1 MOhm operating point of the whole circuit | not attempted | not attempted | not attempted | stress | settled |
 | comparator bias: load current a side over VDDI and ramps | 24.7 to 28.5 nA | 23.3 to 27.2 nA | 23.2 to 27.3 nA | comparator_bias | 15 to 45 nA |
 | comparator bias: within 10 % after a 1 us VDDI ramp; largest pair | 5.08 us; 1.81 V | 6.06 us; 1.81 V | 5.31 us; 1.90 V | comparator_bias | 10 us; 1.95 V |
-| comparator and sampler offset, 30 samples, 3 sigma | -1.34 to +1.44 mV | | | comparator | +/-2 mV |
+| comparator and sampler offset, 30 samples, mean +/- 3 sigma | -1.34 to +1.44 mV | -2.50 to +2.60 mV | -2.33 to +2.58 mV | comparator | +/-2 mV (tt); the project's +/-2 mV at the extremes and +/-1.0 mV target |
 | sampler node Y, VOUT 4.5 to 9 V with RST_S high | | 1.39 V (worst) | | sampler_stress | 1.95 V |
 | VDDI over VDD 1.62 to 1.98 V, highest; quiescent current | 1.813 V; | 1.442 V lowest; | 71.4 nA (worst) | vddi | 1.30 to 1.90 V; 200 nA |
 | reset release after VDD passes 1.5 V | | 3.62 us (worst) | | por | 10 us |
@@ -186,7 +186,7 @@ The search decks run the logic in d_cosim, whose outputs stand low at the operat
 take the reset state only at the logic's 1 ns power-up pulse; the bench holds every line at the
 reset state of the start code through the operating point by 1 Ohm switches that open at 3 ns,
 so that the bank starts at its code and the sampler's Y at VREF. VOUT still creeps over the
-searches' waits by some +13 to +31 mV a hold, against a curvature of 1 to 4 mV. At the searches'
+searches' waits by some +9 to +31 mV a hold, against a curvature of 1 to 2 mV. At the searches'
 reltol of 1e-4 VOUT moves by several millivolts a microsecond with nothing but how the drivers'
 inputs are fed (1 kOhm or a kit buffer), and that difference falls to a quarter at reltol 1e-5:
 much of the creep is the solver's error on the chain's picoampere bias balance (hand runs at tt,
@@ -194,13 +194,18 @@ docs/notes/search-hold-creep.md; listed as search_creep).
 
 `search_step` finds the best code from a sweep of the RF path around the reset code's point,
 walked toward the larger VOUT until the best has two swept codes on each side (nine or ten codes
-in the .ci/run of bc42964, not sixteen). Each of its two searches then reads, from its own record, VOUT's
+in the .ci/run of 24498a9, not sixteen). Each of its two searches then reads, from its own record, VOUT's
 creep over one hold at the start code (twice the change over the second half of the 2 us wait,
 since the first part carries the presets' own dip) and VOUT's change over the trial step's hold.
 The curvature as the search sees it follows from VOUT = V0 - a (code - best)^2: the trial step
 from the start code c moves VOUT by -a (2 (c - best) + 1), 5a from three below and -7a from
 three above, on top of the creep. `creep_over_curvature` is the larger creep over the smaller a,
 the row search_creep.
+`search_budget_mv` is 2a - (offset + creep + tail), with a the smaller of the two, the creep the
+larger in size, the tail the larger in size of what each trial step still brought over the second
+half of its hold beyond the creep (scaled to a hold), and the offset the worst corner's mean
++/- 3 sigma of the comparator's 30 samples, typed into the bench from that run: the row
+search_budget.
 
 A figure is printed only from a settled window of the whole circuit. The window passes when VOUT
 drifts less than 0.5 % over its last 220 RF cycles and, on every bias node of the ten stages, the
@@ -221,7 +226,7 @@ Two commands, from the project's root. The first runs the whole circuit's start-
 typical corner (the operating point at code 8, the search from reset with its wait shortened to
 2 clocks, the final code's operating point and a 0.5 us window of the whole circuit) and prints
 the final code, done, the search's length, the window's settling figures, then VOUT, efficiency
-and reflection if the window passes its check (74 minutes in the .ci/run of bc42964); the second installs NumPy and pytest and runs the
+and reflection if the window passes its check (83 minutes in the .ci/run of 24498a9); the second installs NumPy and pytest and runs the
 tests (logic benches in Icarus and the measurement code's tests).
 
     make startup
@@ -235,35 +240,33 @@ everything that failed is on the pending list, signoff/pending, which says why f
 
 ## Bench times
 
-Minutes from each run folder's first to last file in the .ci/run of bc42964 (8 cores, at most
+Minutes from each run folder's first to last file in the .ci/run of 24498a9 (8 cores, at most
 eight runs at once under signoff, so close to each run's CPU time; a hand script over the build
 folder), with the whole circuit's simulated microseconds each bench runs:
 
 | bench | whole circuit a corner | tt | ss_cold | ff_hot | all runs |
 |---|---|---|---|---|---|
-| startup | the search (22.1 us from reset at tt, 12.1 and 8.1 us from code 3 at ss_cold and ff_hot) and a 0.5 us window | 74.5 | 50.6 | 36.9 | 162.0 |
-| search_step | two searches of 4.5 us | 48.1 | 58.0 | 48.2 | 154.3 |
-| stress, 100 kOhm / 1 MOhm | power-up 1.2 us and cold start 1.5 us | 33.2 / 0.0 | 36.2 / 0.0 | 33.5 / 0.0 | 102.9 |
-| coldstart | 2.1 us | 6.5 | 6.2 | 6.8 | 19.5 |
-| comparator, 30 samples | | 6.1 in all | | | 6.1 |
-| onestage | | 2.2 | 2.0 | 2.1 | 6.3 |
-| comparator_bias, vddi, por, power, sampler_stress, logic | | | | | 5.9 |
-| planted faults: no_startup_device's cold starts, bleed_gate_on_g's vddi | | | | | 20.5 |
+| startup | the search (22.1 us from reset at tt, 12.1 and 8.1 us from code 3 at ss_cold and ff_hot) and a 0.5 us window | 82.6 | 58.9 | 43.7 | 185.2 |
+| search_step | two searches of 4.5 us (none at ff_hot, which stopped at its code-0 point) | 59.2 | 64.3 | 29.0 | 152.5 |
+| stress, 100 kOhm / 1 MOhm | power-up 1.2 us and cold start 1.5 us | 41.7 / 0.0 | 44.6 / 0.0 | 42.8 / 0.0 | 129.1 |
+| coldstart | 2.1 us | 8.2 | 7.9 | 7.0 | 23.1 |
+| comparator, 30 samples at each corner | | | | | 20.7 |
+| onestage (with the light load) | | 5.2 | 5.0 | 4.9 | 15.1 |
+| comparator_bias, vddi, por, power, sampler_stress, logic | | | | | 8.2 |
 
-In all about 477 minutes (457 of the rows, 20 of the planted faults), against the plan's 200,
-344 in the .ci/run of 48ea070 and 504 in one of df3f006; the whole .ci/run took 88 minutes of
-wall time, and the longest run is startup at tt, 74.5 minutes, against 30 (listed as ci_budget).
-Part of the rise is the machine: coldstart, whose deck has not changed since, took 6.2 to 6.8
-minutes against 4.8 to 5.7 in the run of 48ea070, about 25 % longer; search_step and stress at
-ss_cold also run to their end now, where that run stopped them early. The whole circuit costs
-about 2.3 CPU-minutes a simulated microsecond at the search's numerics and the RF path about 1
-(docs/notes/whole-circuit-cost.md): startup's 22.1 us from reset at tt alone take about 50
-CPU-minutes, since its search walks from code 8 to the span's end, and it stays the longest run
-until the span is centred. Three attempts at the budget are recorded there and in
-signoff/pending (ci_budget): the benches laid out so that the whole circuit runs only where a row
-needs it (594 to 344 minutes), the profile and kit-cell swaps (none above 2 %), and numerics
-(trtol 14 in the searches moved their trial step by 4 mV; 40 ps steps on the RF path lost
-search_step's code-0 point at ff_hot). `make startup` takes about as long as startup at tt here.
+In all about 535 minutes of the rows' run folders, against the plan's 200 (477 in the .ci/run of
+bc42964), and the planted faults' runs after them (the faults check took 6 minutes of wall
+time); the whole .ci/run took 90 minutes of wall time, and the longest run is startup at tt,
+82.6 minutes, against 30 (listed as ci_budget). Beside the last run the rise is the stage's
+light-load bleed, 40 more devices on the RF path (about a tenth more a simulated microsecond:
+stress 42 to 45 minutes a corner against 33 to 36), the offset rows at the extremes (60 more
+comparator samples) and onestage's light load (5 minutes a corner against 2); a designer's runs
+shared the machine for part of it. The whole circuit costs about 2.3 CPU-minutes a simulated
+microsecond at the search's numerics and the RF path about 1 (docs/notes/whole-circuit-cost.md):
+startup's 22.1 us from reset at tt alone take about 50 CPU-minutes, since its search walks from
+code 8 to the span's end; on the centred match it walks 10.1 us (signoff sim on fb9b32b). Three
+attempts at the budget are recorded there and in signoff/pending (ci_budget). `make startup`
+takes about as long as startup at tt here.
 
 ## Layout of the project
 
