@@ -281,8 +281,9 @@ item stands in signoff/pending with its figure and reason.
        iteration outside the RF path, the comparator a quarter; no kit-cell swap gains more than
        2 % without changing a block, and trtol is the one numerical lever left.
      - README bench times, from the .ci/run's run folders
-     - open (listed under ci_budget, three attempts): about 477 minutes of run folders and 88
-       minutes of wall time in the .ci/run of bc42964 (344 and 62 in that of 48ea070, which
+     - open (listed under ci_budget, three attempts): about 535 minutes of run folders and 90
+       minutes of wall time in the .ci/run of 24498a9 (the stage's bleed and the offset rows at
+       the extremes added to it), 477 and 88 in that of bc42964 (344 and 62 in that of 48ea070, which
        stopped two runs early, 594 and 117 in that of 80fb120), part of it a slower machine
        (coldstart, unchanged, 25 % longer); the longest run startup at tt, 74.5 minutes. Numerics
        tried: trtol 14 in the searches (moved their trial step by 4 mV), 40 ps on the RF path
@@ -337,9 +338,9 @@ item stands in signoff/pending with its figure and reason.
      - The bank's four hold devices thick oxide (notes: bank-hold-stress); ``stress`` prints
        each block's worst pair beside the overall one.
      - ``stress`` (``vpeak_rect_v``, ``vpeak_bank_v``, ``vpeak_rest_v``)
-     - met at ff_hot in a signoff sim of stress after the change: 1.829 V overall and in the
-       bank (a bit inverter on VDDI), 1.268 V in the rectifier, 1.830 V at L_ext + 20 %, against
-       1.929 V on XH2 before; every corner in the .ci/run of 24498a9
+     - met at every corner at 100 kOhm: 1.785 / 1.695 / 1.829 V overall, the bank's worst
+       1.722 / 1.576 / 1.829 V (at ff_hot a bit inverter on VDDI), the rectifier's 1.335 / 1.406 /
+       1.269 V (.ci/run of 24498a9), against 1.929 V on XH2 before
    * - S6
      - The light-load bias outlasts the wait.
      - high
@@ -390,7 +391,7 @@ item stands in signoff/pending with its figure and reason.
        needs it; the creep from the search's own wait; the whole circuit profiled (see S1).
      - README bench times; .ci/run time
      - open (listed under ci_budget): the benches' whole-circuit microseconds in the README's
-       bench times; about 477 minutes of run folders in the .ci/run of bc42964 (see S1)
+       bench times; about 535 minutes of run folders in the .ci/run of 24498a9 (see S1)
    * - T5
      - Deferring the light load would change the stage after it is drawn.
      - high
