@@ -299,7 +299,8 @@ item stands in signoff/pending with its figure and reason.
        best codes 7 / 6 / 7 and its search from reset at tt ended at code 11 with -13.88 dB and
        22.44 % (signoff sim, schematic), but at ss_cold its larger step leaves the bias nodes'
        point search below the runs' resolution (mid at 4.7 to 5.4 GOhm), so it is not in the
-       product yet
+       product yet; as built the sweep's bests are 3, 1 and 3 and search_step is listed at
+       ss_cold and ff_hot (.ci/run of 24498a9)
    * - S3
      - The hold creep is larger than the search's signal, and the search follows it.
      - high
@@ -319,10 +320,11 @@ item stands in signoff/pending with its figure and reason.
        1e-5: the chain's bias balance lies below the solver's resolution in the search's
        numerics.
      - ``search_step`` (``creep_over_curvature``); ``startup`` (``creep_start_mv``)
-     - open (listed under search_creep): from three below / above +31.08 / +14.05 mV a hold at
-       tt, +30.95 / +15.14 mV at ss_cold, +24.54 / +22.38 mV at ff_hot (.ci/run of bc42964),
-       against a sweep curvature of 1.46, 1.47 and 1.00 mV; the searches saw a negative a from
-       below at every corner, so the ratio has no value
+     - open (listed under search_creep): from three below / above +31.45 / +12.71 mV a hold at
+       tt and +29.08 / +17.01 mV at ss_cold, no figure at ff_hot (.ci/run of 24498a9), against
+       a sweep curvature of 1.48, 2.04 and 1.01 mV; the searches saw a negative a from below,
+       so the ratio has no value; on the centred match +11.7 to +26.1 mV against 0.40 to
+       0.62 mV (signoff sim on fb9b32b)
    * - S4
      - The search budget binds the LSB.
      - high
