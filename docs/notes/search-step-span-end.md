@@ -16,9 +16,10 @@ bc42964, was met at tt only:
 
 Cause: both sit at the bottom of the bank's span, where the RF input's estimated loads put the
 best code (notes: rfin-loads-match, match-study). Between the two runs the bank's holds became
-thick oxide, which took about 12 fF off its code-0 end, and every stage gained the light-load
-bleed (40 fF a stage from DCOUT to DCIN, 40 devices on the RF path); which of them moved ss_cold's
-best and ff_hot's code-0 point is not yet known. A run of search_step at ff_hot without the bleed
+thick oxide, which took about 12 fF off its code-0 end (bank AC at tt) and so would move the best
+up, not down, and every stage gained the light-load bleed (40 fF a stage from DCOUT to DCIN, 40
+devices on the RF path); what moved ss_cold's best down and ff_hot's code-0 point out of reach is
+not yet known. A run of search_step at ff_hot without the bleed
 was started to tell them apart (diagnosis, not in the product).
 
 Fix: none in the product yet; search_step is listed. The centred match (notes: match-study)
