@@ -19,8 +19,11 @@ best code (notes: rfin-loads-match, match-study). Between the two runs the bank'
 thick oxide, which took about 12 fF off its code-0 end (bank AC at tt) and so would move the best
 up, not down, and every stage gained the light-load bleed (40 fF a stage from DCOUT to DCIN, 40
 devices on the RF path); what moved ss_cold's best down and ff_hot's code-0 point out of reach is
-not yet known. A run of search_step at ff_hot without the bleed
-was started to tell them apart (diagnosis, not in the product).
+not yet known. A run of search_step at ff_hot on the same commit with the bleed taken out of
+the stage (signoff sim, schematic; the one-stage runs still starting from an operating point, as
+the bleed's change made them) did not find the code-0 point in 16 rounds either (VOUT 4.56 V,
+stage 6's gate +14.05 mV): so not the bleed's devices; the thick-oxide holds and the one-stage
+runs' new start remain to be told apart.
 
 Fix: none in the product yet; search_step is listed. The centred match (notes: match-study)
 puts the best at 7, 6 and 7, so that three below is code 3 or 4 at every corner, and with it the
