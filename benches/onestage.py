@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 """onestage: settled g and mid of each sbg_stage variant against its output step, and the gmin test.
 
+Each point's bias-node resistances are also taken from a Jacobian measured afresh at the settled
+point (central differences), and the largest relative difference from the settle's is printed.
+
 Also the stage at the light load (1 MOhm): its step where its own output current meets the
 load's share, the balance of g and mid there, whether it is stable, each node's resistance to the
 stage output, the settling time (five tau) against the search's wait, and the largest terminal
@@ -79,6 +82,11 @@ def main():
     print(f"mid_above_output_v = {point.mid - point.step:.5f}")
     print(f"gate_res_mohm = {point.r_gate * 1e-6:.1f}")
     print(f"mid_res_mohm = {point.r_mid * 1e-6:.1f}")
+    # the same resistances from a Jacobian measured afresh at the settled point
+    fresh = stage.resistances(stage.fresh_jacobian(point, "main"))
+    print(f"gate_res_fresh_mohm = {fresh[0] * 1e-6:.1f}")
+    print(f"mid_res_fresh_mohm = {fresh[1] * 1e-6:.1f}")
+    disagreement = stage.resistance_disagreement([point.r_gate, point.r_mid], fresh)
     print(f"gate_cap_ff = {point.capacitance[0] * 1e15:.1f}")
     print(f"tau_us = {point.tau * 1e6:.3f}")
     print(f"settle_ms = {5 * point.tau * 1e3:.4f}")
@@ -150,6 +158,12 @@ def main():
     print(f"light_mid_above_output_v = {light.mid - light.step:.5f}")
     print(f"light_gate_res_mohm = {light.r_gate * 1e-6:.1f}")
     print(f"light_mid_res_mohm = {light.r_mid * 1e-6:.1f}")
+    fresh = stage.resistances(stage.fresh_jacobian(light, "light"))
+    print(f"light_gate_res_fresh_mohm = {fresh[0] * 1e-6:.1f}")
+    print(f"light_mid_res_fresh_mohm = {fresh[1] * 1e-6:.1f}")
+    disagreement = max(disagreement,
+                       stage.resistance_disagreement([light.r_gate, light.r_mid], fresh))
+    print(f"res_fresh_dev = {disagreement:.4f}")
     jac = light.jacobian
     print(f"onestage: light load's Jacobian d(I_g, I_mid)/d(g, mid) = "
           f"[[{jac[0, 0] * 1e12:.1f}, {jac[0, 1] * 1e12:.1f}], [{jac[1, 0] * 1e12:.1f}, "

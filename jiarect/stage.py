@@ -433,6 +433,47 @@ def implied_shifts(jacobian, currents):
     return np.asarray(currents) * resistances(jacobian)
 
 
+def fresh_jacobian(settled, name, vin=0.0, dnw=None, gmin=1e-12, delta=DELTA):
+    """The Jacobian d(I_g, I_mid)/d(g, mid) measured afresh at a settled point.
+
+    Central differences: each tie moved by +delta and -delta about the settled g and mid, four
+    probes. The nodes' measured means (the ties hold them within a little of their sources) form
+    the moves DX, the device currents the changes DF, and J = DF DX^-1.
+    """
+    centre = np.array([vin + settled.gate, vin + settled.mid])
+    xs, fs = [], []
+    for axis in range(2):
+        for sign, tag in ((1, "p"), (-1, "m")):
+            moved = centre.copy()
+            moved[axis] += sign * delta
+            got = probe(f"{name}_f{axis}{tag}", settled.vpk, settled.step, moved[0], moved[1],
+                        vin + settled.n1, vin, dnw, gmin, settled.variant)
+            xs.append([got["g"], got["mid"]])
+            fs.append([got["ig"], got["imid"]])
+    xs, fs = np.array(xs), np.array(fs)
+    dx = np.column_stack([xs[0] - xs[1], xs[2] - xs[3]])
+    df = np.column_stack([fs[0] - fs[1], fs[2] - fs[3]])
+    if abs(np.linalg.det(dx)) < 0.25 * (2 * delta) ** 2:
+        raise spice.SimulationError(f"{name}: the ties did not move g and mid apart")
+    return df @ np.linalg.inv(dx)
+
+
+def resistance_disagreement(reported, fresh):
+    """Largest |reported / fresh - 1| over the bias nodes' resistances (Ohm).
+
+    Both must be the same number of finite, positive resistances, at least one.
+    """
+    reported = np.asarray(reported, dtype=float)
+    fresh = np.asarray(fresh, dtype=float)
+    if reported.shape != fresh.shape or reported.ndim != 1 or reported.size == 0:
+        raise measure.MeasurementError("resistances to compare must be two equal lists")
+    if not (np.all(np.isfinite(reported)) and np.all(np.isfinite(fresh))):
+        raise measure.MeasurementError("a resistance to compare is not finite")
+    if np.any(reported <= 0) or np.any(fresh <= 0):
+        raise measure.MeasurementError("a resistance to compare must be positive")
+    return float(np.max(np.abs(reported / fresh - 1)))
+
+
 def settle(vpk, step, vin=0.0, dnw=None, gmin=1e-12, guess=None, name="stage", tau=False,
            variant="sbg_stage", uic=False, check=True):
     """Settled g and mid of one stage at this swing and step, relative to DCIN.
