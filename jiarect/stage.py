@@ -5,8 +5,9 @@ far too slowly to simulate. The bench holds each at a trial voltage through a la
 resistor (200 kOhm at g, 1 MOhm at mid, both far above the nodes' impedance at 915 MHz), and
 reads the net current that the stage's own devices put into each node, averaged over whole RF
 cycles (jiarect.bias). Newton steps on the two trial voltages drive both currents to zero, and
-the node voltages are then the settled ones. The Jacobian of the two currents gives each node's
-resistance, and with the nodes' capacitances their time constant.
+the node voltages are then the settled ones. The Jacobian of the two currents, measured by finite
+differences at the settled point, gives each node's resistance, and with the nodes' capacitances
+their time constant.
 
 Every run starts from an operating point with g, mid and n1 held at their presets: the light-load
 bleed's inner nodes (sk1 to sk3, under the gates' overlap with DCOUT) take their DC from it, where
@@ -41,7 +42,7 @@ class Settled:
     n1: float            # mean of n1 minus DCIN
     current: float       # mean DC output current, A
     junction: float      # mean current from DNW into the wells, A
-    jacobian: np.ndarray = field(repr=False)   # d(I_g, I_mid)/d(g, mid), A/V
+    jacobian: np.ndarray = field(repr=False)   # d(I_g, I_mid)/d(g, mid) at the point, A/V
     variant: str = "sbg_stage"
     tau: float = float("nan")                   # slowest time constant of g and mid, s
     capacitance: np.ndarray = None              # of g and of mid, F
@@ -478,10 +479,13 @@ def settle(vpk, step, vin=0.0, dnw=None, gmin=1e-12, guess=None, name="stage", t
            variant="sbg_stage", uic=False, check=True):
     """Settled g and mid of one stage at this swing and step, relative to DCIN.
 
-    guess: (g, mid) relative to DCIN. Fails unless each node's implied shift falls under
-    CONVERGED, or its current under RESOLUTION, within PROBES probes. With check=False a balance
-    that is not stable is returned (judge it with stability()) instead of failing; tau is then
-    not measured.
+    guess: (g, mid) relative to DCIN. Newton steps move on a Jacobian that Broyden's update
+    carries along the path; once a point passes, the Jacobian is measured there afresh by
+    finite differences and the point judged again, so the resistances, the stability judgment
+    and tau always come from the Jacobian at the balance itself. Fails unless each node's
+    implied shift falls under CONVERGED, or its current under RESOLUTION, within PROBES
+    Newton probes. With check=False a balance that is not stable is returned (judge it with
+    stability()) instead of failing; tau is then not measured.
     """
     g0, m0 = (step - 0.13, step + 0.14) if guess is None else guess
     x = np.array([vin + g0, vin + m0])
@@ -505,21 +509,34 @@ def settle(vpk, step, vin=0.0, dnw=None, gmin=1e-12, guess=None, name="stage", t
             columns.append((fm - fs) / (xm[axis] - xs[axis]))
         return np.column_stack(columns)
 
+    def converged(jacobian, fs):
+        # each node within its shift bound, or its current within the runs' resolution
+        return np.all((np.abs(implied_shifts(jacobian, fs)) < CONVERGED)
+                      | (np.abs(fs) < RESOLUTION))
+
     xs, fs, base = at(x, "0")
     jacobian = jacobian_at(xs, fs, "0")
+    fresh = True             # the Jacobian was measured at xs, not carried there by updates
     for iteration in range(1, PROBES + 1):
+        if converged(jacobian, fs):
+            if fresh:
+                break
+            # the updated matrix is a secant estimate from the path, not the slope at this
+            # point: the balance is judged, and its resistances, stability and tau taken, on a
+            # Jacobian measured at the point itself
+            jacobian, fresh = jacobian_at(xs, fs, f"{iteration}f"), True
+            if converged(jacobian, fs):
+                break
         shifts = implied_shifts(jacobian, fs)
-        # each node within its shift bound, or its current within the runs' resolution
-        if np.all((np.abs(shifts) < CONVERGED) | (np.abs(fs) < RESOLUTION)):
-            break
         move = np.clip(newton_step(jacobian, fs), -STEP_LIMIT, STEP_LIMIT)
         xn, fn, got = at(xs + move, f"{iteration}")
         if np.max(np.abs(implied_shifts(jacobian, fn))) < np.max(np.abs(shifts)):
             # Broyden's update keeps the Jacobian true along the step just taken
             dx, df = xn - xs, fn - fs
             jacobian = jacobian + np.outer(df - jacobian @ dx, dx) / np.dot(dx, dx)
+            fresh = False
         else:
-            jacobian = jacobian_at(xn, fn, f"{iteration}")
+            jacobian, fresh = jacobian_at(xn, fn, f"{iteration}"), True
         xs, fs, base = xn, fn, got
     else:
         raise spice.SimulationError(

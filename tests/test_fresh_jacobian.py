@@ -96,3 +96,39 @@ def test_disagreement_picks_the_worst_in_either_order():
 def test_disagreement_fails_on_missing_or_garbled_input(reported, fresh):
     with pytest.raises(MeasurementError):
         stage.resistance_disagreement(reported, fresh)
+
+
+# settle: the Jacobian it reports is the one at its settled point
+
+def test_settle_on_a_linear_pair_returns_its_balance_and_jacobian(monkeypatch):
+    fake_stage(monkeypatch, lambda x: JAC @ (x - BALANCE))
+    got = stage.settle(0.74, 0.465, guess=(0.45, 0.55), name="t")
+    assert (got.gate, got.mid) == pytest.approx(tuple(BALANCE), abs=1e-9)
+    assert got.jacobian == pytest.approx(JAC, rel=1e-9)
+    assert (got.r_gate, got.r_mid) == pytest.approx(tuple(stage.resistances(JAC)), rel=1e-9)
+
+
+def curved(x):
+    """Subthreshold-like pair: each node's own slope grows exponentially away from the balance,
+    -1 nS at g's balance (e-fold 50 mV) and -2 nS at mid's (e-fold 100 mV)."""
+    d = x - BALANCE
+    return np.array([-1e-9 * 0.05 * np.expm1(d[0] / 0.05) + 0.5e-9 * d[1],
+                     0.3e-9 * d[0] - 2e-9 * 0.1 * np.expm1(d[1] / 0.1)])
+
+
+def test_settle_reports_the_jacobian_measured_at_its_point(monkeypatch):
+    # from 130 mV above g's balance the Newton steps run on Broyden's updates; the updated
+    # matrix there put mid's resistance at 380 MOhm against 502 MOhm at the settled point
+    calls = fake_stage(monkeypatch, curved)
+    got = stage.settle(0.74, 0.465, guess=(0.48, 0.50), name="t")
+    x = np.array([got.gate, got.mid])
+    step = stage.DELTA
+    at_point = np.column_stack([(curved(x + [step, 0]) - curved(x)) / step,
+                                (curved(x + [0, step]) - curved(x)) / step])
+    assert got.jacobian == pytest.approx(at_point, rel=1e-9)
+    # the last two probes are the finite differences about the point
+    assert calls[-2] == pytest.approx(x + [step, 0], abs=1e-12)
+    assert calls[-1] == pytest.approx(x + [0, step], abs=1e-12)
+    assert got.r_mid == pytest.approx(502.4e6, rel=1e-3)
+    # and the point is a balance on that Jacobian
+    assert np.all(np.abs(stage.implied_shifts(got.jacobian, curved(x))) < stage.CONVERGED)
