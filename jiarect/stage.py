@@ -5,8 +5,8 @@ far too slowly to simulate. The bench holds each at a trial voltage through a la
 resistor (200 kOhm at g, 1 MOhm at mid, both far above the nodes' impedance at 915 MHz), and
 reads the net current that the stage's own devices put into each node, averaged over whole RF
 cycles (jiarect.bias). Newton steps on the two trial voltages drive both currents to zero, and
-the node voltages are then the settled ones. The Jacobian of the two currents, measured by finite
-differences at the settled point, gives each node's resistance, and with the nodes' capacitances
+the node voltages are then the settled ones. The Jacobian of the two currents, measured by central
+differences about the settled point, gives each node's resistance, and with the nodes' capacitances
 their time constant.
 
 Every run starts from an operating point with g, mid and n1 held at their presets: the light-load
@@ -434,21 +434,24 @@ def implied_shifts(jacobian, currents):
     return np.asarray(currents) * resistances(jacobian)
 
 
-def fresh_jacobian(settled, name, vin=0.0, dnw=None, gmin=1e-12, delta=DELTA):
-    """The Jacobian d(I_g, I_mid)/d(g, mid) measured afresh at a settled point.
+def central_jacobian(name, vpk, step, centre, n1, vin=0.0, dnw=None, gmin=1e-12,
+                     variant="sbg_stage", uic=False, delta=DELTA):
+    """The Jacobian d(I_g, I_mid)/d(g, mid) at `centre` (absolute g and mid), four probes.
 
-    Central differences: each tie moved by +delta and -delta about the settled g and mid, four
-    probes. The nodes' measured means (the ties hold them within a little of their sources) form
-    the moves DX, the device currents the changes DF, and J = DF DX^-1.
+    Central differences: each tie moved by +delta and -delta about the point. The nodes'
+    measured means (the ties hold them within a little of their sources) form the moves DX, the
+    device currents the changes DF, and J = DF DX^-1. A one-sided difference is the slope
+    delta / 2 to one side, which the currents' curvature moves: at tt, 100 kOhm's step, g's
+    resistance read 351 MOhm forward, 303 backward and 325 central over 10 mV (onestage, signoff
+    sim, schematic).
     """
-    centre = np.array([vin + settled.gate, vin + settled.mid])
     xs, fs = [], []
     for axis in range(2):
         for sign, tag in ((1, "p"), (-1, "m")):
-            moved = centre.copy()
+            moved = np.array(centre, dtype=float)
             moved[axis] += sign * delta
-            got = probe(f"{name}_f{axis}{tag}", settled.vpk, settled.step, moved[0], moved[1],
-                        vin + settled.n1, vin, dnw, gmin, settled.variant)
+            got = probe(f"{name}_f{axis}{tag}", vpk, step, moved[0], moved[1], n1, vin, dnw, gmin,
+                        variant, uic)
             xs.append([got["g"], got["mid"]])
             fs.append([got["ig"], got["imid"]])
     xs, fs = np.array(xs), np.array(fs)
@@ -457,6 +460,13 @@ def fresh_jacobian(settled, name, vin=0.0, dnw=None, gmin=1e-12, delta=DELTA):
     if abs(np.linalg.det(dx)) < 0.25 * (2 * delta) ** 2:
         raise spice.SimulationError(f"{name}: the ties did not move g and mid apart")
     return df @ np.linalg.inv(dx)
+
+
+def fresh_jacobian(settled, name, vin=0.0, dnw=None, gmin=1e-12, delta=DELTA):
+    """The Jacobian measured afresh about a settled point, from its record alone."""
+    return central_jacobian(name, settled.vpk, settled.step,
+                            (vin + settled.gate, vin + settled.mid), vin + settled.n1, vin, dnw,
+                            gmin, settled.variant, delta=delta)
 
 
 def resistance_disagreement(reported, fresh):
@@ -480,9 +490,9 @@ def settle(vpk, step, vin=0.0, dnw=None, gmin=1e-12, guess=None, name="stage", t
     """Settled g and mid of one stage at this swing and step, relative to DCIN.
 
     guess: (g, mid) relative to DCIN. Newton steps move on a Jacobian that Broyden's update
-    carries along the path; once a point passes, the Jacobian is measured there afresh by
-    finite differences and the point judged again, so the resistances, the stability judgment
-    and tau always come from the Jacobian at the balance itself. Fails unless each node's
+    carries along the path; once a point passes, the Jacobian is measured about it afresh by
+    central differences (central_jacobian) and the point judged again, so the resistances, the
+    stability judgment and tau always come from the Jacobian at the balance itself. Fails unless each node's
     implied shift falls under CONVERGED, or its current under RESOLUTION, within PROBES
     Newton probes. With check=False a balance that is not stable is returned (judge it with
     stability()) instead of failing; tau is then not measured.
@@ -516,15 +526,18 @@ def settle(vpk, step, vin=0.0, dnw=None, gmin=1e-12, guess=None, name="stage", t
 
     xs, fs, base = at(x, "0")
     jacobian = jacobian_at(xs, fs, "0")
-    fresh = True             # the Jacobian was measured at xs, not carried there by updates
+    fresh = False            # the Jacobian measured about xs by central differences
     for iteration in range(1, PROBES + 1):
         if converged(jacobian, fs):
             if fresh:
                 break
-            # the updated matrix is a secant estimate from the path, not the slope at this
-            # point: the balance is judged, and its resistances, stability and tau taken, on a
-            # Jacobian measured at the point itself
-            jacobian, fresh = jacobian_at(xs, fs, f"{iteration}f"), True
+            # the Newton steps' matrix is a one-sided or updated secant estimate, not the slope
+            # at this point: the balance is judged, and its resistances, stability and tau
+            # taken, on a Jacobian measured about the point itself
+            count += 4
+            jacobian = central_jacobian(f"{name}_{iteration}", vpk, step, xs, n1, vin, dnw,
+                                        gmin, variant, uic)
+            fresh = True
             if converged(jacobian, fs):
                 break
         shifts = implied_shifts(jacobian, fs)
@@ -534,9 +547,9 @@ def settle(vpk, step, vin=0.0, dnw=None, gmin=1e-12, guess=None, name="stage", t
             # Broyden's update keeps the Jacobian true along the step just taken
             dx, df = xn - xs, fn - fs
             jacobian = jacobian + np.outer(df - jacobian @ dx, dx) / np.dot(dx, dx)
-            fresh = False
         else:
-            jacobian, fresh = jacobian_at(xn, fn, f"{iteration}"), True
+            jacobian = jacobian_at(xn, fn, f"{iteration}")
+        fresh = False
         xs, fs, base = xn, fn, got
     else:
         raise spice.SimulationError(

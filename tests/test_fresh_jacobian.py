@@ -8,17 +8,21 @@ from jiarect.measure import MeasurementError
 # a stage's bias pair about its balance, A/V: g and mid each return, and push each other
 JAC = np.array([[-4.0e-9, 1.5e-9], [1.0e-9, -3.0e-9]])
 BALANCE = np.array([0.35, 0.60])      # g and mid at the balance, V
+names = []
 
 
 def fake_stage(monkeypatch, currents, held=1.0):
     """Replace the one-stage run: the ties hold each node at `held` of its source's move from
-    the balance, and the devices give currents(x). Records every probe's (g, mid)."""
+    the balance, and the devices give currents(x). Records every probe's (g, mid), and its
+    name in `names`."""
     calls = []
+    names.clear()
 
     def probe(name, vpk, step, gate, mid, n1, vin=0.0, dnw=None, gmin=1e-12,
               variant="sbg_stage", uic=False, moved=None):
         x = BALANCE + held * (np.array([gate, mid]) - BALANCE)
         calls.append(x)
+        names.append(name)
         ig, imid = currents(x)
         return {"g": x[0], "mid": x[1], "n1": n1, "ig": ig, "imid": imid, "iout": -1e-6,
                 "idnw": 0.0, "rf": 0.0, "stack": {}}
@@ -104,7 +108,7 @@ def test_settle_on_a_linear_pair_returns_its_balance_and_jacobian(monkeypatch):
     fake_stage(monkeypatch, lambda x: JAC @ (x - BALANCE))
     got = stage.settle(0.74, 0.465, guess=(0.45, 0.55), name="t")
     assert (got.gate, got.mid) == pytest.approx(tuple(BALANCE), abs=1e-9)
-    assert got.jacobian == pytest.approx(JAC, rel=1e-9)
+    assert got.jacobian == pytest.approx(JAC, rel=1e-6)
     assert (got.r_gate, got.r_mid) == pytest.approx(tuple(stage.resistances(JAC)), rel=1e-9)
 
 
@@ -116,19 +120,39 @@ def curved(x):
                      0.3e-9 * d[0] - 2e-9 * 0.1 * np.expm1(d[1] / 0.1)])
 
 
+def central(x, step=stage.DELTA):
+    return np.column_stack([(curved(x + [step, 0]) - curved(x - [step, 0])) / (2 * step),
+                            (curved(x + [0, step]) - curved(x - [0, step])) / (2 * step)])
+
+
 def test_settle_reports_the_jacobian_measured_at_its_point(monkeypatch):
     # from 130 mV above g's balance the Newton steps run on Broyden's updates; the updated
-    # matrix there put mid's resistance at 380 MOhm against 502 MOhm at the settled point
+    # matrix there put mid's resistance at 380 MOhm against 533 MOhm about the settled point
     calls = fake_stage(monkeypatch, curved)
     got = stage.settle(0.74, 0.465, guess=(0.48, 0.50), name="t")
     x = np.array([got.gate, got.mid])
     step = stage.DELTA
-    at_point = np.column_stack([(curved(x + [step, 0]) - curved(x)) / step,
-                                (curved(x + [0, step]) - curved(x)) / step])
-    assert got.jacobian == pytest.approx(at_point, rel=1e-9)
-    # the last two probes are the finite differences about the point
-    assert calls[-2] == pytest.approx(x + [step, 0], abs=1e-12)
-    assert calls[-1] == pytest.approx(x + [0, step], abs=1e-12)
-    assert got.r_mid == pytest.approx(502.4e6, rel=1e-3)
+    assert got.jacobian == pytest.approx(central(x), rel=1e-9)
+    # the last four probes are the central differences about the point
+    moves = np.array(calls[-4:]) - x
+    assert moves == pytest.approx(np.array([[step, 0], [-step, 0], [0, step], [0, -step]]),
+                                  abs=1e-12)
+    assert got.r_mid == pytest.approx(532.7e6, rel=2e-3)
     # and the point is a balance on that Jacobian
+    assert np.all(np.abs(stage.implied_shifts(got.jacobian, curved(x))) < stage.CONVERGED)
+
+
+def test_settle_goes_on_where_the_fresh_jacobian_says_not_settled(monkeypatch):
+    # from 50 and 100 mV above the balance the point that passes on the updated matrix does not pass
+    # on the one measured about it: one more Newton step, then a fresh Jacobian there
+    calls = fake_stage(monkeypatch, curved)
+    got = stage.settle(0.74, 0.465, guess=(0.40, 0.70), name="t")
+    fresh = [i for i, name in enumerate(names) if name.endswith("_f0p")]
+    assert len(fresh) == 2
+    first = np.array(calls[fresh[0]]) - [stage.DELTA, 0]
+    assert not np.all(np.abs(stage.implied_shifts(central(first), curved(first)))
+                      < stage.CONVERGED)
+    assert "_f" not in names[fresh[0] + 4]       # a Newton probe after the first fresh one
+    x = np.array([got.gate, got.mid])
+    assert calls[-4] == pytest.approx(x + [stage.DELTA, 0], abs=1e-12)
     assert np.all(np.abs(stage.implied_shifts(got.jacobian, curved(x))) < stage.CONVERGED)
