@@ -5,8 +5,9 @@ The one review table of the project. The plan went through a design review befor
 existed (R1 to R12), and a second reading of the plan and the specification found five more
 cases (C1 to C5). A review of the first whole circuit (L1 to L10) and a reading of the revised
 plan (V1 to V5) followed, then a review of the settled whole circuit (S1 to S7) and a reading of
-that revision (T1 to T5). Each row is a case that held for the plan: the failing case, how
-serious it is, what was done, the bench or run that answers it, and where it stands. Figures are
+that revision (T1 to T5); F1 is a fault found in a bench's own measurement. Each row is a case
+that held for the plan: the failing case, how serious it is, what was done, the bench or run
+that answers it, and where it stands. Figures are
 from the schematic (no block is drawn yet) and name the run that made them; "listed" means the
 item stands in signoff/pending with its figure and reason.
 
@@ -403,3 +404,9 @@ item stands in signoff/pending with its figure and reason.
      - ``onestage`` at both steps
      - built on one stage (see S6): wait 65,536 clocks; the whole circuit's 1 MOhm runs open
        (listed under mim_stress)
+   * - F1
+     - Bias-node resistances came from the settle's path-updated Jacobian, up to a third off.
+     - medium
+     - Jacobian measured about the settled point (notes: bias-resistance-jacobian).
+     - ``onestage``, row bias_res_fresh
+     - met at tt and ss_cold (signoff sim of onestage)

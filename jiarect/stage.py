@@ -492,10 +492,10 @@ def settle(vpk, step, vin=0.0, dnw=None, gmin=1e-12, guess=None, name="stage", t
     guess: (g, mid) relative to DCIN. Newton steps move on a Jacobian that Broyden's update
     carries along the path; once a point passes, the Jacobian is measured about it afresh by
     central differences (central_jacobian) and the point judged again, so the resistances, the
-    stability judgment and tau always come from the Jacobian at the balance itself. Fails unless each node's
-    implied shift falls under CONVERGED, or its current under RESOLUTION, within PROBES
-    Newton probes. With check=False a balance that is not stable is returned (judge it with
-    stability()) instead of failing; tau is then not measured.
+    stability judgment and tau always come from the Jacobian at the balance itself. Fails
+    unless each node's implied shift falls under CONVERGED, or its current under RESOLUTION,
+    within PROBES Newton probes. With check=False a balance that is not stable is returned
+    (judge it with stability()) instead of failing; tau is then not measured.
     """
     g0, m0 = (step - 0.13, step + 0.14) if guess is None else guess
     x = np.array([vin + g0, vin + m0])

@@ -143,8 +143,8 @@ def test_settle_reports_the_jacobian_measured_at_its_point(monkeypatch):
 
 
 def test_settle_goes_on_where_the_fresh_jacobian_says_not_settled(monkeypatch):
-    # from 50 and 100 mV above the balance the point that passes on the updated matrix does not pass
-    # on the one measured about it: one more Newton step, then a fresh Jacobian there
+    # from 50 and 100 mV above the balance the point that passes on the updated matrix does not
+    # pass on the one measured about it: one more Newton step, then a fresh Jacobian there
     calls = fake_stage(monkeypatch, curved)
     got = stage.settle(0.74, 0.465, guess=(0.40, 0.70), name="t")
     fresh = [i for i, name in enumerate(names) if name.endswith("_f0p")]

@@ -149,9 +149,13 @@ node the channel current (ngspice's `id` times the sign of `vds`) and the juncti
 (`ibd`, `ibs`) of the model instance, averaged over 100 cycles (jiarect/bias.py). A tie current
 or C dV/dt would read the integrator's charge error instead, about 1 nA at reltol 1e-4 on a node
 held by picoamps. The `onestage` bench holds one stage's g and mid at trial voltages through
-200 kOhm and 1 MOhm ties and moves both by Newton steps until their device currents vanish; the
-Jacobian of the two currents gives each node's resistance to its stage output, and a small step
-of each tie source gives the nodes' capacitances and so their time constant.
+200 kOhm and 1 MOhm ties and moves both by Newton steps until their device currents vanish. The
+Jacobian of the two currents, measured by central differences of 10 mV about the settled point
+(the Newton steps' own matrix, updated along the path, is not used for it), gives each node's
+resistance to its stage output, the balance's stability and, with the nodes' capacitances from
+a small step of each tie source, their time constant. The bench measures that Jacobian once more
+from the settled record, and the row bias_res_fresh holds the resistances reported against it
+within a tenth.
 It also takes the stage to the light load (0.87 V peak, the step where its own current meets its
 share of ten stages into 1 MOhm) and judges the balance there from the eigenvalues of the two
 nodes' Jacobian over their capacitances; a missing or unstable balance fails the run. Every one-
