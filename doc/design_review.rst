@@ -352,10 +352,10 @@ item stands in signoff/pending with its figure and reason.
        from its worst settling time.
      - ``onestage`` at both steps (rows light_bias_stable, bias_settle_wait); ``stress`` at
        1 MOhm
-     - built on one stage: at the 1 MOhm step stable at every corner, gate / mid 64 / 139, 126 /
-       413 and 16 / 34 MOhm, five tau 0.14, 0.31 and 0.03 ms (tt, ss_cold, ff_hot); at 100 kOhm
-       five tau 6.54 ms at ss_cold, inside a fifth of the wait now 65,536 clocks (onestage,
-       signoff sim); the whole circuit's 1 MOhm point open (listed under mim_stress and
+     - built on one stage: at the 1 MOhm step stable at every corner, gate / mid 51 / 102, 214 /
+       436 and 14 / 28 MOhm, five tau 0.11, 0.53 and 0.03 ms (tt, ss_cold, ff_hot); at 100 kOhm
+       five tau 5.41 ms at ss_cold, inside a fifth of the wait now 65,536 clocks (onestage,
+       .ci/run of cbdb003); the whole circuit's 1 MOhm point open (listed under mim_stress and
        device_stress)
    * - S7
      - The comparator's offset is judged at tt only and is larger at the corners.

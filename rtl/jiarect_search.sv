@@ -7,9 +7,8 @@
 // step is better, reverse once if the upward trial step is worse, and end on the best code
 // seen with every clock gated off.
 // WAIT_CYCLES: at least five settling times (five tau each) of the slowest bias node at any
-// corner and load, as onestage measures them: tau 1.31 ms at ss_cold and 100 kOhm (1.54 ms with
-// gmin 1e-15), so 25 tau is 33 to 39 ms; 65,536 clocks (65.5 ms at 1 MHz) hold it with margin,
-// where 16,384 did not
+// corner and load, as onestage measures them: tau 1.08 ms at ss_cold and 100 kOhm (gmin 1e-12),
+// so 25 tau is 27 ms; 65,536 clocks (65.5 ms at 1 MHz) hold it with margin, where 16,384 do not
 module jiarect_search #(
   parameter int START_CODE  = 8,
   parameter int WAIT_CYCLES = 65536

@@ -66,8 +66,9 @@ stage carries a light-load bleed (onestage at the 1 MOhm step below).
 | search budget, 2a - (offset + creep + tail) | -60.90 mV | -50.46 mV | no figure | search_step | 0 (search_budget) |
 | gate gap DCOUT - gate, 0.74 V peak, 0.465 V step | 113.0 mV | 123.2 mV | 109.2 mV | onestage | shown |
 | gap change, gmin 1e-12 to 1e-15 | 0.1 mV | 4.9 mV | 3.0 mV | onestage | 10 mV |
-| gate and mid resistance to the stage output; five tau | 227 / 378 MOhm; 0.52 ms | 2.61 / 2.30 GOhm; 6.54 ms | 22 / 38 MOhm; 0.05 ms | onestage | wait / 5 (13.1 ms) |
-| at the 1 MOhm step (0.87 V peak): step, gate and mid resistance, five tau, stable | 0.756 V; 64 / 139 MOhm; 0.14 ms; yes | 0.746 V; 126 / 413 MOhm; 0.31 ms; yes | 0.763 V; 16 / 34 MOhm; 0.03 ms; yes | onestage | wait / 5; stable |
+| gate and mid resistance to the stage output; five tau (.ci/run of cbdb003) | 325 / 348 MOhm; 0.74 ms | 2.16 / 3.14 GOhm; 5.41 ms | 30 / 34 MOhm; 0.06 ms | onestage | wait / 5 (13.1 ms) |
+| at the 1 MOhm step (0.87 V peak): step, gate and mid resistance, five tau, stable (.ci/run of cbdb003) | 0.755 V; 51 / 102 MOhm; 0.11 ms; yes | 0.746 V; 214 / 436 MOhm; 0.53 ms; yes | 0.763 V; 14 / 28 MOhm; 0.03 ms; yes | onestage | wait / 5; stable |
+| the resistances reported against those of the Jacobian measured again about the settled point, largest relative difference (.ci/run of cbdb003) | 0.0000 | 0.0000 | 0.0001 | onestage | 0.1 (bias_res_fresh) |
 | the stage's own largest pair, 100 kOhm / 1 MOhm step | 1.168 / 1.258 V | 1.176 / 1.339 V | 1.150 / 1.269 V | onestage | 1.95 V |
 | stacked stages: largest added-node shift, stage 8 / stage 10 | 0.86 / 0.95 mV | 0.29 / 0.36 mV | -3.61 / -3.88 mV | onestage | 10 mV |
 | largest DC across one stage MIM at VOUT 12 V | 4.80 V | 4.80 V | 4.80 V | onestage | 5.0 V |
@@ -129,7 +130,7 @@ its gate on the bit's inverter, sets the plate's DC level so that the switch's j
 reverse-biased (a thin-oxide one took VDDI/2 plus the swing's peak across its gate and held the
 whole circuit's worst pair; notes: bank-hold-stress). The search logic waits 65,536 clocks
 (65.5 ms) after reset before its first step: five settling times of the slowest bias node that
-onestage measures at either load (ss_cold at 100 kOhm, five tau 6.5 ms), and onestage's row
+onestage measures at either load (ss_cold at 100 kOhm, five tau 5.4 ms), and onestage's row
 bias_settle_wait holds the logic's own WAIT_CYCLES to it.
 
 The match is studied by phasor algebra on the loaded RF input's measured admittance
