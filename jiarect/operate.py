@@ -10,7 +10,7 @@ devices. VOUT takes half a Newton step on its drift (the slope from one run with
 scaled, in the first round); every stage's g and mid move toward the balance at the step and
 swing that the stage ran at, plus a correction that each round's device currents add to
 (`_moves`). Rounds stop when VOUT's step is under 0.3 % and every bias node's current times its
-resistance to its stage output implies under 7 mV; a search that stops short fails. The window
+resistance to its stage output implies under 9 mV; a search that stops short fails. The window
 then runs the whole circuit from the point and, where its check fails, continues the same
 rounds on the whole circuit (at most WINDOW_ROUNDS runs).
 """
@@ -25,12 +25,14 @@ WINDOW_CYCLES = 100
 VOUT_DRIFT_PCT = 0.5       # the specification's settled window
 BIAS_SHIFT_V = 0.010
 # the search's own convergence, a little tighter on the bias nodes than the window's so that the
-# whole circuit's window, which adds the rest of the circuit to the RF path, has some room: at
-# tt a point found at 9.9 mV read 15.6 mV in the window (stage 1's gate, 44 against 69 pA).
-# 0.1 % and 5 mV were tried: VOUT then swung slowly through 100 mV over 20 rounds at tt
-# (notes: chain-operating-point)
+# whole circuit's window, which adds the rest of the circuit to the RF path, has some room (a
+# window that fails takes further rounds). On the stages' resistances measured at their balance
+# the RF path's rounds from code 8 to code 0 wandered between 7.0 and 13.0 mV at tt and 8.9 and
+# 12.5 mV at ss_cold over their last eight rounds without passing 7 mV (search_step, .ci/run of
+# cbdb003), so 9 mV. 0.1 % on VOUT was tried: VOUT then swung slowly through 100 mV over 20
+# rounds at tt (notes: chain-operating-point)
 VOUT_STEP_PCT = 0.3
-SEARCH_SHIFT_V = 0.007
+SEARCH_SHIFT_V = 0.009
 ROUNDS = 20
 # from another code's or load's settled point: in the .ci/run of 7b130ad every continuation
 # that settled did so within eight rounds, and those that did not wandered for all twenty. With
