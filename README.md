@@ -173,7 +173,7 @@ correction where that mean has stalled (the same sign over three rounds, each 0.
 one before: the chain moves VOUT and every output with a common move of the gates); where the
 chain's swing or step has moved more than 3 % or 8 % from the balance's centre, the stages are
 settled again there. The search fails unless VOUT's
-step falls under 0.3 % and every bias node's implied shift under 7 mV; it never returns an
+step falls under 0.3 % and every bias node's implied shift under 9 mV; it never returns an
 unsettled point. Why the plain Newton steps did not converge in the chain, and what each later
 attempt changed, is in docs/notes/chain-operating-point.md.
 

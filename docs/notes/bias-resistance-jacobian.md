@@ -59,3 +59,32 @@ move (113.0 and 123.2 mV at tt and ss_cold, as before).
 
 Cost: four probes a settle instead of none at the end, and eight more in onestage; onestage took
 8.4 and 7.7 minutes at tt and ss_cold against 5.0 before.
+
+## The operating-point search's own bound
+
+The whole circuit's operating point is found on the RF path in rounds that stop when every bias
+node's implied shift, on the same resistances, is under the search's own bound (jiarect/operate.py,
+SEARCH_SHIFT_V), set a little under the window's 10 mV. That bound was 7 mV, set on the updated
+matrices' resistances. On those measured about each stage's balance the gates in the chain read
+238 to 299 MOhm at tt and 1.1 to 1.7 GOhm at ss_cold, and in the .ci/run of cbdb003 (schematic)
+search_step's point at code 0, continued from code 8, was not found in its 16 rounds at tt (the
+last eight rounds 7.0 to 13.0 mV) nor at ss_cold (8.9 to 12.5 mV), so search_step and
+search_reverse, met at tt (and search_reverse at ss_cold) before, had no figure. startup at tt did
+not finish within its 90 minutes in that run; coldstart, a plain deck that this change does not
+touch, took 9.8 to 11.0 minutes a corner there against 7.0 to 8.2 in the .ci/run of 24498a9, so the
+machine ran about a third slower than in that run.
+
+Attempts, each with signoff sim of search_step (schematic):
+
+1. The bound at 9 mV. tt: the code-0 point found in 8 rounds and the code-6 point in 9; the
+   searches moved 1 from below (0, 1, 2) and 1 from above (6, 7, 6), creeps +32.20 and
+   +12.41 mV a hold, search_budget -56.92 mV (-60.90 mV before). Kept. ss_cold: the sweep's
+   best at code 2 (code 0 at 7 mV, where the code-8 point stopped two rounds later), and the
+   point at code 0 not found in 16 rounds (8.25 mV at the last, with VOUT's step 17.4 mV).
+2. The bound at 9 mV and 24 rounds instead of 16 from another code: at ss_cold the rounds after
+   the sixteenth wandered further (VOUT from 4.599 down to 4.476 V, the gates from -6 to +17 pA
+   at 1.4 GOhm, 7.5 to 23.7 mV), and the point was not found in 24. Not kept.
+
+At ss_cold the gates of the chain stand at -6 to -9 pA over many rounds against 6.4 pA for 9 mV
+at 1.4 GOhm: the search works near what the RF path's runs resolve there. search_reverse at
+ss_cold stays listed until the search reaches that point.
