@@ -409,4 +409,4 @@ item stands in signoff/pending with its figure and reason.
      - medium
      - Jacobian measured about the settled point (notes: bias-resistance-jacobian).
      - ``onestage``, row bias_res_fresh
-     - met at tt and ss_cold (signoff sim of onestage)
+     - met at every corner, 0 to 0.0001 (.ci/run of 9ecdfe5); search bound now 9 mV

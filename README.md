@@ -35,8 +35,8 @@ comparing a sample of VOUT's change; the match is then left at the best code.
 ## Results
 
 All figures are from the schematic with estimated wire and bottom-plate loads (no block is drawn
-yet), simulated in ngspice 45 on the sky130A models, in the .ci/run of commit 24498a9 on a clean
-clone (8 cores, 2026-12-25), unless the row names another run. "op" figures are the whole
+yet), simulated in ngspice 45 on the sky130A models, in the .ci/run of commit 9ecdfe5 on a clean
+clone (8 cores, 2026-12-26), unless the row names another run. "op" figures are the whole
 circuit's settled operating point at code 8 as the benches' own search finds it on the RF path
 (jiarect/operate.py); they are printed in the benches' logs, not as rows.
 
@@ -44,7 +44,7 @@ The whole circuit settles and prints its efficiency at every corner. At tt its o
 from reset (code 8); at ss_cold and ff_hot it starts at code 3, near the best of search_step's
 sweep, to keep CI's time (`startup` says so and prints start_code). The RF input's estimated
 loads put the best code at the bottom of the bank's span: the RF path's sweep puts it at code 3,
-1 and 3, the search from reset at tt ends at code 0 (reflection -7.46 dB), and at ff_hot the
+2 and 3, the search from reset at tt ends at code 0 (reflection -7.46 dB), and at ss_cold the
 operating point three codes below the best (code 0) was not found in its 16 rounds, so
 search_step gives no figure there (listed). A centred match was built and run but is not in the
 product yet (see "How it works" and notes: match-study; listed as match_centre). The bank's
@@ -53,31 +53,31 @@ stage carries a light-load bleed (onestage at the 1 MOhm step below).
 
 | quantity | tt | ss_cold | ff_hot | run | limit |
 |---|---|---|---|---|---|
-| VOUT at 0 dBm, 100 kOhm, code 8 (op) | 4.411 V | 4.046 V | 4.522 V | search_step, op8 | 3.162 V |
+| VOUT at 0 dBm, 100 kOhm, code 8 (op) | 4.402 V | 4.055 V | 4.518 V | search_step, op8 | 3.162 V |
 | whole circuit's own search (wait shortened to 2 clocks) | from reset, code 8: 8, 9, 8, 7, ..., 1, 0: done at 0 after 22.1 us | from code 3: 3, 4, 3, 2, 1, 0: done at 0 after 12.1 us | from code 3: 3, 4, 5, 6, 5: done at 5 after 8.1 us | startup | |
-| window at the final code: runs, VOUT drift, worst bias node | 1; -0.0090 %; stage 4, -29.8 pA x 141 MOhm = -4.2 mV | 1; -0.0063 %; stage 1, 9.17 pA x 808 MOhm = 7.4 mV | 2; +0.0132 %; stage 10, -68.2 pA x 64 MOhm = -4.3 mV | startup | 0.5 %, 10 mV |
-| VOUT at 0 dBm, 100 kOhm, calibrated code | 4.667 V at code 0 | 4.538 V at code 0 | 4.613 V at code 5 | startup | 3.162 V at tt |
-| efficiency | 21.78 % | 20.59 % | 21.28 % | startup | 10 % (20 % stretch at tt) |
-| input reflection | -7.46 dB | -7.04 dB | -11.88 dB | startup | -10 dB at tt |
-| best code of the RF path's sweep around it, swept codes, curvature of the swept codes within two of the best | 3, 9, 1.481 mV | 1, 10, 2.037 mV | 3, 9, 1.008 mV | search_step | |
-| VOUT's creep over one hold in a search's own wait: search_step from three below / three above; startup from its start code | +31.45 / +12.71 mV; +8.90 mV from code 8 | +29.08 / +17.01 mV; +17.99 mV from code 3 | no figure; +22.23 mV from code 3 | search_step, startup | a/3 (search_creep) |
-| curvature a as the searches see it (their trial step against the creep), from below / from above | -2.92 / 0.91 mV | -5.14 / 1.32 mV | no figure | search_step | > 0 |
-| codes moved toward the best after the trial step, from three below / three above | 1 / 1: 0, 1, 2; 6, 7, 6 | -1 / 1: 0, 1, 2 (best 1); 4, 5, 4 | no figure: the code-0 point not found | search_step | 1 / 1 |
-| search budget, 2a - (offset + creep + tail) | -60.90 mV | -50.46 mV | no figure | search_step | 0 (search_budget) |
+| window at the final code: runs, VOUT drift, worst bias node | 1; -0.0099 %; stage 9 mid, -24.5 pA x 371 MOhm = -9.1 mV | 1; -0.0053 %; stage 1 g, 5.15 pA x 1250 MOhm = 6.4 mV | 1; -0.0085 %; stage 1 g, 189 pA x 37 MOhm = 7.1 mV | startup | 0.5 %, 10 mV |
+| VOUT at 0 dBm, 100 kOhm, calibrated code | 4.645 V at code 0 | 4.531 V at code 0 | 4.625 V at code 5 | startup | 3.162 V at tt |
+| efficiency | 21.58 % | 20.53 % | 21.39 % | startup | 10 % (20 % stretch at tt) |
+| input reflection | -7.46 dB | -7.04 dB | -11.91 dB | startup | -10 dB at tt |
+| best code of the RF path's sweep around it, swept codes, curvature of the swept codes within two of the best | 3, 9, 1.406 mV | 2, 10, 2.199 mV | 3, 9, 0.985 mV | search_step | |
+| VOUT's creep over one hold in a search's own wait: search_step from three below / three above; startup from its start code | +32.20 / +12.41 mV; +9.21 mV from code 8 | no figure; +17.72 mV from code 3 | +29.01 / +23.32 mV; +21.84 mV from code 3 | search_step, startup | a/3 (search_creep) |
+| curvature a as the searches see it (their trial step against the creep), from below / from above | -2.28 / 1.09 mV | no figure | -0.44 / 1.40 mV | search_step | > 0 |
+| codes moved toward the best after the trial step, from three below / three above | 1 / 1: 0, 1, 2; 6, 7, 6 | no figure: the code-0 point not found | 1 / -1: 0, 1, 2; 6, 7, 8 | search_step | 1 / 1 |
+| search budget, 2a - (offset + creep + tail) | -56.92 mV | no figure | -39.00 mV | search_step | 0 (search_budget) |
 | gate gap DCOUT - gate, 0.74 V peak, 0.465 V step | 113.0 mV | 123.2 mV | 109.2 mV | onestage | shown |
 | gap change, gmin 1e-12 to 1e-15 | 0.1 mV | 4.9 mV | 3.0 mV | onestage | 10 mV |
-| gate and mid resistance to the stage output; five tau (.ci/run of cbdb003) | 325 / 348 MOhm; 0.74 ms | 2.16 / 3.14 GOhm; 5.41 ms | 30 / 34 MOhm; 0.06 ms | onestage | wait / 5 (13.1 ms) |
-| at the 1 MOhm step (0.87 V peak): step, gate and mid resistance, five tau, stable (.ci/run of cbdb003) | 0.755 V; 51 / 102 MOhm; 0.11 ms; yes | 0.746 V; 214 / 436 MOhm; 0.53 ms; yes | 0.763 V; 14 / 28 MOhm; 0.03 ms; yes | onestage | wait / 5; stable |
-| the resistances reported against those of the Jacobian measured again about the settled point, largest relative difference (.ci/run of cbdb003) | 0.0000 | 0.0000 | 0.0001 | onestage | 0.1 (bias_res_fresh) |
-| the stage's own largest pair, 100 kOhm / 1 MOhm step | 1.168 / 1.258 V | 1.176 / 1.339 V | 1.150 / 1.269 V | onestage | 1.95 V |
+| gate and mid resistance to the stage output; five tau | 325 / 348 MOhm; 0.74 ms | 2.16 / 3.14 GOhm; 5.41 ms | 30 / 34 MOhm; 0.06 ms | onestage | wait / 5 (13.1 ms) |
+| at the 1 MOhm step (0.87 V peak): step, gate and mid resistance, five tau, stable | 0.755 V; 51 / 102 MOhm; 0.11 ms; yes | 0.746 V; 214 / 436 MOhm; 0.53 ms; yes | 0.763 V; 14 / 28 MOhm; 0.03 ms; yes | onestage | wait / 5; stable |
+| the resistances reported against those of the Jacobian measured again about the settled point, largest relative difference | 0.0000 | 0.0000 | 0.0001 | onestage | 0.1 (bias_res_fresh) |
+| the stage's own largest pair, 100 kOhm / 1 MOhm step | 1.168 / 1.257 V | 1.176 / 1.339 V | 1.150 / 1.269 V | onestage | 1.95 V |
 | stacked stages: largest added-node shift, stage 8 / stage 10 | 0.86 / 0.95 mV | 0.29 / 0.36 mV | -3.61 / -3.88 mV | onestage | 10 mV |
 | largest DC across one stage MIM at VOUT 12 V | 4.80 V | 4.80 V | 4.80 V | onestage | 5.0 V |
 | cold start to VOUT = 1.0 V, code 8 | 0.64 us | 0.90 us | 0.46 us | coldstart | 2 us |
 | the cold start with M5 left out (planted fault) | not caught: the row still passes | | | faults | must fail |
 | largest terminal pair, 1.8 V devices, 100 kOhm, every state (power_up, load step, RF fade included) | 1.785 V | 1.695 V | 1.829 V | stress | 1.95 V |
-| the same by block: rectifier / bank / the rest | 1.335 / 1.722 / 1.785 V | 1.406 / 1.576 / 1.695 V | 1.269 / 1.829 / 1.829 V | stress | |
+| the same by block: rectifier / bank / the rest | 1.352 / 1.722 / 1.785 V | 1.397 / 1.574 / 1.695 V | 1.265 / 1.829 / 1.829 V | stress | |
 | the same at L_ext + 20 % | 1.724 V | 1.568 V | 1.830 V | stress | 1.95 V |
-| largest voltage across a MIM, 100 kOhm / at L_ext + 20 % | 2.401 / 1.946 V | 2.374 / 1.800 V | 2.349 / 1.980 V | stress | 5.0 V |
+| largest voltage across a MIM, 100 kOhm / at L_ext + 20 % | 2.403 / 1.971 V | 2.382 / 1.846 V | 2.348 / 1.980 V | stress | 5.0 V |
 | 1 MOhm operating point of the whole circuit | not attempted | not attempted | not attempted | stress | settled |
 | comparator bias: load current a side over VDDI and ramps | 24.7 to 28.5 nA | 23.3 to 27.2 nA | 23.2 to 27.3 nA | comparator_bias | 15 to 45 nA |
 | comparator bias: within 10 % after a 1 us VDDI ramp; largest pair | 5.08 us; 1.81 V | 6.06 us; 1.81 V | 5.31 us; 1.90 V | comparator_bias | 10 us; 1.95 V |
@@ -199,7 +199,7 @@ docs/notes/search-hold-creep.md; listed as search_creep).
 
 `search_step` finds the best code from a sweep of the RF path around the reset code's point,
 walked toward the larger VOUT until the best has two swept codes on each side (nine or ten codes
-in the .ci/run of 24498a9, not sixteen). Each of its two searches then reads, from its own record, VOUT's
+in the .ci/run of 9ecdfe5, not sixteen). Each of its two searches then reads, from its own record, VOUT's
 creep over one hold at the start code (twice the change over the second half of the 2 us wait,
 since the first part carries the presets' own dip) and VOUT's change over the trial step's hold.
 The curvature as the search sees it follows from VOUT = V0 - a (code - best)^2: the trial step
@@ -231,7 +231,7 @@ Two commands, from the project's root. The first runs the whole circuit's start-
 typical corner (the operating point at code 8, the search from reset with its wait shortened to
 2 clocks, the final code's operating point and a 0.5 us window of the whole circuit) and prints
 the final code, done, the search's length, the window's settling figures, then VOUT, efficiency
-and reflection if the window passes its check (83 minutes in the .ci/run of 24498a9); the second installs NumPy and pytest and runs the
+and reflection if the window passes its check (81 minutes in the .ci/run of 9ecdfe5); the second installs NumPy and pytest and runs the
 tests (logic benches in Icarus and the measurement code's tests).
 
     make startup
@@ -245,29 +245,30 @@ everything that failed is on the pending list, signoff/pending, which says why f
 
 ## Bench times
 
-Minutes from each run folder's first to last file in the .ci/run of 24498a9 (8 cores, at most
+Minutes from each run folder's first to last file in the .ci/run of 9ecdfe5 (8 cores, at most
 eight runs at once under signoff, so close to each run's CPU time; a hand script over the build
 folder), with the whole circuit's simulated microseconds each bench runs:
 
 | bench | whole circuit a corner | tt | ss_cold | ff_hot | all runs |
 |---|---|---|---|---|---|
-| startup | the search (22.1 us from reset at tt, 12.1 and 8.1 us from code 3 at ss_cold and ff_hot) and a 0.5 us window | 82.6 | 58.9 | 43.7 | 185.2 |
-| search_step | two searches of 4.5 us (none at ff_hot, which stopped at its code-0 point) | 59.2 | 64.3 | 29.0 | 152.5 |
-| stress, 100 kOhm / 1 MOhm | power-up 1.2 us and cold start 1.5 us | 41.7 / 0.0 | 44.6 / 0.0 | 42.8 / 0.0 | 129.1 |
-| coldstart | 2.1 us | 8.2 | 7.9 | 7.0 | 23.1 |
-| comparator, 30 samples at each corner | | | | | 20.7 |
-| onestage (with the light load) | | 5.2 | 5.0 | 4.9 | 15.1 |
-| comparator_bias, vddi, por, power, sampler_stress, logic | | | | | 8.2 |
+| startup | the search (22.1 us from reset at tt, 12.1 and 8.1 us from code 3 at ss_cold and ff_hot) and a 0.5 us window | 80.7 | 51.9 | 38.6 | 171.2 |
+| search_step | two searches of 4.5 us (none at ss_cold, which stopped at its code-0 point) | 54.9 | 31.2 | 56.1 | 142.3 |
+| stress, 100 kOhm / 1 MOhm | power-up 1.2 us and cold start 1.5 us | 36.7 / 0.0 | 46.5 / 0.0 | 35.6 / 0.0 | 118.8 |
+| coldstart | 2.1 us | 6.9 | 7.1 | 7.4 | 21.4 |
+| comparator, 30 samples at each corner | | | | | 15.1 |
+| onestage (with the light load) | | 6.2 | 5.8 | 5.7 | 17.7 |
+| comparator_bias, vddi, por, power, sampler_stress, logic | | | | | 4.7 |
 
-In all about 535 minutes of the rows' run folders, against the plan's 200 (477 in the .ci/run of
-bc42964), and the planted faults' runs after them (the faults check took 6 minutes of wall
-time); the whole .ci/run took 90 minutes of wall time, and the longest run is startup at tt,
-82.6 minutes, against 30 (listed as ci_budget). Beside the last run the rise is the stage's
-light-load bleed, 40 more devices on the RF path (about a tenth more a simulated microsecond:
-stress 42 to 45 minutes a corner against 33 to 36), the offset rows at the extremes (60 more
-comparator samples) and onestage's light load (5 minutes a corner against 2); a designer's runs
-shared the machine for part of it. The whole circuit costs about 2.3 CPU-minutes a simulated
-microsecond at the search's numerics and the RF path about 1 (docs/notes/whole-circuit-cost.md):
+In all about 491 minutes of the rows' run folders, against the plan's 200 (535 in the .ci/run of
+24498a9), and the planted faults' runs after them (the faults check took 7 minutes of wall time);
+the whole .ci/run took 100 minutes of wall time, and the longest run is startup at tt, 80.7
+minutes, against 30 (listed as ci_budget). Each one-stage settle now ends with four runs for the
+Jacobian about its point, about a minute of startup's search for its operating point at tt and
+one to three minutes of onestage a corner. The machine's speed varies from run to run: in the
+.ci/run of cbdb003 it ran about a third slower (coldstart, which no change touched, took 9.8 to
+11.0 minutes a corner) and startup at tt did not finish within its 90 minutes. The whole circuit
+costs about 2.3 CPU-minutes a simulated microsecond at the search's numerics and the RF path
+about 1 (docs/notes/whole-circuit-cost.md):
 startup's 22.1 us from reset at tt alone take about 50 CPU-minutes, since its search walks from
 code 8 to the span's end; on the centred match it walks 10.1 us (signoff sim on fb9b32b). Three
 attempts at the budget are recorded there and in signoff/pending (ci_budget). `make startup`

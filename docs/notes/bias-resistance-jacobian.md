@@ -58,7 +58,8 @@ at reltol 1e-4, so each entry carries a spread of a few tens of percent there. T
 move (113.0 and 123.2 mV at tt and ss_cold, as before).
 
 Cost: four probes a settle instead of none at the end, and eight more in onestage; onestage took
-8.4 and 7.7 minutes at tt and ss_cold against 5.0 before.
+8.4 and 7.7 minutes at tt and ss_cold under signoff sim against 5.0 before, and 5.7 to 6.2
+minutes a corner in the .ci/run of 9ecdfe5.
 
 ## The operating-point search's own bound
 
@@ -88,3 +89,13 @@ Attempts, each with signoff sim of search_step (schematic):
 At ss_cold the gates of the chain stand at -6 to -9 pA over many rounds against 6.4 pA for 9 mV
 at 1.4 GOhm: the search works near what the RF path's runs resolve there. search_reverse at
 ss_cold stays listed until the search reaches that point.
+
+## The whole circuit with both changes (.ci/run of 9ecdfe5, schematic)
+
+SIGNOFF OPEN. bias_res_fresh 0, 0 and 0.0001 (tt, ss_cold, ff_hot). startup's windows passed in
+one run each, their worst nodes stage 9's mid at tt (-24.5 pA x 371 MOhm = -9.1 mV), stage 1's
+gate at ss_cold (5.15 pA x 1250 MOhm = 6.4 mV) and at ff_hot (189 pA x 37 MOhm = 7.1 mV);
+efficiency 21.58, 20.53 and 21.39 % (21.78, 20.59 and 21.28 % in the .ci/run of 24498a9).
+search_step: met at tt and now at ff_hot, where the code-0 point was found in 9 rounds; at
+ss_cold its code-0 point was not found (above), so search_reverse, search_budget and search_step
+have no figure there (listed).
